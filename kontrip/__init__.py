@@ -1,0 +1,1 @@
+"""kontrip: sizing, netlists and views of a current-mode threshold sensor."""

@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+REQUEST = ROOT / "designs" / "sensor_3v0.toml"
+KIT = ROOT / "kits" / "sky130.toml"
+
+# Import kontrip from this work tree even when pytest starts elsewhere
+sys.path.insert(0, str(ROOT))
+
+from kontrip import kits, sizing  # noqa: E402
+
+
+def edited_copy(source, target, start, line):
+    """Copy SOURCE to TARGET with the first line that begins with START replaced by LINE."""
+    lines = source.read_text().splitlines(keepends=True)
+    index = next(i for i, text in enumerate(lines) if text.startswith(start))
+    lines[index] = line + "\n" if line else ""
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("".join(lines))
+    return target
+
+
+@pytest.fixture
+def edited_request(tmp_path):
+    """The real request with one line replaced, as a path under tmp_path."""
+    return lambda start, line: edited_copy(REQUEST, tmp_path / "requests" / "sensor_3v0.toml", start, line)
+
+
+@pytest.fixture
+def edited_kits(tmp_path):
+    """A kit folder under tmp_path holding the real kit with one line replaced."""
+    def edit(start, line):
+        edited_copy(KIT, tmp_path / "kits" / "sky130.toml", start, line)
+        return tmp_path / "kits"
+    return edit
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return kits.load("sky130", ROOT / "kits")
+
+
+@pytest.fixture(scope="session")
+def design():
+    return sizing.load_request(REQUEST)
+
+
+@pytest.fixture(scope="session")
+def report(design, kit):
+    return sizing.size(design, kit)

@@ -1,0 +1,109 @@
+import pytest
+
+from kontrip import paper, sizing
+
+
+# REQUEST REFUSALS
+
+@pytest.mark.parametrize("start, line", [
+    ("target_v =", "target_v = = 3.0"),
+    ("iref_a =", ""),
+    ("load_f =", "load_f = -2e-12"),
+    ("hysteresis_min_v =", "hysteresis_min_v = 0.090"),
+    ("stack_devices =", "stack_devices = [1, 5]"),
+    ("kits =", "kits = []"),
+])
+def test_garbled_request_is_refused(edited_request, start, line):
+    with pytest.raises(sizing.SizingError):
+        sizing.load_request(edited_request(start, line))
+
+
+def test_missing_request_is_refused(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no design request"):
+        sizing.load_request(tmp_path / "absent.toml")
+
+
+def test_negative_hysteresis_unit_is_refused(design, kit, monkeypatch):
+    def swapped(wl_ref, v_ref, v_t, alpha, v_target):
+        return wl_ref * (alpha * v_target - v_t) / (v_ref - v_t)
+
+    monkeypatch.setattr(paper, "equation4", swapped)
+    with pytest.raises(sizing.SizingError, match="falling trip lies above the rising trip"):
+        sizing.size(design, kit)
+
+
+# REAL REQUEST
+
+def test_real_request_chooses_two_of_five(report):
+    assert (report["tap"]["n"], report["tap"]["k"]) == (5, 2)
+    assert report["tap"]["ratio"] == pytest.approx(0.4)
+
+
+def test_chosen_tap_has_least_worst_error(report):
+    feasible = [row for row in report["taps"] if row["feasible"]]
+    chosen = next(row for row in feasible if (row["n"], row["k"]) == (5, 2))
+    others = [row for row in feasible if row is not chosen]
+    assert others
+    assert all(chosen["error_worst_v"] < row["error_worst_v"] for row in others)
+
+
+def test_stack_current_inside_its_bounds(report, design):
+    stack = report["stack"]
+    assert stack["fast_a"] < design["stack_current_max_a"]
+    assert stack["slow_a"] >= design["stack_leakage_ratio"] * stack["leakage_a"]
+
+
+def test_stack_bounds_come_from_the_extreme_corners(report):
+    currents = [corner["stack_a"] for corner in report["prediction"]["corners"].values()]
+    assert report["stack"]["slow_a"] == pytest.approx(min(currents), rel=1e-9)
+    assert report["stack"]["fast_a"] == pytest.approx(max(currents), rel=1e-9)
+
+
+def test_divider_is_4n_units_and_hysteresis_one_more(report):
+    chain = report["transconductor"]
+    divider = [device for device in report["devices"] if device["role"] == "div"]
+    hysteresis = [device for device in report["devices"] if device["role"] == "hyst"]
+    assert chain["units"] == 4 * report["hysteresis"]["n"]
+    assert len({device["name"].split("_")[0] for device in divider}) == chain["units"]
+    assert len(divider) == chain["units"] * chain["series"]
+    assert len(hysteresis) == chain["series"]
+    sizes = {(device["w"], device["l"], device["nf"]) for device in divider + hysteresis}
+    assert sizes == {(chain["div_unit_w"], chain["unit_l"], 1)}
+
+
+def test_every_mos_inside_the_kit_range(report, kit):
+    for device in report["devices"]:
+        if device["kind"] == "mim":
+            continue
+        limits = getattr(kit, device["kind"])
+        assert limits.w_min <= device["w"] / device["nf"] <= limits.w_max, device["name"]
+        assert limits.l_min <= device["l"] <= limits.l_max, device["name"]
+
+
+def test_every_mim_inside_the_kit_range(report, kit):
+    for device in report["devices"]:
+        if device["kind"] == "mim":
+            assert kit.mim["side_min"] <= device["w"] <= kit.mim["side_max"], device["name"]
+            assert device["l"] == device["w"], device["name"]
+
+
+def test_tap_network_divides_k_to_n_minus_k(report):
+    network, tap = report["tap_network"], report["tap"]
+    bottom = network["bottom_mim_f"] + network["lpf_f"] + network["stray_f"]
+    assert network["top_f"] / bottom == pytest.approx(tap["k"] / (tap["n"] - tap["k"]), rel=0.005)
+    assert network["fast_ratio"] == pytest.approx(tap["ratio"], rel=0.005)
+
+
+def test_tap_network_matches_the_capacitors(report, kit):
+    def total(role):
+        sides = [device["w"] for device in report["devices"] if device["role"] == role]
+        return sum(kit.mim["area_f_per_um2"] * side ** 2 + kit.mim["perimeter_f_per_um"] * 4 * side for side in sides)
+
+    network = report["tap_network"]
+    assert total("tap_top") == pytest.approx(network["top_f"], rel=1e-9)
+    assert total("tap_bottom") == pytest.approx(network["bottom_mim_f"], rel=1e-9)
+    assert total("lpf") == pytest.approx(network["lpf_f"], rel=1e-9)
+
+
+def test_typical_prediction_lands_on_target(report, design):
+    assert report["bench"]["trip_pred"] == pytest.approx(design["target_v"], abs=1e-9)
