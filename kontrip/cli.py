@@ -1,4 +1,4 @@
-"""kontrip size REQUEST [--kit KIT] [--cells FOLDER]"""
+"""kontrip size REQUEST [--kit KIT] [--cells FOLDER] and kontrip probe KIT"""
 
 import argparse
 import hashlib
@@ -54,6 +54,11 @@ def size_command(args, out):
         out.write(f"wrote {path}\n")
 
 
+def probe_command(args, out):
+    from . import probe
+    out.write(probe.corners_table(probe.probe(sizing.check_kit_name(args.kit), args.kits, args.workers)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kontrip")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,9 +67,13 @@ def main(argv=None):
     size.add_argument("--kit", help="size this kit only")
     size.add_argument("--kits", default="kits", help="folder of kit files")
     size.add_argument("--cells", default="cells", help="folder to write into")
+    probe = commands.add_parser("probe", help="print the probe currents of a kit at every corner")
+    probe.add_argument("kit")
+    probe.add_argument("--kits", default="kits", help="folder of kit files and probe decks")
+    probe.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     try:
-        size_command(args, sys.stdout)
+        {"size": size_command, "probe": probe_command}[args.command](args, sys.stdout)
     except (sizing.SizingError, kits.KitError, OSError) as error:
         print(f"kontrip: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,9 @@ import re
 import tomllib
 from pathlib import Path
 
+import numpy
+import scipy.optimize
+
 from . import paper
 from .kits import KitError
 
@@ -157,15 +160,12 @@ def hysteresis_at(kit, corner, share, ratio_tap):
 def centred_share(kit, request, ratio_tap):
     """Hysteresis share whose extremes over the corners sit symmetrically, in ratio, in the window."""
     centre = math.sqrt(request["hysteresis_min_v"] * request["hysteresis_max_v"])
-    low, high = 1e-4, 10.0
-    for _ in range(100):
-        share = math.sqrt(low * high)
-        values = [hysteresis_at(kit, corner, share, ratio_tap) for corner in kit.corners]
-        if math.sqrt(min(values) * max(values)) < centre:
-            low = share
-        else:
-            high = share
-    return share
+
+    def excess(log_share):
+        values = numpy.array([hysteresis_at(kit, corner, math.exp(log_share), ratio_tap) for corner in kit.corners])
+        return math.log(math.sqrt(values.min() * values.max()) / centre)
+
+    return math.exp(scipy.optimize.brentq(excess, math.log(1e-4), math.log(10.0)))
 
 
 def hysteresis_units(kit, request, ratio_tap, wl_ref):
@@ -196,11 +196,7 @@ def mim_split(kit, capacitance, name):
         raise SizingError(f"{name}: {capacitance * 1e15:.1f} fF is below the smallest MIM capacitor")
     count = math.ceil(capacitance / value(mim["side_max"]))
     each = capacitance / count
-    low, high = mim["side_min"], mim["side_max"]
-    for _ in range(60):
-        side = (low + high) / 2
-        low, high = (side, high) if value(side) < each else (low, side)
-    side = round((low + high) / 2, 2)
+    side = round(scipy.optimize.brentq(lambda side: value(side) - each, mim["side_min"], mim["side_max"]), 2)
     return {"count": count, "side_um": side, "each_f": value(side), "total_f": count * value(side)}
 
 

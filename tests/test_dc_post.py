@@ -189,7 +189,20 @@ def keep_one_row(folder):
     path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
 
 
-@pytest.mark.parametrize("damage", [drop_file, cut_last_line, garble_number, put_nan, keep_one_row])
+def cut_at_line_end(folder):
+    path = folder / "dc_rise_mid.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+
+
+def start_late(folder):
+    path = folder / "dc_fall_low.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + lines[3:]) + "\n")
+
+
+@pytest.mark.parametrize("damage", [drop_file, cut_last_line, garble_number, put_nan, keep_one_row, cut_at_line_end,
+                                    start_late])
 def test_damaged_file_exits_1(dc_post, capsys, tmp_path, damage):
     folder = tmp_path / "dc"
     shutil.copytree(CASES / "normal", folder)

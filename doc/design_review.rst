@@ -1,0 +1,172 @@
+Design review of kontrip_sensor
+===============================
+
+This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4) and what
+we found while building the first sky130 block (B1 to B5). Each row names the failing case, its severity, the fix or
+the reason for none, the test or run that covers it, and its status today. A figure names the run that made it.
+
+Runs named below:
+
+- *dc schematic run*: ``signoff sim signoff/kontrip_sky130.toml dc --schematic --samples 0`` on the netlist of the
+  first commit, all 15 corners.
+- *first sign-off run*: ``make signoff-sky130`` on the first commit, extracted netlist, results in
+  ``build/signoff/kontrip_sky130/report.json``.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - R1
+     - At ss and sf -40 C the stack carries a few pA, and the default gmin of 1e-12 S and the low-pass resistor's
+       junctions pull the tap, so the trip moves by 100 to 300 mV.
+     - high
+     - gmin = 1e-15 S in ``[spice] options``. The tool bounds the stack between 20 times the tap leakage at the
+       slowest corner and 0.5 uA at the fastest, and the low-pass resistor is one device. The stack fingers are
+       5 um by 0.5 um, whose slow-to-fast current ratio is the best of the probed sizes. The netlist carries AD, AS,
+       PD and PS (B3).
+     - Covered here by ``tap_err`` at ss_m40 and sf_m40 on the extracted netlist (first sign-off run). The table
+       test of ID against gmin and the operating-point prediction with the real tap loads come with the tables
+       (``kontrip:tables``).
+   * - R2
+     - The capacitive divider ignored C_lpf and the tap's gate, well and wiring capacitance, so a 1 V/s ramp
+       tripped late and a 1 V/ms ramp at ss -40 C never tripped.
+     - high
+     - The tool sizes top : bottom = k : (N-k) with C_lpf and an estimate of the strays in the bottom total.
+     - The report's ratio is checked in ``tests/test_sizing.py``. The extraction-based ratio check, the confirm
+       bench and the chatter bench are not built (``kontrip:tap-ratio-check``, ``kontrip:benches``).
+   * - R3
+     - At k/N = 2/5 equation 4 is 1, so a swap of its terms cannot move the rising trip.
+     - high
+     - The tool sizes the hysteresis with equation 4 at the falling trip and refuses a negative unit. eq4_swap is a
+       ``command`` fault whose ``says`` is the refusal.
+     - Covered here: eq4_swap in the faults check of the first sign-off run, and
+       ``tests/test_sizing.py`` with a swapped equation.
+   * - R4
+     - A quarter of M_div moves the trip to 3.7 V or more, beyond the sweep and the device rating.
+     - high
+     - M_div is built from 4n units and the fault divides the unit count. The sweep stops at 3.3 V and reports its
+       end when it finds no crossing. The kit file holds each model's W and L range and the tool refuses sizes
+       outside it.
+     - Covered here: div_w_quarter in the faults check of the first sign-off run, and the no-crossing cases of
+       ``tests/test_dc_post.py``.
+   * - R5
+     - From VSTORE = 0 V the logic reads PUMP_EN as low and never starts the pump.
+     - high
+     - The plan's seen-high latch. S1 and S2 show that this latch is unsafe, so the closed loop will use a
+       low-VSTORE override instead.
+     - Not built (``kontrip:closed-loop``).
+   * - R6
+     - The plan's CI budget of 200 core-minutes does not fit 60 minutes on 2 cores.
+     - high
+     - Budget of 100 core-minutes, printed with the wall time at the end of ``.ci/run``.
+     - Covered here: ``.ci/run`` prints both. The 2-core timing is a review step and was not run.
+   * - R7
+     - The dc bench costs most of the budget.
+     - medium
+     - 10 mV steps outside 2.85 to 3.15 V and 0.5 mV inside, 100 Monte Carlo samples at tt 27 C, ``minutes`` on
+       the bench.
+     - Covered here: the core time of the 100-sample dc run is taken from the first sign-off run.
+   * - R8
+     - The chatter deck took 300 s a run at ss -40 C.
+     - high
+     - Time the chatter bench on the extracted netlist at every corner before adopting it.
+     - Not built (``kontrip:benches``).
+
+Second review of the plan
+-------------------------
+
+Each case was read against the plan. Every one of them holds for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - S1
+     - A logic reset while VSTORE sits between the trips leaves PUMP_EN low, the seen-high latch runs the pump, and
+       VSTORE climbs past the 3.3 V rating.
+     - high
+     - Force the pump on only while a second bridge reads VSTORE below about 1.8 V, and obey PUMP_EN above it.
+     - Not built. The rule stands in ``kontrip:closed-loop``, with a closed-loop start at 2.98 V and PUMP_EN low.
+   * - S2
+     - A dip of VSTORE to 1.0 V after the first trip makes the bridge read a valid high as low, and the pump stops
+       for good.
+     - high
+     - Keep the low-VSTORE override active at all times, above the bridge threshold divided by 0.9.
+     - Not built. The rule stands in ``kontrip:closed-loop``, with a dip to 1.0 V after the first trip.
+   * - S3
+     - A current-limited PUMP_EN driver moves too slowly into a user's load, and pump ripple makes the receiver
+       switch several times in one crossing.
+     - high
+     - Only the first inverter is current-limited. The PUMP_EN driver is a plain inverter, the port table states a
+       2 pF maximum load and the dc bench carries it.
+     - Fixed in the block. The chatter, delay and closed-loop benches must carry the load too
+       (``kontrip:pump-en-load``).
+   * - S4
+     - The iq bench reaches 3.0 V from both sides, but a rising trip just under 3.0 V puts both operating points in
+       the PUMP_EN low state. The dc schematic run gives rising trips of 2.991 to 3.000 V, so this happens at most
+       corners here.
+     - medium
+     - Raise VREF for the high state, approach 3.0 V from below, check PUMP_EN beside each current, and fail
+       unless both states were seen.
+     - Not built. The rule stands in the quiescent row of ``signoff/pending``.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - B1
+     - ngspice 45 does not hold the PUMP_EN-low branch in a falling DC sweep. It restarts the points near the
+       rising trip from junction guesses, and the sweep reported no hysteresis (2.9965 V both ways at tt 27 C)
+       where a slow transient shows a falling trip at 2.948 V.
+     - high
+     - The dc bench sets a nodeset on ``x`` to the side that each sweep comes from, changed by ``alterparam``
+       and ``reset`` between the sweeps. A nodeset only picks the starting basin, and the solution is still the
+       circuit's own.
+     - Covered here: the hysteresis row at every corner, and the hyst_swap fault.
+   * - B2
+     - At the default reltol of 1e-3 the DC sweep lets the pA-level stack nodes drift. At sf -40 C the tap read
+       3.7 mV low at 2.8 V and the rising trip 3 mV high, against 0.33 mV from a tighter run.
+     - medium
+     - reltol = 1e-4 in ``[spice] options``. It costs nothing at tt 27 C and triples the run time at sf -40 C.
+     - Covered here by ``tap_err`` in the first sign-off run.
+   * - B3
+     - With AD and AS left at zero in the schematic, the low-pass resistor's junctions drew 11 fA each at sf -40 C,
+       ten times their value with real diffusion areas.
+     - medium
+     - The netlist writes AD, AS, PD and PS from the kit's diffusion length.
+     - Covered by ``tests/test_render.py``.
+   * - B4
+     - A hysteresis device narrower than the M_div units falls in another width bin of the model and tracks the
+       corners differently. The dc schematic run of that variant gave 31 to 75 mV.
+     - medium
+     - The hysteresis unit is one unit of M_div, and equation 4 at the falling trip sets n in the 4n units
+       (n = 2 here).
+     - Covered here by the hysteresis row at all 15 corners.
+   * - B5
+     - Within the 2 uA budget, a single 20 um device per unit leaves the hysteresis unit under the least width of
+       the model.
+     - medium
+     - Each unit is a chain of long devices in series. The tool takes the shortest chain whose unit width is legal
+       (four devices here).
+     - Covered by ``tests/test_sizing.py``.
