@@ -9,7 +9,9 @@ Runs named below:
 
 - *dc schematic run*: ``signoff sim signoff/kontrip_sky130.toml dc --schematic --samples 0`` on the netlist of the
   first commit, all 15 corners.
-- *first sign-off run*: ``make signoff-sky130`` on the first commit, extracted netlist, results in
+- *first sign-off run*: ``make signoff-sky130`` on the first commit (stack fingers of 5 um, mirror of 10 um),
+  extracted netlist. It took 9.7 minutes of wall time and 54 core-minutes on 8 cores.
+- *second sign-off run*: ``make signoff-sky130`` with the stack and mirror of B6, extracted netlist, results in
   ``build/signoff/kontrip_sky130/report.json``.
 
 Findings of the plan's review
@@ -30,9 +32,10 @@ Findings of the plan's review
      - high
      - gmin = 1e-15 S in ``[spice] options``. The tool bounds the stack between 20 times the tap leakage at the
        slowest corner and 0.5 uA at the fastest, and the low-pass resistor is one device. The stack fingers are
-       5 um by 0.5 um, whose slow-to-fast current ratio is the best of the probed sizes. The netlist carries AD, AS,
+       0.5 um long, the length with the best slow-to-fast current ratio of the probed sizes, and the tool takes as
+       many 10 um fingers as the fast bound allows (two). The netlist carries AD, AS,
        PD and PS (B3).
-     - Covered here by ``tap_err`` at ss_m40 and sf_m40 on the extracted netlist (first sign-off run). The table
+     - Covered here by ``tap_err`` at ss_m40 and sf_m40 on the extracted netlist (second sign-off run). The table
        test of ID against gmin and the operating-point prediction with the real tap loads come with the tables
        (``kontrip:tables``).
    * - R2
@@ -47,7 +50,7 @@ Findings of the plan's review
      - high
      - The tool sizes the hysteresis with equation 4 at the falling trip and refuses a negative unit. eq4_swap is a
        ``command`` fault whose ``says`` is the refusal.
-     - Covered here: eq4_swap in the faults check of the first sign-off run, and
+     - Covered here: eq4_swap in the faults check of both sign-off runs, and
        ``tests/test_sizing.py`` with a swapped equation.
    * - R4
      - A quarter of M_div moves the trip to 3.7 V or more, beyond the sweep and the device rating.
@@ -55,7 +58,7 @@ Findings of the plan's review
      - M_div is built from 4n units and the fault divides the unit count. The sweep stops at 3.3 V and reports its
        end when it finds no crossing. The kit file holds each model's W and L range and the tool refuses sizes
        outside it.
-     - Covered here: div_w_quarter in the faults check of the first sign-off run, and the no-crossing cases of
+     - Covered here: div_w_quarter in the faults check of both sign-off runs, and the no-crossing cases of
        ``tests/test_dc_post.py``.
    * - R5
      - From VSTORE = 0 V the logic reads PUMP_EN as low and never starts the pump.
@@ -73,7 +76,7 @@ Findings of the plan's review
      - medium
      - 10 mV steps outside 2.85 to 3.15 V and 0.5 mV inside, 100 Monte Carlo samples at tt 27 C, ``minutes`` on
        the bench.
-     - Covered here: the core time of the 100-sample dc run is taken from the first sign-off run.
+     - Covered here: the core time of the 100-sample dc run is taken from the second sign-off run.
    * - R8
      - The chatter deck took 300 s a run at ss -40 C.
      - high
@@ -112,8 +115,9 @@ Each case was read against the plan. Every one of them holds for the plan as wri
      - high
      - Only the first inverter is current-limited. The PUMP_EN driver is a plain inverter, the port table states a
        2 pF maximum load and the dc bench carries it.
-     - Fixed in the block. The chatter, delay and closed-loop benches must carry the load too
-       (``kontrip:pump-en-load``).
+     - Fixed in the block. ``doc/runs/pump_en_edge.sp`` (tt 27 C, schematic, 2 pF) gives a PUMP_EN fall from
+       2.4 V to 0.6 V of 18 ns with the plain driver and 24 us with a driver limited from the mirror. The chatter,
+       delay and closed-loop benches must carry the load too (``kontrip:pump-en-load``).
    * - S4
      - The iq bench reaches 3.0 V from both sides, but a rising trip just under 3.0 V puts both operating points in
        the PUMP_EN low state. The dc schematic run gives rising trips of 2.991 to 3.000 V, so this happens at most
@@ -136,20 +140,21 @@ Found while building
      - fix
      - covering test or run, status
    * - B1
-     - ngspice 45 does not hold the PUMP_EN-low branch in a falling DC sweep. It restarts the points near the
-       rising trip from junction guesses, and the sweep reported no hysteresis (2.9965 V both ways at tt 27 C)
-       where a slow transient shows a falling trip at 2.948 V.
+     - ngspice 45 does not hold the PUMP_EN-low branch in a falling DC sweep. It restarts points near the rising
+       trip from junction guesses, so the falling sweep flips back at the rising trip. The second sign-off run's
+       tt_27 deck without the nodeset gives 2.99525 V both ways and no hysteresis, against 58.5 mV with it.
      - high
      - The dc bench sets a nodeset on ``x`` to the side that each sweep comes from, changed by ``alterparam``
        and ``reset`` between the sweeps. A nodeset only picks the starting basin, and the solution is still the
        circuit's own.
      - Covered here: the hysteresis row at every corner, and the hyst_swap fault.
    * - B2
-     - At the default reltol of 1e-3 the DC sweep lets the pA-level stack nodes drift. At sf -40 C the tap read
-       3.7 mV low at 2.8 V and the rising trip 3 mV high, against 0.33 mV from a tighter run.
+     - At the default reltol of 1e-3 the DC sweep lets the pA-level stack nodes drift. In the dc schematic run at
+       sf_m40 the tap read 3.7 mV low at 2.8 V and the rising trip 3 mV high. The same deck at reltol 1e-4 gives
+       0.33 mV, and 1e-5 and 1e-6 agree with it.
      - medium
      - reltol = 1e-4 in ``[spice] options``. It costs nothing at tt 27 C and triples the run time at sf -40 C.
-     - Covered here by ``tap_err`` in the first sign-off run.
+     - Covered here by ``tap_err`` in both sign-off runs.
    * - B3
      - With AD and AS left at zero in the schematic, the low-pass resistor's junctions drew 11 fA each at sf -40 C,
        ten times their value with real diffusion areas.
@@ -158,7 +163,8 @@ Found while building
      - Covered by ``tests/test_render.py``.
    * - B4
      - A hysteresis device narrower than the M_div units falls in another width bin of the model and tracks the
-       corners differently. The dc schematic run of that variant gave 31 to 75 mV.
+       corners differently. A schematic run of a hand-written sizing, not kept, with a 0.6 um hysteresis device
+       beside 1.22 um units gave 31 to 75 mV, against 33 to 73 mV with one equal unit.
      - medium
      - The hysteresis unit is one unit of M_div, and equation 4 at the falling trip sets n in the 4n units
        (n = 2 here).
@@ -170,3 +176,18 @@ Found while building
      - Each unit is a chain of long devices in series. The tool takes the shortest chain whose unit width is legal
        (four devices here).
      - Covered by ``tests/test_sizing.py``.
+   * - B6
+     - Stack fingers of 5 um by 0.5 um and a mirror of 10 um by 10 um gave a rising-trip sigma of 19.0 mV over 100
+       samples (first sign-off run). By the kit's mismatch model the stack's V_T spread alone gives 14.7 mV at
+       VSTORE.
+     - high
+     - The tool takes as many stack fingers as the fast bound allows, now two of 10 um, and the mirror devices are
+       20 um by 20 um.
+     - Covered here: trip_sigma of 12.3 mV in the second sign-off run.
+   * - B7
+     - At the cold corners some DC points converge only through ngspice's transient operating point, which signoff
+       flags because a node could be left unsettled.
+     - low
+     - None yet. At ss_m40 a rerun with iteration limits raised (itl1 500, itl2 200) halved the fallbacks (33 to 16)
+       and gave the same figures to the last digit, so the figures stand.
+     - The rerun of the first sign-off run's ss_m40 deck. Open as a note.

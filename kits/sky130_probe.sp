@@ -10,9 +10,9 @@ vgn gn 0 1.2
 vdn dn 0 1.5
 xn dn gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.58 as=0.58 pd=3.16 ps=3.16
 
-* stack finger: W 5 um, L 0.5 um, diode-connected, well on its source
+* stack finger: W 10 um, L 0.5 um, diode-connected, well on its source
 vsp sp 0 0.6
-xp dp dp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=2.9 as=2.9 pd=11.16 ps=11.16
+xp dp dp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5.8 as=5.8 pd=21.16 ps=21.16
 vdp dp 0 0
 
 .control

@@ -16,6 +16,8 @@ from . import paper
 from .kits import KitError
 
 SQUARE_LAW = 2.0
+# mirror devices of W = L = 20 um keep the mirror's share of the trip spread small beside the stack's
+MIRROR_SIDE_UM = 20.0
 
 
 class SizingError(Exception):
@@ -98,7 +100,8 @@ def stack_fingers(kit, request, stack_count, lpf_devices):
     most = math.floor(request["stack_current_max_a"] / fast)
     if least > most:
         return None
-    chosen = min(most, max(least, round(math.sqrt(least * most))))
+    # the most fingers under the fast bound, for matching and for leakage margin at the slow end
+    chosen = most
     return {"least": least, "most": most, "fingers": chosen, "leakage_a": leakage,
             "slow_a": chosen * slow, "fast_a": chosen * fast}
 
@@ -283,9 +286,9 @@ def size(request, kit):
         chain(f"MDIV{unit}", "div", div_w, "x", "gate_div")
     chain("MH", "hyst", div_w, "hs", "gate_div")
     mos("MSW", "hyst_switch", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "x", "en_b", "hs", "VSS")
-    mos("MPD", "mirror", "pmos", 10.0, 10.0, 1, "pb", "pb", "VSTORE", "VSTORE")
-    mos("MPM", "mirror", "pmos", 10.0, 10.0, 1, "x", "pb", "VSTORE", "VSTORE")
-    mos("MPL", "inv1_source", "pmos", 10.0, 10.0, 1, "a1", "pb", "VSTORE", "VSTORE")
+    mos("MPD", "mirror", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "pb", "pb", "VSTORE", "VSTORE")
+    mos("MPM", "mirror", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "x", "pb", "VSTORE", "VSTORE")
+    mos("MPL", "inv1_source", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "a1", "pb", "VSTORE", "VSTORE")
     mos("MP1", "inv1", "pmos", kit.pmos.w_min, kit.pmos.l_min, 1, "en_b", "x", "a1", "VSTORE")
     mos("MN1", "inv1", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "en_b", "x", "b1", "VSS")
     mos("MNL", "inv1_source", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, "b1", "VREF", "VSS", "VSS")
