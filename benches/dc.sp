@@ -10,9 +10,9 @@ cl pump_en 0 {cload}
 vpred pred 0 {trip_pred}
 vratio ratio 0 {tap_ratio}
 
-* Newton starts from the state the sweep comes from. ngspice restarts its
-* DC points from junction guesses, which drops the low branch at the rising
-* trip, so each sweep sets x to the side it comes from.
+* Set x to the side each sweep comes from. ngspice restarts DC points that
+* fail Newton from junction guesses, which loses the PUMP_EN-low branch at
+* the rising trip.
 .param x_start=3.3
 .nodeset v(xdut.x)={x_start}
 

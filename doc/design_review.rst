@@ -70,13 +70,17 @@ Findings of the plan's review
      - The plan's CI budget of 200 core-minutes does not fit 60 minutes on 2 cores.
      - high
      - Budget of 100 core-minutes, printed with the wall time at the end of ``.ci/run``.
-     - Covered here: ``.ci/run`` prints both. The 2-core timing is a review step and was not run.
+     - Covered here: ``.ci/run`` prints both. A clean clone took 10.0 minutes and 55.2 core-minutes on this
+       8-core machine. The 2-core timing was not run.
    * - R7
      - The dc bench costs most of the budget.
      - medium
      - 10 mV steps outside 2.85 to 3.15 V and 0.5 mV inside, 100 Monte Carlo samples at tt 27 C, ``minutes`` on
        the bench.
-     - Covered here: the core time of the 100-sample dc run is taken from the second sign-off run.
+     - Run here, unmet: ``signoff sim signoff/kontrip_sky130.toml dc --corner tt_27 --samples 100 -j 2`` on the
+       extracted netlist took 28.2 core-minutes (user and system) for 101 runs, against 10. Between VSTORE = 1.5
+       and 1.8 V about six of every ten DC points fail Newton and fall back to gmin stepping, which triples the
+       iterations. Listed as ``kontrip:dc-budget``.
    * - R8
      - The chatter deck took 300 s a run at ss -40 C.
      - high
