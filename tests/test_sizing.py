@@ -107,3 +107,35 @@ def test_tap_network_matches_the_capacitors(report, kit):
 
 def test_typical_prediction_lands_on_target(report, design):
     assert report["bench"]["trip_pred"] == pytest.approx(design["target_v"], abs=1e-9)
+
+
+# TAP CHOICE
+
+def tap_row(n, k, worst, feasible=True):
+    return {"n": n, "k": k, "feasible": feasible, "error_worst_v": worst}
+
+
+@pytest.mark.parametrize("rows", [
+    [tap_row(5, 2, 0.010), tap_row(8, 3, 0.020)],
+    [tap_row(8, 3, 0.020), tap_row(5, 2, 0.010)],
+])
+def test_least_worst_error_wins_in_either_order(rows):
+    assert (sizing.choose_tap(rows)["n"], sizing.choose_tap(rows)["k"]) == (5, 2)
+
+
+@pytest.mark.parametrize("rows", [
+    [tap_row(10, 4, 0.010), tap_row(5, 2, 0.010)],
+    [tap_row(5, 2, 0.010), tap_row(10, 4, 0.010)],
+])
+def test_equal_errors_take_the_shorter_stack(rows):
+    assert sizing.choose_tap(rows)["n"] == 5
+
+
+def test_infeasible_tap_is_never_chosen():
+    rows = [tap_row(5, 2, 0.0, feasible=False), tap_row(8, 3, 0.060)]
+    assert sizing.choose_tap(rows)["n"] == 8
+
+
+def test_no_feasible_tap_is_refused():
+    with pytest.raises(sizing.SizingError, match="no tap meets the stack bounds"):
+        sizing.choose_tap([tap_row(5, 2, 0.0, feasible=False)])
