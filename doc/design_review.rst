@@ -120,7 +120,8 @@ Each case was read against the plan. Every one of them holds for the plan as wri
      - Only the first inverter is current-limited. The PUMP_EN driver is a plain inverter, the port table states a
        2 pF maximum load and the dc bench carries it.
      - Fixed in the block. ``doc/runs/pump_en_edge.sp`` (tt 27 C, schematic, 2 pF) gives a PUMP_EN fall from
-       2.4 V to 0.6 V of 18 ns with the plain driver and 24 us with a driver limited from the mirror. The chatter,
+       2.4 V to 0.6 V of 15 ns with the plain driver and 24 us with a driver limited from the mirror, written from
+       the generated cell by ``doc/runs/limited_driver.py``. The chatter,
        delay and closed-loop benches must carry the load too (``kontrip:pump-en-load``).
    * - S4
      - The iq bench reaches 3.0 V from both sides, but a rising trip just under 3.0 V puts both operating points in

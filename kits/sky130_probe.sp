@@ -1,5 +1,5 @@
 * kits/sky130_probe.sp: device facts for kits/sky130.toml at one corner
-* run: ngspice -b with CORNER and TEMP replaced, for each corner of the specification
+* kontrip probe sky130 runs it with CORNER and TEMP replaced, once for each corner of the specification
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .option gmin=1e-15

@@ -1,11 +1,12 @@
 * PUMP_EN edge into 2 pF at tt 27 C: schematic, VSTORE ramped through the rising trip at 1 V/ms
 * run from the repository root with ngbehavior=hsa and the kit's combined folder in sourcepath:
 *   setcs sourcepath = ( $sourcepath $PDK_ROOT/sky130A/libs.tech/combined ) in .spiceinit
-* LIMITED=1 swaps the plain PUMP_EN inverter for one limited from the I_ref mirror, as the plan first drew it.
+* write build/runs/limited_driver.spice first with doc/runs/limited_driver.py, the driver limited from the I_ref mirror
+* as the plan first drew it
 
 .lib sky130.lib.spice tt
 .include cells/sky130/kontrip_sensor.spice
-.include doc/runs/limited_driver.spice
+.include build/runs/limited_driver.spice
 .option gmin=1e-15 reltol=1e-4
 .temp 27
 
