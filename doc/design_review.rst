@@ -2,7 +2,7 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4) and what
-we found while building the first sky130 block (B1 to B5). Each row names the failing case, its severity, the fix or
+we found while building the first sky130 block (B1 to B7). Each row names the failing case, its severity, the fix or
 the reason for none, the test or run that covers it, and its status today. A figure names the run that made it.
 
 Runs named below:
@@ -70,8 +70,8 @@ Findings of the plan's review
      - The plan's CI budget of 200 core-minutes does not fit 60 minutes on 2 cores.
      - high
      - Budget of 100 core-minutes, printed with the wall time at the end of ``.ci/run``.
-     - Covered here: ``.ci/run`` prints both. A clean clone took 10.0 minutes and 55.2 core-minutes on this
-       8-core machine. The 2-core timing was not run.
+     - Covered here: ``.ci/run`` prints both. A clean clone of commit c48c31d took 5.5 minutes and 28.5
+       core-minutes on an 8-core machine. The 2-core timing was not run.
    * - R7
      - The dc bench costs most of the budget.
      - medium

@@ -1,36 +1,32 @@
 * kits/sky130_probe.sp: device facts for kits/sky130.toml at one corner
-* kontrip probe sky130 runs it with CORNER and TEMP replaced, once for each corner of the specification
+* kontrip probe sky130 fills in the models, devices, corner and [probe] section of the kit file, once for each corner
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
+.lib {{ models }} {{ process }}
 .option gmin=1e-15
-.temp TEMP
+.temp {{ temperature }}
 
-* transconductor unit: W 1 um, L 20 um, drain at 1.5 V
-vgn gn 0 1.2
+* transconductor unit, drain at 1.5 V
+vgn gn 0 {{ nmos_vgs[1] }}
 vdn dn 0 1.5
-xn dn gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.58 as=0.58 pd=3.16 ps=3.16
+xn dn gn 0 0 {{ nmos_model }} w={{ nmos_w }} l={{ nmos_l }} ad={{ nmos.ad }} as={{ nmos.ad }} pd={{ nmos.pd }} ps={{ nmos.pd }}
 
-* stack finger: W 10 um, L 0.5 um, diode-connected, well on its source
-vsp sp 0 0.6
-xp dp dp sp sp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5.8 as=5.8 pd=21.16 ps=21.16
+* stack finger, diode-connected, well on its source
+vsp sp 0 {{ pmos_vsg[1] }}
+xp dp dp sp sp {{ pmos_model }} w={{ pmos_w }} l={{ pmos_l }} ad={{ pmos.ad }} as={{ pmos.ad }} pd={{ pmos.pd }} ps={{ pmos.pd }}
 vdp dp 0 0
 
 .control
-dc vgn 1.18 1.22 0.02
-let idn = -i(vdn)
-let nmos_id_1v18 = idn[0]
-print nmos_id_1v18
-let nmos_id_1v20 = idn[1]
-print nmos_id_1v20
-let nmos_id_1v22 = idn[2]
-print nmos_id_1v22
-dc vsp 0.55 0.65 0.05
-let idp = i(vdp)
-let pmos_id_0v55 = idp[0]
-print pmos_id_0v55
-let pmos_id_0v60 = idp[1]
-print pmos_id_0v60
-let pmos_id_0v65 = idp[2]
-print pmos_id_0v65
+{% for vgs, label in nmos_points %}
+alter vgn dc={{ vgs }}
+op
+let {{ label }} = -i(vdn)
+print {{ label }}
+{% endfor %}
+{% for vsg, label in pmos_points %}
+alter vsp dc={{ vsg }}
+op
+let {{ label }} = i(vdp)
+print {{ label }}
+{% endfor %}
 .endc
 .end

@@ -47,24 +47,24 @@ class Kit:
         return -40.0 if word == "m40" else float(word)
 
 
-def _number(table, key, where):
+def number(table, key, where):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise KitError(f"{where}: {key} must be a number")
     return float(value)
 
 
-def _device(table, where):
+def device(table, where):
     if not isinstance(table, dict) or not isinstance(table.get("model"), str):
         raise KitError(f"{where}: needs a model name")
-    device = Device(table["model"], *(_number(table, key, where) for key in ("w_min", "w_max", "l_min", "l_max")))
+    device = Device(table["model"], *(number(table, key, where) for key in ("w_min", "w_max", "l_min", "l_max")))
     if not (0 < device.w_min < device.w_max and 0 < device.l_min < device.l_max):
         raise KitError(f"{where}: the W and L ranges are empty")
     return device
 
 
-def load(name, folder="kits"):
-    """The kit named NAME from FOLDER/NAME.toml."""
+def read(name, folder="kits"):
+    """The path and parsed contents of FOLDER/NAME.toml."""
     path = Path(folder) / f"{name}.toml"
     if not path.is_file():
         raise KitError(f"unknown kit '{name}': no {path}")
@@ -74,6 +74,28 @@ def load(name, folder="kits"):
         raise KitError(f"{path}: {error}") from None
     if data.get("kit") != name:
         raise KitError(f"{path}: names kit '{data.get('kit')}', not '{name}'")
+    return path, data
+
+
+def probe_section(data, path):
+    """The [probe] devices and bias points, checked."""
+    if not isinstance(data.get("probe"), dict):
+        raise KitError(f"{path}: no [probe] section")
+    probe = dict(data["probe"])
+    for key in ("nmos_vgs", "pmos_vsg"):
+        values = probe.get(key)
+        if (not isinstance(values, list) or len(values) != 3
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values)
+                or not values[0] < values[1] < values[2]):
+            raise KitError(f"{path} [probe]: {key} needs three rising voltages")
+    for key in ("nmos_w", "nmos_l", "pmos_w", "pmos_l"):
+        probe[key] = number(probe, key, f"{path} [probe]")
+    return probe
+
+
+def load(name, folder="kits"):
+    """The kit named NAME from FOLDER/NAME.toml."""
+    path, data = read(name, folder)
     for section in ("nmos", "pmos", "mim", "rules", "probe", "corners"):
         if not isinstance(data.get(section), dict):
             raise KitError(f"{path}: no [{section}] section")
@@ -91,24 +113,16 @@ def load(name, folder="kits"):
                 raise KitError(f"{path}: corner {corner}: {key} needs three positive currents")
         corners[corner] = {key: [float(v) for v in entry[key]] for key in ("nmos_id", "pmos_id")}
 
-    mim = {key: _number(data["mim"], key, f"{path} [mim]")
+    mim = {key: number(data["mim"], key, f"{path} [mim]")
            for key in ("area_f_per_um2", "perimeter_f_per_um", "side_min", "side_max")}
     mim["model"] = data["mim"].get("model")
     if not isinstance(mim["model"], str) or not mim["model"]:
         raise KitError(f"{path} [mim]: needs a model name")
-    rules = {key: _number(data["rules"], key, f"{path} [rules]") for key in RULES}
-    probe = dict(data["probe"])
-    for key in ("nmos_vgs", "pmos_vsg"):
-        values = probe.get(key)
-        if (not isinstance(values, list) or len(values) != 3
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values)
-                or not values[0] < values[1] < values[2]):
-            raise KitError(f"{path} [probe]: {key} needs three rising voltages")
-    for key in ("nmos_w", "nmos_l", "pmos_w", "pmos_l"):
-        probe[key] = _number(probe, key, f"{path} [probe]")
+    rules = {key: number(data["rules"], key, f"{path} [rules]") for key in RULES}
+    probe = probe_section(data, path)
     typical = data.get("typical", "tt_27")
     if typical not in corners:
         raise KitError(f"{path}: typical corner {typical} has no probe data")
 
-    return Kit(name, path, str(data.get("models", "")), typical, _device(data["nmos"], f"{path} [nmos]"),
-               _device(data["pmos"], f"{path} [pmos]"), mim, rules, probe, corners)
+    return Kit(name, path, str(data.get("models", "")), typical, device(data["nmos"], f"{path} [nmos]"),
+               device(data["pmos"], f"{path} [pmos]"), mim, rules, probe, corners)

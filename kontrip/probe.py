@@ -6,35 +6,66 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import jinja2
 import pandas
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
+from . import kits, render
 from .kits import CORNERS, KitError
 
-NAMES = ("nmos_id_1v18", "nmos_id_1v20", "nmos_id_1v22", "pmos_id_0v55", "pmos_id_0v60", "pmos_id_0v65")
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 
 
-def deck_for(text, corner):
+def labels(points):
+    """Names the deck prints, three nmos then three pmos, e.g. nmos_id_1v20."""
+    return tuple(f"{kind}_id_{volts:.2f}".replace(".", "v")
+                 for kind, key in (("nmos", "nmos_vgs"), ("pmos", "pmos_vsg")) for volts in points[key])
+
+
+def kit_facts(kit_name, folder="kits"):
+    """What the probe deck takes from the kit file: models, device names, [probe] section and junctions."""
+    path, data = kits.read(kit_name, folder)
+    points = kits.probe_section(data, path)
+    if not isinstance(data.get("models"), str) or not data["models"]:
+        raise KitError(f"{path}: needs the models file")
+    diffusion_um = kits.number(data.get("rules", {}), "diffusion_um", f"{path} [rules]")
+    nmos, pmos = render.junctions({"devices": [{"kind": "nmos", "w": points["nmos_w"], "nf": 1},
+                                               {"kind": "pmos", "w": points["pmos_w"], "nf": 1}]}, diffusion_um)
+    names = labels(points)
+    return dict(points, models=data["models"], nmos=nmos, pmos=pmos,
+                nmos_model=kits.device(data.get("nmos"), f"{path} [nmos]").model,
+                pmos_model=kits.device(data.get("pmos"), f"{path} [pmos]").model,
+                nmos_points=list(zip(points["nmos_vgs"], names[:3])),
+                pmos_points=list(zip(points["pmos_vsg"], names[3:])))
+
+
+def deck_for(template, facts, corner):
+    """The probe deck of one corner."""
     process, temperature = corner.split("_")
     if "PDK_ROOT" not in os.environ:
         raise KitError("PDK_ROOT is not set")
-    return (text.replace("$PDK_ROOT", os.environ["PDK_ROOT"]).replace("CORNER", process)
-            .replace("TEMP", "-40" if temperature == "m40" else temperature))
+    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+                                     keep_trailing_newline=True)
+    try:
+        return environment.from_string(template).render(
+            facts, models=facts["models"].replace("$PDK_ROOT", os.environ["PDK_ROOT"]), process=process,
+            temperature="-40" if temperature == "m40" else temperature)
+    except jinja2.TemplateError as error:
+        raise KitError(f"probe deck: {error}") from None
 
 
-def parse(log, corner):
+def parse(log, corner, names):
     """The six probe currents of one run's output; every one must be there and positive."""
     found = {}
     for line in log.splitlines():
         match = VALUE.match(line.strip())
-        if match and match[1] in NAMES:
+        if match and match[1] in names:
             try:
                 found[match[1]] = float(match[2])
             except ValueError:
                 raise KitError(f"{corner}: {line.strip()} is not a number") from None
-    missing = [name for name in NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise KitError(f"{corner}: the probe printed no {', '.join(missing)}")
     if not all(value > 0 for value in found.values()):
@@ -42,13 +73,13 @@ def parse(log, corner):
     return found
 
 
-def run_corner(deck, corner, folder):
+def run_corner(deck, corner, folder, names):
     """One ngspice run in its own folder, with one thread."""
     run_folder = Path(folder) / corner
     run_folder.mkdir()
     (run_folder / ".spiceinit").write_text(SPICE_INIT)
     netlist = run_folder / "probe.sp"
-    netlist.write_text(deck_for(deck, corner))
+    netlist.write_text(deck)
     log = run_folder / "probe.stdout"
     with open(log, "w") as stream:
         code = NGspiceSimulator.run(netlist, ["-b"], timeout=600, stdout=stream, stderr=stream, cwd=run_folder)
@@ -56,26 +87,29 @@ def run_corner(deck, corner, folder):
     text = log.read_text() + "".join(path.read_text() for path in run_folder.glob("probe*.log"))
     if code != 0:
         raise KitError(f"{corner}: ngspice exited with {code}")
-    return parse(text, corner)
+    return parse(text, corner, names)
 
 
 def probe(kit_name, folder="kits", workers=2):
     """A table of the probe currents, one row a corner."""
+    facts = kit_facts(kit_name, folder)
     deck_path = Path(folder) / f"{kit_name}_probe.sp"
     if not deck_path.is_file():
-        raise KitError(f"unknown kit '{kit_name}': no {deck_path}")
-    deck = deck_path.read_text()
+        raise KitError(f"kit '{kit_name}' has no probe deck {deck_path}")
+    template = deck_path.read_text()
+    decks = {corner: deck_for(template, facts, corner) for corner in CORNERS}
+    names = labels(facts)
     with tempfile.TemporaryDirectory(prefix="kontrip-probe-") as scratch:
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            rows = list(pool.map(lambda corner: run_corner(deck, corner, scratch), CORNERS))
-    return pandas.DataFrame(rows, index=list(CORNERS), columns=list(NAMES))
+            rows = list(pool.map(lambda corner: run_corner(decks[corner], corner, scratch, names), CORNERS))
+    return pandas.DataFrame(rows, index=list(CORNERS), columns=list(names))
 
 
 def corners_table(frame):
     """The [corners] lines of the kit file."""
     lines = ["[corners]"]
     for corner, row in frame.iterrows():
-        nmos = ", ".join(f"{row[name]:.6e}" for name in NAMES[:3])
-        pmos = ", ".join(f"{row[name]:.6e}" for name in NAMES[3:])
+        nmos = ", ".join(f"{value:.6e}" for value in row.iloc[:3])
+        pmos = ", ".join(f"{value:.6e}" for value in row.iloc[3:])
         lines.append(f"{corner} = {{ nmos_id = [{nmos}], pmos_id = [{pmos}] }}")
     return "\n".join(lines) + "\n"

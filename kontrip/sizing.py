@@ -168,7 +168,11 @@ def centred_share(kit, request, ratio_tap):
         values = numpy.array([hysteresis_at(kit, corner, math.exp(log_share), ratio_tap) for corner in kit.corners])
         return math.log(math.sqrt(values.min() * values.max()) / centre)
 
-    return math.exp(scipy.optimize.brentq(excess, math.log(1e-4), math.log(10.0)))
+    low, high = 1e-4, 10.0
+    if excess(math.log(low)) > 0 or excess(math.log(high)) < 0:
+        raise SizingError(f"no hysteresis current between {low:g} and {high:g} of I_div centres the "
+                          f"{request['hysteresis_min_v'] * 1e3:g} to {request['hysteresis_max_v'] * 1e3:g} mV window")
+    return math.exp(scipy.optimize.brentq(excess, math.log(low), math.log(high)))
 
 
 def hysteresis_units(kit, request, ratio_tap, wl_ref):

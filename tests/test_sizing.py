@@ -32,6 +32,13 @@ def test_negative_hysteresis_unit_is_refused(design, kit, monkeypatch):
         sizing.size(design, kit)
 
 
+@pytest.mark.parametrize("window", [(2.0, 2.5), (1e-9, 2e-9)])
+def test_hysteresis_window_out_of_reach_is_refused(design, kit, window):
+    request = dict(design, hysteresis_min_v=window[0], hysteresis_max_v=window[1])
+    with pytest.raises(sizing.SizingError, match="no hysteresis current"):
+        sizing.size(request, kit)
+
+
 # REAL REQUEST
 
 def test_real_request_chooses_two_of_five(report):
