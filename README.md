@@ -41,7 +41,7 @@ everything that failed stands in `signoff/pending`.
 1. `designs/sensor_3v0.toml` holds the request: target, reference, hysteresis window, reference current, PUMP_EN
    load and the stack bounds.
 2. `kits/sky130.toml` holds device names, each model's W and L range, MIM density and a few probe currents per
-   corner. `kontrip probe sky130` prints that table again from `kits/sky130_probe.sp`.
+   corner. `kontrip probe sky130` fills `kits/sky130_probe.sp` from the `[probe]` section and prints that table again.
 3. `kontrip size designs/sensor_3v0.toml` compares the taps, sizes the block and writes
    `cells/sky130/kontrip_sensor.json`, `kontrip_sensor.spice` and `bench_params.spice`. These are generated and
    committed. Edit the request or the kit, never the cells.
