@@ -195,4 +195,4 @@ Found while building
      - low
      - None yet. At ss_m40 a rerun with iteration limits raised (itl1 500, itl2 200) halved the fallbacks (33 to 16)
        and gave the same figures to the last digit, so the figures stand.
-     - The rerun of the first sign-off run's ss_m40 deck. Open as a note.
+     - The rerun of the first sign-off run's ss_m40 deck. Listed as ``kontrip:dc-op-fallback``.
