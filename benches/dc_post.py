@@ -19,7 +19,7 @@ class SweepError(Exception):
     pass
 
 
-def read_sweep(path):
+def read_sweep(path, columns=COLUMNS):
     """Rows of one wrdata file as dicts keyed by vector name."""
     path = Path(path)
     if not path.is_file():
@@ -28,7 +28,7 @@ def read_sweep(path):
     if not lines:
         raise SweepError(f"{path}: empty")
     header, rows = lines[0], []
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise SweepError(f"{path}: no column {', '.join(missing)}")
     for number, words in enumerate(lines[1:], start=2):

@@ -1,4 +1,4 @@
-"""kontrip size REQUEST [--kit KIT] [--cells FOLDER] and kontrip probe KIT"""
+"""kontrip size REQUEST, kontrip probe KIT, kontrip trim KIT and kontrip ratio KIT NETLIST"""
 
 import argparse
 import hashlib
@@ -8,7 +8,10 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import kits, render, sizing
+from . import kits, render, sizing, tapnet, trim
+
+
+WIRING = "cells/{kit}/tap_wiring.toml"
 
 
 def digest(path):
@@ -39,12 +42,17 @@ def size_command(args, out):
     files = {}
     for name in names:
         kit = kits.load(kits_name := sizing.check_kit_name(name), args.kits)
-        report = sizing.size(request, kit)
+        wiring_path = Path(args.wiring.format(kit=kits_name))
+        wiring = tapnet.read_feedback(wiring_path)
+        report = sizing.size(request, kit, wiring, args.workers)
         report["generator"] = "kontrip size"
         report["inputs"] = {str(args.request): digest(args.request), str(kit.path): digest(kit.path)}
+        if wiring is not None:
+            report["inputs"][str(wiring_path)] = digest(wiring_path)
         chosen = next(row for row in report["taps"] if row["n"] == report["tap"]["n"] and row["k"] == report["tap"]["k"])
         out.write(f"{kits_name}: ")
         sizing.print_taps(report["taps"], chosen, out)
+        sizing.print_network(report, out)
         folder = Path(args.cells) / kits_name
         files[folder / "kontrip_sensor.json"] = json.dumps(report, indent=1) + "\n"
         files[folder / "kontrip_sensor.spice"] = render.netlist(report, kit.rules["diffusion_um"])
@@ -59,6 +67,14 @@ def probe_command(args, out):
     out.write(probe.corners_table(probe.probe(sizing.check_kit_name(args.kit), args.kits, args.workers)))
 
 
+def trim_command(args, out):
+    trim.trim(args.request, args.kit, out, args.kits, args.workers)
+
+
+def ratio_command(args, out):
+    trim.ratio_command(args.kit, args.netlist, out, args.kits, args.request, args.workers, args.passive)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kontrip")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,13 +83,28 @@ def main(argv=None):
     size.add_argument("--kit", help="size this kit only")
     size.add_argument("--kits", default="kits", help="folder of kit files")
     size.add_argument("--cells", default="cells", help="folder to write into")
+    size.add_argument("--wiring", default=WIRING, help="extracted wiring of the tap network, written by kontrip trim")
+    size.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     probe = commands.add_parser("probe", help="print the probe currents of a kit at every corner")
     probe.add_argument("kit")
     probe.add_argument("--kits", default="kits", help="folder of kit files and probe decks")
     probe.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    trimming = commands.add_parser("trim", help="size, draw, extract and measure the tap ratio, at most three passes")
+    trimming.add_argument("kit")
+    trimming.add_argument("--request", default="designs/sensor_3v0.toml")
+    trimming.add_argument("--kits", default="kits", help="folder of kit files")
+    trimming.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    ratio = commands.add_parser("ratio", help="print the fast tap ratio of a netlist of the cell at every corner")
+    ratio.add_argument("kit")
+    ratio.add_argument("netlist")
+    ratio.add_argument("--request", default="designs/sensor_3v0.toml")
+    ratio.add_argument("--kits", default="kits", help="folder of kit files")
+    ratio.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    ratio.add_argument("--passive", help="passives at every corner (nom, low or high) in place of the kit's pairing")
     args = parser.parse_args(argv)
     try:
-        {"size": size_command, "probe": probe_command}[args.command](args, sys.stdout)
+        {"size": size_command, "probe": probe_command, "trim": trim_command,
+         "ratio": ratio_command}[args.command](args, sys.stdout)
     except (sizing.SizingError, kits.KitError, OSError) as error:
         print(f"kontrip: {error}", file=sys.stderr)
         return 1

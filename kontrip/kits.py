@@ -7,7 +7,9 @@ from pathlib import Path
 
 RULES = ("diffusion_um", "junction_leakage_a", "gate_f_per_um2", "junction_f_per_um2", "nwell_f_per_um2",
          "nwell_margin_um", "wiring_f")
-CORNERS = tuple(f"{process}_{temp}" for process in ("tt", "ss", "ff", "sf", "fs") for temp in ("m40", "27", "85"))
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CORNERS = tuple(f"{process}_{temp}" for process in PROCESSES for temp in ("m40", "27", "85"))
+PASSIVES = ("nom", "low", "high")
 
 
 class KitError(Exception):
@@ -41,10 +43,15 @@ class Kit:
     rules: dict
     probe: dict
     corners: dict
+    corner_deck: Path
+    passive: dict
 
     def temperature(self, corner):
         word = corner.split("_")[1]
         return -40.0 if word == "m40" else float(word)
+
+    def process(self, corner):
+        return corner.split("_")[0]
 
 
 def number(table, key, where):
@@ -114,7 +121,7 @@ def load(name, folder="kits"):
         corners[corner] = {key: [float(v) for v in entry[key]] for key in ("nmos_id", "pmos_id")}
 
     mim = {key: number(data["mim"], key, f"{path} [mim]")
-           for key in ("area_f_per_um2", "perimeter_f_per_um", "side_min", "side_max")}
+           for key in ("ca_f_per_um2", "dw_um", "side_min", "side_max")}
     mim["model"] = data["mim"].get("model")
     if not isinstance(mim["model"], str) or not mim["model"]:
         raise KitError(f"{path} [mim]: needs a model name")
@@ -124,5 +131,13 @@ def load(name, folder="kits"):
     if typical not in corners:
         raise KitError(f"{path}: typical corner {typical} has no probe data")
 
+    deck = data.get("corner_deck")
+    if not isinstance(deck, str) or not (path.parent / deck).is_file():
+        raise KitError(f"{path}: corner_deck must name a corner header beside the kit file")
+    passive = data.get("passive")
+    if not isinstance(passive, dict) or set(passive) != set(PROCESSES) or not set(passive.values()) <= set(PASSIVES):
+        raise KitError(f"{path}: [passive] must pair each of {', '.join(PROCESSES)} with one of "
+                       f"{', '.join(PASSIVES)}")
+
     return Kit(name, path, str(data.get("models", "")), typical, device(data["nmos"], f"{path} [nmos]"),
-               device(data["pmos"], f"{path} [pmos]"), mim, rules, probe, corners)
+               device(data["pmos"], f"{path} [pmos]"), mim, rules, probe, corners, path.parent / deck, dict(passive))

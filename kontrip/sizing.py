@@ -12,12 +12,16 @@ from pathlib import Path
 import numpy
 import scipy.optimize
 
-from . import paper
+from . import paper, render, spice, tapnet
 from .kits import KitError
 
 SQUARE_LAW = 2.0
 # mirror devices of W = L = 20 um keep the mirror's share of the trip spread small beside the stack's
 MIRROR_SIDE_UM = 20.0
+# width of the compensation MOS in the first parts run, scaled afterwards
+COMP_TRIAL_W_UM = 10.0
+MIM_LABELS = ("top MIM", "bottom MIM", "C_lpf")
+COMP_LABEL = "compensation MOS"
 
 
 class SizingError(Exception):
@@ -27,7 +31,8 @@ class SizingError(Exception):
 # REQUEST
 
 REQUEST_NUMBERS = ("target_v", "vref_v", "hysteresis_min_v", "hysteresis_max_v", "iref_a", "load_f",
-                   "stack_current_max_a", "stack_leakage_ratio", "lpf_corner_hz")
+                   "stack_current_max_a", "stack_leakage_ratio", "lpf_corner_hz", "tap_ratio_tolerance",
+                   "tap_ratio_cold_tolerance")
 
 
 def load_request(path):
@@ -194,11 +199,16 @@ def hysteresis_units(kit, request, ratio_tap, wl_ref):
 
 # CAPACITORS
 
+def mim_value(kit, side):
+    """Capacitance of one square MIM at nominal passives, as the model computes it."""
+    return kit.mim["ca_f_per_um2"] * (side + kit.mim["dw_um"]) ** 2
+
+
 def mim_split(kit, capacitance, name):
     """Equal square MIM capacitors that make CAPACITANCE, each no larger than the kit allows."""
     mim = kit.mim
     def value(side):
-        return mim["area_f_per_um2"] * side * side + mim["perimeter_f_per_um"] * 4 * side
+        return mim_value(kit, side)
     if capacitance < value(mim["side_min"]):
         raise SizingError(f"{name}: {capacitance * 1e15:.1f} fF is below the smallest MIM capacitor")
     count = math.ceil(capacitance / value(mim["side_max"]))
@@ -209,8 +219,12 @@ def mim_split(kit, capacitance, name):
 
 # WHOLE BLOCK
 
-def size(request, kit):
-    """The sizing report of one kit: every device, every prediction."""
+def size(request, kit, wiring=None, workers=2):
+    """The sizing report of one kit: every device, every prediction.
+
+    WIRING is the extracted wiring on the tap network from the trim's feedback file, or None before the first
+    extraction, when the kit's wiring estimate stands in.
+    """
     target, vref = request["target_v"], request["vref_v"]
     typical = nmos_fit(kit, kit.typical)
     lpf_devices = 1
@@ -308,6 +322,11 @@ def size(request, kit):
     caps("CB", "tap_bottom", bottom_caps, "tap", "VSS")
     caps("CL", "lpf", lpf_caps, "gate_div", "VSS")
 
+    # tap network from its simulated parts
+    mos("MC", "tap_comp", "pmos", COMP_TRIAL_W_UM, kit.pmos.l_max, 1, "tap", "VSTORE", "tap", "tap")
+    tap_info = {"n": stack_count, "k": k, "ratio": ratio_tap}
+    network = tap_network(kit, request, devices, wiring, tap_info, stack, workers)
+
     # predictions
     corners = {}
     for corner in kit.corners:
@@ -330,14 +349,114 @@ def size(request, kit):
                            "div_unit_w": round(div_w, 3), "unit_l": unit_l},
         "hysteresis": hysteresis,
         "lpf": {"devices": lpf_devices, "r_ohm": r_lpf, "c_f": lpf_caps["total_f"]},
-        "tap_network": {"top_f": top_caps["total_f"], "bottom_mim_f": bottom_caps["total_f"],
-                        "lpf_f": lpf_caps["total_f"], "stray_f": stray_f,
-                        "fast_ratio": top_caps["total_f"] / (top_caps["total_f"] + bottom_caps["total_f"]
-                                                             + lpf_caps["total_f"] + stray_f)},
+        "tap_network": network,
         "prediction": {"trip_rise_v": corners[kit.typical]["trip_rise_v"], "corners": corners},
         "bench": {"trip_pred": corners[kit.typical]["trip_rise_v"], "tap_ratio": ratio_tap, "cload": request["load_f"]},
         "devices": devices,
     }
+
+
+# TAP NETWORK
+
+def significant(value):
+    return float(f"{value:.6g}")
+
+
+def parts_runs(kit, request, devices, wiring, ratio, workers):
+    """The parts table and hand-summed ratio of every corner."""
+    target = request["target_v"]
+    parts = tapnet.part_devices(devices)
+    jobs = {corner: tapnet.parts_deck(spice.corner_header(kit, corner), parts, target, ratio,
+                                      kit.rules["diffusion_um"]) for corner in kit.corners}
+    results = spice.run_all(jobs, workers)
+    return {corner: tapnet.hand_sums(results[corner], list(parts), wiring, devices, target, ratio,
+                                     kit.rules["wiring_f"]) for corner in kit.corners}
+
+
+def tap_network(kit, request, devices, wiring, tap, stack, workers):
+    """Size the compensation MOS and the bottom MIM in DEVICES, then compare the hand sum with the cell."""
+    target, ratio, k, count = request["target_v"], tap["ratio"], tap["k"], tap["n"]
+    share = k / (count - k)
+    comp = next(d for d in devices if d["role"] == "tap_comp")
+    bottoms = [d for d in devices if d["role"] == "tap_bottom"]
+    first = parts_runs(kit, request, devices, wiring, ratio, workers)
+    total_f = sum(v[0] + v[1] for label, v in first[kit.typical][0].items() if label != "stack")
+    opened = tapnet.open_corners(kit, stack["fingers"], count, k, total_f, target, stack_finger_current)
+    # the stack conducts at warm corners, so the shares are taken where it is open
+    reference = next((c for c in opened if kit.process(c) == kit.process(kit.typical)), (opened or [kit.typical])[0])
+
+    # Non-MIM parts divide k : (N - k) like the MIMs, so a MIM corner moves both sides alike
+    table = first[reference][0]
+    comp_top, comp_bottom = table[COMP_LABEL]
+    top = sum(v[0] for label, v in table.items() if label not in MIM_LABELS and label != COMP_LABEL)
+    bottom = sum(v[1] for label, v in table.items() if label not in MIM_LABELS and label != COMP_LABEL)
+    gain = comp_top - share * comp_bottom
+    if gain <= 0:
+        raise SizingError("the compensation MOS adds no capacitance towards VSTORE")
+    scale = (share * bottom - top) / gain
+    comp_w = round(scale * comp["w"], 2)
+    if comp_w < kit.pmos.w_min:
+        devices.remove(comp)
+        scale = 0.0
+    else:
+        kit.pmos.check("MC", comp_w, comp["l"])
+        scale = comp_w / comp["w"]
+        comp["w"] = comp_w
+
+    # Bottom MIM side that centres the open corners on k/N
+    side_now, dw = bottoms[0]["w"], kit.mim["dw_um"]
+    sides = []
+    for corner in opened or [kit.typical]:
+        parts = first[corner][0]
+        tops = sum(v[0] * (scale if label == COMP_LABEL else 1) for label, v in parts.items())
+        others = sum(v[1] * (scale if label == COMP_LABEL else 1) for label, v in parts.items()
+                     if label != "bottom MIM")
+        wanted = tops / share - others
+        if wanted <= 0:
+            raise SizingError("C_lpf and the other parts exceed the bottom of the tap network")
+        sides.append((side_now + dw) * math.sqrt(wanted / parts["bottom MIM"][1]) - dw)
+    side = round((min(sides) + max(sides)) / 2, 2)
+    if not kit.mim["side_min"] <= side <= kit.mim["side_max"]:
+        raise SizingError(f"C_bottom: a side of {side:.2f} um lies outside the kit's "
+                          f"{kit.mim['side_min']:g} to {kit.mim['side_max']:g} um")
+    for device in bottoms:
+        device["w"] = device["l"] = side
+
+    # Hand sum and simulated cell at every corner
+    final = parts_runs(kit, request, devices, wiring, ratio, workers)
+    netlist = render.netlist({"kit": kit.name, "request": request["name"], "devices": devices},
+                             kit.rules["diffusion_um"])
+    simulated = tapnet.cell_ratios(kit, netlist, target, request["vref_v"], request["load_f"], list(kit.corners),
+                                   workers)
+    return {
+        "reference": reference,
+        "wiring": "extracted" if wiring is not None else "kit estimate",
+        "compensation_w_um": comp_w if scale else 0.0,
+        "bottom_side_um": side,
+        "open_corners": opened,
+        "parts": {label: {"top_f": significant(v[0]), "bottom_f": significant(v[1])}
+                  for label, v in final[reference][0].items()},
+        "corners": {corner: {"designed": significant(final[corner][1]),
+                             "hand": significant(tapnet.ratio_of(final[corner][0], wiring=False)),
+                             "simulated": significant(simulated[corner]), "open": corner in opened}
+                    for corner in kit.corners},
+    }
+
+
+def print_network(report, out):
+    network = report["tap_network"]
+    out.write(f"tap network at {network['reference']}, charge shares at the target on a 1 V/ms ramp from 0 V "
+              f"(wiring: {network['wiring']})\n")
+    out.write(f"{'part':<18} {'top fF':>9} {'bottom fF':>10}\n")
+    for label, part in network["parts"].items():
+        out.write(f"{label:<18} {part['top_f'] * 1e15:9.2f} {part['bottom_f'] * 1e15:10.2f}\n")
+    out.write(f"fast tap ratio against k/N = {report['tap']['ratio']:.4f}: the devices' hand sum beside the "
+              f"simulated schematic, and the design with its wiring\n")
+    out.write(f"{'corner':<8} {'hand':>8} {'cell':>8} {'diff %':>7} {'wired':>8}  stack\n")
+    for corner, row in network["corners"].items():
+        diff = (row["hand"] / row["simulated"] - 1) * 100
+        out.write(f"{corner:<8} {row['hand']:8.5f} {row['simulated']:8.5f} {diff:7.3f} {row['designed']:8.5f}  "
+                  f"{'open' if row['open'] else 'settles'}\n")
 
 
 def check_kit_name(name):

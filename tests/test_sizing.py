@@ -94,22 +94,32 @@ def test_every_mim_inside_the_kit_range(report, kit):
             assert device["l"] == device["w"], device["name"]
 
 
-def test_tap_network_divides_k_to_n_minus_k(report):
-    network, tap = report["tap_network"], report["tap"]
-    bottom = network["bottom_mim_f"] + network["lpf_f"] + network["stray_f"]
-    assert network["top_f"] / bottom == pytest.approx(tap["k"] / (tap["n"] - tap["k"]), rel=0.005)
-    assert network["fast_ratio"] == pytest.approx(tap["ratio"], rel=0.005)
+def test_designed_ratio_holds_at_every_corner(report):
+    ratio = report["tap"]["ratio"]
+    for corner, row in report["tap_network"]["corners"].items():
+        assert row["designed"] == pytest.approx(ratio, rel=0.005), corner
 
 
-def test_tap_network_matches_the_capacitors(report, kit):
-    def total(role):
-        sides = [device["w"] for device in report["devices"] if device["role"] == role]
-        return sum(kit.mim["area_f_per_um2"] * side ** 2 + kit.mim["perimeter_f_per_um"] * 4 * side for side in sides)
+def test_open_corners_are_the_cold_slow_stacks(report):
+    assert set(report["tap_network"]["open_corners"]) == {"tt_m40", "ss_m40", "sf_m40"}
 
-    network = report["tap_network"]
-    assert total("tap_top") == pytest.approx(network["top_f"], rel=1e-9)
-    assert total("tap_bottom") == pytest.approx(network["bottom_mim_f"], rel=1e-9)
-    assert total("lpf") == pytest.approx(network["lpf_f"], rel=1e-9)
+
+def test_mims_match_the_model_formula(report, kit):
+    top = [device["w"] for device in report["devices"] if device["role"] == "tap_top"]
+    # 2 fF/um2 on (w + 0.15 um) squared, the model's nominal figures
+    assert sizing.mim_value(kit, top[0]) == pytest.approx(2e-15 * (top[0] + 0.15) ** 2, rel=1e-12)
+    parts = report["tap_network"]["parts"]
+    simulated = parts["top MIM"]["top_f"]
+    assert simulated == pytest.approx(len(top) * sizing.mim_value(kit, top[0]), rel=1e-3)
+
+
+def test_compensation_balances_the_non_mim_parts(report):
+    parts = report["tap_network"]["parts"]
+    tap = report["tap"]
+    others = [value for label, value in parts.items() if label not in sizing.MIM_LABELS]
+    top = sum(value["top_f"] for value in others)
+    bottom = sum(value["bottom_f"] for value in others)
+    assert top / bottom == pytest.approx(tap["k"] / (tap["n"] - tap["k"]), rel=0.05)
 
 
 def test_typical_prediction_lands_on_target(report, design):

@@ -18,6 +18,7 @@ namespace eval kontrip {
     variable exit_offset 0.65
     variable ring_diff 0.29
     variable ring_clear 0.5
+    variable well_edge 0.475
     variable row_gap 0.35
     variable hv_well_gap 2.2
     variable cap_gap 1.6
@@ -227,6 +228,36 @@ proc kontrip::make_cap {cell w l} {
     return [list $plate $bounds]
 }
 
+# Cells for devices that each sit in a separate well inside its tie. The result holds the
+# cells, their guard rings and their finger shapes.
+proc kontrip::well_cells {top devices} {
+    set cells {}
+    set rings {}
+    set shapes {}
+    foreach d $devices {
+        set cell "${top}_[string tolower [dict get $d name]]"
+        lappend rings [make_mos $cell [dict get $d model] [dict get $d w] [dict get $d l] [dict get $d nf] \
+            {guard 1 viagl 100 viagr 100}]
+        lappend shapes [mos_shape [dict get $d model] [dict get $d w] [dict get $d l] [dict get $d nf]]
+        lappend cells $cell
+    }
+    return [list $cells $rings $shapes]
+}
+
+# Inner size of a substrate ring around a row of guarded wells, with room for the jogs between them.
+# A well reaches well_edge beyond the centre line of its tie.
+proc kontrip::well_row {rings} {
+    variable hv_well_gap
+    variable well_edge
+    set width [expr {2 * 0.6 + ([llength $rings] - 1) * $hv_well_gap}]
+    set height 0
+    foreach ring $rings {
+        set width [expr {$width + [lindex $ring 2] - [lindex $ring 0] + 2 * $well_edge}]
+        set height [expr {max($height, [lindex $ring 3] - [lindex $ring 1])}]
+    }
+    return [list $width [expr {$height + 2 * ($well_edge + 0.6)}]]
+}
+
 # Guard ring centred on the origin, a substrate tap for kind p and a well tap for kind n.
 # A hollow ring keeps its substrate marker off the inside, where it would paint over the wells of
 # the devices it encloses once the block is flattened.
@@ -305,6 +336,19 @@ proc kontrip::mos_exits {shape x y direction} {
 proc kontrip::footprint {shape} {
     variable exit_offset
     return [expr {2.0 * ([lindex [dict get $shape columns] end] + $exit_offset + 0.16)}]
+}
+
+# Drop onto the supply track right of a plate's strip, clear of other risers, or "" where none fits
+proc kontrip::supply_drop {strip_x blockers} {
+    for {set offset 0.45} {$offset <= 1.2} {set offset [expr {$offset + 0.05}]} {
+        set candidate [expr {$strip_x + $offset}]
+        set clear 1
+        foreach b $blockers {
+            if {abs($candidate - $b) < 0.5} {set clear 0}
+        }
+        if {$clear} {return $candidate}
+    }
+    return ""
 }
 
 # CIRCUIT ANALYSIS
@@ -423,6 +467,7 @@ proc kontrip::build {json_path gds_path} {
     variable track_pitch
     variable ring_diff
     variable ring_clear
+    variable well_edge
     variable row_gap
     variable hv_well_gap
     variable cap_gap
@@ -438,6 +483,7 @@ proc kontrip::build {json_path gds_path} {
 
     # SORT DEVICES BY ROLE
     set stack {}
+    set tap_comp {}
     set matched {}
     set lpf {}
     set logic_p {}
@@ -450,6 +496,8 @@ proc kontrip::build {json_path gds_path} {
             lappend caps $d
         } elseif {$role eq "stack"} {
             lappend stack $d
+        } elseif {$role eq "tap_comp"} {
+            lappend tap_comp $d
         } elseif {$role in {ref div hyst}} {
             dict lappend matched $role $d
         } elseif {$role eq "lpf"} {
@@ -484,6 +532,12 @@ proc kontrip::build {json_path gds_path} {
         if {[pin $d d] in $labels} {set tap_net [pin $d d]}
     }
     if {$tap_net eq ""} {error "no labelled node between two stack devices"}
+    foreach d $tap_comp {
+        if {[dict get $d kind] ne "pmos" || [pin $d g] ne $supply
+            || [lsort -unique [list [pin $d d] [pin $d s] [pin $d b]]] ne [list $tap_net]} {
+            error "[dict get $d name] must be a pmos with its gate on $supply and its other pins on $tap_net"
+        }
+    }
 
     load $top -silent
 
@@ -521,17 +575,9 @@ proc kontrip::build {json_path gds_path} {
     set lpf_shape [mos_shape [dict get $lpf model] [dict get $lpf w] [dict get $lpf l] [dict get $lpf nf]]
     if {[dict get $lpf nf] != 1} {error "the lpf transistor must have one finger"}
 
-    # STACK CELLS
-    set stack_shapes {}
-    set stack_rings {}
-    set stack_cells {}
-    foreach d $stack {
-        set cell "${top}_[string tolower [dict get $d name]]"
-        lappend stack_rings [make_mos $cell [dict get $d model] [dict get $d w] [dict get $d l] [dict get $d nf] \
-            {guard 1 viagl 100 viagr 100}]
-        lappend stack_shapes [mos_shape [dict get $d model] [dict get $d w] [dict get $d l] [dict get $d nf]]
-        lappend stack_cells $cell
-    }
+    # STACK AND TAP COMPENSATION CELLS
+    lassign [well_cells $top $stack] stack_cells stack_rings stack_shapes
+    lassign [well_cells $top $tap_comp] comp_cells comp_rings comp_shapes
 
     # LOGIC CELLS
     # The diode sits in the middle of the devices that share its gate
@@ -679,24 +725,25 @@ proc kontrip::build {json_path gds_path} {
     foreach ring $stack_rings {
         lappend well_half [expr {([lindex $ring 2] - [lindex $ring 0]) / 2.0}]
     }
-    set stack_height 0
-    foreach ring $stack_rings {
-        set stack_height [expr {max($stack_height, [lindex $ring 3] - [lindex $ring 1])}]
-    }
-    # Outer substrate ring around the wells, with room for the series jogs
-    set well_edge 0.475
-    set stack_inner_w [expr {2 * 0.6}]
-    foreach half $well_half {
-        set stack_inner_w [expr {$stack_inner_w + 2 * ($half + $well_edge)}]
-    }
-    set stack_inner_w [expr {$stack_inner_w + ([llength $stack] - 1) * $hv_well_gap}]
-    set stack_inner_h [expr {$stack_height + 2 * ($well_edge + 0.6)}]
+    # Outer substrate ring around the wells
+    lassign [well_row $stack_rings] stack_inner_w stack_inner_h
     set stack_ring_y [expr {$stack_bottom + $ring_diff + $stack_inner_h / 2.0}]
     set stack_ring_x [expr {$stack_left + $ring_diff + $stack_inner_w / 2.0}]
     set stack_top [expr {$stack_ring_y + $stack_inner_h / 2.0 + $ring_diff}]
-    if {$stack_top + 0.6 > [dict get $p_tracks [lindex $p_nets 0]]} {
-        # A tall stack pushes the middle channel up
-        set shift [expr {$stack_top + 0.8 - [dict get $p_tracks [lindex $p_nets 0]]}]
+    set block_top $stack_top
+
+    # The tap compensation row sits in a second substrate ring on top of the stack's. The rings
+    # stand apart by what keeps the wells on either side at the well gap.
+    if {[llength $tap_comp] > 0} {
+        lassign [well_row $comp_rings] comp_inner_w comp_inner_h
+        set comp_bottom [expr {$stack_top + $hv_well_gap - 2 * (0.6 + $ring_diff)}]
+        set comp_ring_x [expr {$stack_left + $ring_diff + $comp_inner_w / 2.0}]
+        set comp_ring_y [expr {$comp_bottom + $ring_diff + $comp_inner_h / 2.0}]
+        set block_top [expr {$comp_ring_y + $comp_inner_h / 2.0 + $ring_diff}]
+    }
+    if {$block_top + 0.6 > [dict get $p_tracks [lindex $p_nets 0]]} {
+        # A tall stack or compensation row pushes the middle channel up
+        set shift [expr {$block_top + 0.8 - [dict get $p_tracks [lindex $p_nets 0]]}]
         dict for {net y} $p_tracks {dict set p_tracks $net [expr {$y + $shift}]}
         set middle_top [expr {$middle_top + $shift}]
     }
@@ -779,6 +826,50 @@ proc kontrip::build {json_path gds_path} {
     via1 $tie_x $stack_ring_bottom
     vwire m2 $tie_x $rail_y $stack_ring_bottom $m2_width
     via2 $tie_x $rail_y
+
+    # TAP COMPENSATION
+    # Drains, sources and well ties share one strap across the tap riser, and each gate rises
+    # to the supply track
+    if {[llength $tap_comp] > 0} {
+        make_ring ${top}_tap_comp_ring p $comp_inner_w $comp_inner_h 1
+        place ${top}_tap_comp_ring $comp_ring_x $comp_ring_y
+        set stack_right [expr {max($stack_right, $comp_ring_x + $comp_inner_w / 2.0 + $ring_diff)}]
+        set x [expr {$stack_left + $ring_diff + 0.6}]
+        set strap_xs [list $tap_x]
+        foreach cell $comp_cells shape $comp_shapes ring $comp_rings {
+            set half [expr {([lindex $ring 2] - [lindex $ring 0]) / 2.0}]
+            set cx [expr {$x + $well_edge + $half}]
+            set cy $comp_ring_y
+            place $cell $cx $cy
+            set columns [dict get $shape columns]
+            set first [expr {$cx + [lindex $columns 0]}]
+            set last [expr {$cx + [lindex $columns end]}]
+            set gate_y [expr {$cy + [dict get $shape gate_y]}]
+            foreach column $columns {
+                via1 [expr {$cx + $column}] $cy
+            }
+            foreach side {0 2} {
+                via1 [expr {$cx + [lindex $ring $side]}] $cy
+                lappend strap_xs [expr {$cx + [lindex $ring $side]}]
+            }
+
+            # The gate leaves from whichever end keeps clear of the tap riser
+            hwire m1 $first $last $gate_y 0.23
+            set rise [expr {abs($first - $tap_x) < 0.8 ? $last : $first}]
+            via1 $rise $gate_y 0.13
+            vwire m2 $rise $gate_y [dict get $p_tracks $supply] $m2_width
+            via1 $rise [dict get $p_tracks $supply]
+            set x [expr {$cx + $half + $well_edge + $hv_well_gap}]
+        }
+        hwire m2 [tcl::mathfunc::min {*}$strap_xs] [tcl::mathfunc::max {*}$strap_xs] $comp_ring_y $m2_width
+
+        # Ring tie to the stack's ring, which holds the ground tie
+        set stack_ring_top [expr {$stack_ring_y + ($stack_inner_h + $ring_diff) / 2.0}]
+        set comp_ring_bottom [expr {$comp_ring_y - ($comp_inner_h + $ring_diff) / 2.0}]
+        mcon $tie_x $stack_ring_top
+        mcon $tie_x $comp_ring_bottom
+        vwire m1 $tie_x $stack_ring_top $comp_ring_bottom $m1_width
+    }
 
     # ARRAY
     set array_bottom [expr {$middle_top + 0.8}]
@@ -1016,6 +1107,14 @@ proc kontrip::build {json_path gds_path} {
         set row_y [expr {$base + $row_height / 2.0}]
         foreach d $row {
             lassign [dict get $cap_cells [dict get $d name]] cell plate bounds
+            if {$side > 0 && [pin $d bottom] eq $supply} {
+                # Slide the plate right until its supply drop clears every riser
+                for {set try 0} {$try < 12} {incr try} {
+                    set strip [expr {$x - [lindex $bounds 0] + [lindex $plate 2]}]
+                    if {[supply_drop $strip $blockers] ne ""} break
+                    set x [expr {$x + 0.25}]
+                }
+            }
             set ox [expr {$x - [lindex $bounds 0]}]
             set oy [expr {$row_y - ([lindex $plate 1] + [lindex $plate 3]) / 2.0}]
             place $cell $ox $oy
@@ -1038,19 +1137,7 @@ proc kontrip::build {json_path gds_path} {
                 if {$supply_y < $plate_bottom + 0.5 || $supply_y > $plate_top - 0.5} {
                     error "capacitor [dict get $d name] does not cover the $supply track"
                 }
-                # Drop onto the supply track clear of other risers
-                set drop ""
-                for {set offset 0.45} {$offset <= 1.2} {set offset [expr {$offset + 0.05}]} {
-                    set candidate [expr {$strip_x + $offset}]
-                    set clear 1
-                    foreach b $blockers {
-                        if {abs($candidate - $b) < 0.5} {set clear 0}
-                    }
-                    if {$clear} {
-                        set drop $candidate
-                        break
-                    }
-                }
+                set drop [supply_drop $strip_x $blockers]
                 if {$drop eq ""} {error "no room to join capacitor [dict get $d name] to $supply"}
                 via1 $drop $supply_y
                 via2 $drop $supply_y

@@ -1,0 +1,90 @@
+"""Slow-ramp trips against the dc sweep, and the fast-ramp trip and tap ratio, from what benches/confirm.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dc_post  # noqa: E402
+from dc_post import SweepError  # noqa: E402
+
+COLUMNS = ("v(vstore)", "v(pump_en)", "v(xdut.tap)", "v(ratio)")
+# PUMP_EN follows VSTORE from about 1 V, so crossings below the dc bench's start are the start-up
+ENABLED_FROM_V = 1.5
+# a missing crossing reports the ramp's top, which fails every row of this bench
+RAMP_TOP_V = 3.3
+SLOW_END_V = 2.7
+
+
+def crossings(rows, falling):
+    """VSTORE at every crossing of PUMP_EN through VSTORE/2 in the given sense, above ENABLED_FROM_V."""
+    found = []
+    for index, (before, after) in enumerate(zip(rows, rows[1:])):
+        a = before["v(pump_en)"] - before["v(vstore)"] / 2
+        b = after["v(pump_en)"] - after["v(vstore)"] / 2
+        if (falling and a > 0 >= b) or (not falling and a < 0 <= b):
+            share = a / (a - b)
+            vstore = before["v(vstore)"] + share * (after["v(vstore)"] - before["v(vstore)"])
+            if vstore >= ENABLED_FROM_V:
+                found.append((vstore, index))
+    return found
+
+
+def split_at_peak(rows):
+    """The rising and falling parts of a ramp, at its highest VSTORE."""
+    peak = max(range(len(rows)), key=lambda index: rows[index]["v(vstore)"])
+    return rows[:peak + 1], rows[peak:]
+
+
+def worst_offset(found, reference):
+    """Largest distance of the crossings from the dc trip, or the failing value where either is missing."""
+    if not found or reference is None:
+        return RAMP_TOP_V
+    return max(abs(vstore - reference) for vstore, _ in found)
+
+
+def figures(rise, fall, slow, fast):
+    dc_rise = dc_post.last_crossing(rise, falling=True)
+    dc_fall = dc_post.last_crossing(fall, falling=False)
+
+    up, down = split_at_peak(slow)
+    d_rise = worst_offset(crossings(up, falling=True), dc_rise)
+    d_fall = worst_offset(crossings(down, falling=False), dc_fall)
+
+    # The fast trip is the first drop of PUMP_EN, and the tap ratio is read on the sample before it
+    first = crossings(fast, falling=True)
+    if first:
+        trip_fast, index = first[0]
+    else:
+        trip_fast, index = RAMP_TOP_V, len(fast) - 1
+    row = fast[index]
+    tap_fast = row["v(xdut.tap)"] / row["v(vstore)"]
+    tap_error = abs(tap_fast / row["v(ratio)"] - 1)
+    return {"d_rise": d_rise, "d_fall": d_fall, "trip_fast": trip_fast, "tap_fast": tap_fast,
+            "tap_error": tap_error, "fast_edges": len(first)}
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        rise = dc_post.read_direction(folder, dc_post.RISE)
+        fall = dc_post.read_direction(folder, dc_post.FALL)
+        slow = dc_post.read_sweep(folder / "confirm_slow.txt", COLUMNS)
+        fast = dc_post.read_sweep(folder / "confirm_fast.txt", COLUMNS)
+        for name, rows in (("confirm_slow.txt", slow), ("confirm_fast.txt", fast)):
+            if max(row["v(vstore)"] for row in rows) < RAMP_TOP_V - 1e-3:
+                raise SweepError(f"{name}: the ramp stops short of {RAMP_TOP_V} V")
+        if slow[-1]["v(vstore)"] > SLOW_END_V + 1e-3:
+            raise SweepError(f"confirm_slow.txt: the ramp ends at {slow[-1]['v(vstore)']:.4g} V, above {SLOW_END_V} V")
+        result = figures(rise, fall, slow, fast)
+    except SweepError as error:
+        print(f"confirm_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

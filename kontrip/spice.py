@@ -1,0 +1,109 @@
+"""ngspice runs of the tool: corner headers, one run folder and one thread a run, results cached by deck."""
+
+import hashlib
+import json
+import math
+import os
+import re
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+from .kits import KitError
+
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
+CACHE = Path(__file__).resolve().parents[1] / "build" / "cache" / "spice"
+# a tool run is short; this bounds a hung ngspice, it is never a figure
+TIMEOUT_S = 900
+
+
+class SpiceError(KitError):
+    pass
+
+
+def corner_header(kit, corner, passive=None):
+    """Model and option lines of one corner, with the kit's passive pairing unless PASSIVE is given."""
+    if "PDK_ROOT" not in os.environ:
+        raise SpiceError("PDK_ROOT is not set")
+    process = kit.process(corner)
+    environment = jinja2.Environment(undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True,
+                                     keep_trailing_newline=True)
+    try:
+        return environment.from_string(kit.corner_deck.read_text()).render(
+            pdk_root=os.environ["PDK_ROOT"], process=process, passive=passive or kit.passive[process],
+            temperature=f"{kit.temperature(corner):g}")
+    except (jinja2.TemplateError, KeyError) as error:
+        raise SpiceError(f"{kit.corner_deck}: {error}") from None
+
+
+def parse(log, names, where):
+    """The named values a run printed as 'name = value'; each must be there and finite."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line.strip())
+        if match and match[1] in names:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise SpiceError(f"{where}: '{line.strip()}' is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{where}: ngspice printed no {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise SpiceError(f"{where}: a value is not finite")
+    return found
+
+
+def run_one(deck, names, where, scratch):
+    """One ngspice run in a folder of its own."""
+    folder = Path(tempfile.mkdtemp(dir=scratch, prefix="run-"))
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    netlist = folder / "deck.sp"
+    netlist.write_text(deck)
+    stdout = folder / "deck.stdout"
+    with open(stdout, "w") as stream:
+        code = NGspiceSimulator.run(netlist, ["-b"], timeout=TIMEOUT_S, stdout=stream, stderr=stream, cwd=folder)
+    # spicelib sends ngspice's own output to a .log beside the netlist
+    text = stdout.read_text() + "".join(path.read_text() for path in folder.glob("deck*.log"))
+    if code != 0:
+        raise SpiceError(f"{where}: ngspice exited with {code}")
+    if re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
+        line = next(line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line))
+        raise SpiceError(f"{where}: {line.strip()}")
+    return parse(text, names, where)
+
+
+def run_all(jobs, workers=2, cache=CACHE):
+    """Results of JOBS, a dict of key to (deck, names); decks already run are read from the cache."""
+    results, pending = {}, {}
+    for key, (deck, names) in jobs.items():
+        digest = hashlib.sha256(deck.encode()).hexdigest()
+        cached = Path(cache) / f"{digest}.json" if cache else None
+        if cached and cached.is_file():
+            try:
+                value = json.loads(cached.read_text())
+                if set(value) == set(names):
+                    results[key] = value
+                    continue
+            except ValueError:
+                pass
+        pending[key] = (deck, names, cached)
+    if pending:
+        with tempfile.TemporaryDirectory(prefix="kontrip-spice-") as scratch:
+            with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+                futures = {key: pool.submit(run_one, deck, names, key, scratch)
+                           for key, (deck, names, _) in pending.items()}
+                for key, future in futures.items():
+                    results[key] = future.result()
+        for key, (_, _, cached) in pending.items():
+            if cached:
+                cached.parent.mkdir(parents=True, exist_ok=True)
+                handle, name = tempfile.mkstemp(dir=cached.parent, prefix=".run-")
+                with os.fdopen(handle, "w") as stream:
+                    json.dump(results[key], stream)
+                os.replace(name, cached)
+    return results
