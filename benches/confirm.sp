@@ -5,9 +5,10 @@ xdut vstore vref pump_en 0 kontrip_sensor
 vr vref 0 1.2
 cl pump_en 0 {cload}
 
-* VSTORE is the dc source plus two ramps, each 0 V at its start
+* VSTORE is the dc source plus two ramps, held at 0 V until their transient. A dc point that falls back to
+* ngspice's transient operating point steps time-dependent sources, so a ramp left in place corrupts it.
 vs vdc 0 0
-vslow vslow vdc pwl(0 0 3.3 3.3 3.9 2.7)
+vslow vslow vdc pwl(0 0 1 0)
 vfast vstore vslow pwl(0 0 1 0)
 
 vpred pred 0 {trip_pred}
@@ -42,6 +43,7 @@ wrdata dc_fall_low.txt v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)
 
 * SLOW RAMP, 1 V/s from 0 V to 3.3 V and down to 2.7 V
 * A 0.2 ms step limit resolves VSTORE to 0.2 mV along the ramp
+alter @vslow[pwl] = [ 0 0 3.3 3.3 3.9 2.7 ]
 tran 0.2m 3.9 0 0.2m
 wrdata confirm_slow.txt v(vstore) v(pump_en) v(xdut.tap) v(ratio)
 

@@ -1,8 +1,8 @@
 Design review of kontrip_sensor
 ===============================
 
-This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4) and what
-we found while building the first sky130 block (B1 to B7). Each row names the failing case, its severity, the fix or
+This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what
+we found while building the first sky130 block (B1 to B8) and the review of that block (F1 to F4). Each row names the failing case, its severity, the fix or
 the reason for none, the test or run that covers it, and its status today. A figure names the run that made it.
 
 Runs named below:
@@ -13,6 +13,14 @@ Runs named below:
   extracted netlist. It took 9.7 minutes of wall time and 54 core-minutes on 8 cores.
 - *second sign-off run*: ``make signoff-sky130`` with the stack and mirror of B6, extracted netlist, results in
   ``build/signoff/kontrip_sky130/report.json``.
+- *ratio run before*: ``kontrip ratio sky130`` on the extracted netlist of commit 2cbc435, the block before the
+  tap network was trimmed.
+- *trim run*: ``kontrip trim sky130`` on commit 13115ce. Its second pass held and its output is what the
+  ``tap_wiring.toml`` of that commit sized.
+- *ratio run after*: ``kontrip ratio sky130`` on the netlist that the trim run extracted, also with
+  ``--passive high`` and ``--passive low``.
+- *confirm run*: ``signoff sim signoff/kontrip_sky130.toml confirm --samples 0`` on the extracted netlist of the
+  trimmed block, all 15 corners.
 
 Findings of the plan's review
 -----------------------------
@@ -42,9 +50,11 @@ Findings of the plan's review
      - The capacitive divider ignored C_lpf and the tap's gate, well and wiring capacitance, so a 1 V/s ramp
        tripped late and a 1 V/ms ramp at ss -40 C never tripped.
      - high
-     - The tool sizes top : bottom = k : (N-k) with C_lpf and an estimate of the strays in the bottom total.
-     - The report's ratio is checked in ``tests/test_sizing.py``. The extraction-based ratio check, the confirm
-       bench and the chatter bench are not built (``kontrip:tap-ratio-check``, ``kontrip:benches``).
+     - The ratio is measured, not estimated (F1). The tool simulates each part of the tap network, sizes the
+       compensation MOS and the bottom MIM from them (B8), and trims after extraction.
+     - Covered here. The ``tap_ratio`` row holds the extracted fast ratio within 0.5 % of k/N at every corner, and
+       ``tests/test_tapnet.py`` holds the hand sum within 0.1 % of the simulated schematic where the stack is open.
+       The slow-ramp rows miss at ss and sf -40 C (F1), and the chatter bench is not built (``kontrip:benches``).
    * - R3
      - At k/N = 2/5 equation 4 is 1, so a swap of its terms cannot move the rising trip.
      - high
@@ -195,4 +205,64 @@ Found while building
      - low
      - None yet. At ss_m40 a rerun with iteration limits raised (itl1 500, itl2 200) halved the fallbacks (33 to 16)
        and gave the same figures to the last digit, so the figures stand.
-     - The rerun of the first sign-off run's ss_m40 deck. Listed as ``kontrip:dc-op-fallback``.
+     - The rerun of the first sign-off run's ss_m40 deck. Listed as ``kontrip:dc-op-fallback``. The fallback steps
+       time-dependent sources too, so the confirm bench holds its ramps flat at 0 V until their transient. With the
+       ramps in place from the start, the fallback points of the dc sweep in that bench read VSTORE 1.5 V too high
+       at ss_m40, sf_m40 and tt_m40.
+   * - B8
+     - Once the bottom MIM alone trims the ratio, the MIM corner moves it, because the non-MIM parts (the M_div
+       gates and most of the wiring) sit at the bottom. A copy of the extracted netlist of commit 2cbc435 with the
+       bottom MIM trimmed to 25.86 um and no compensation gave +0.72 % at ss -40 C with high MIM and -0.92 % with
+       low MIM (``kontrip ratio --passive``), against 0.5 % allowed.
+     - high
+     - A change of the tap network, reviewed here. A PMOS in accumulation, gate on VSTORE and source, drain and
+       well on the tap, is sized so that the non-MIM parts divide k : (N-k) like the MIMs. In accumulation its
+       charge barely depends on V_T, and at sf and fs it moves with the NMOS gates of M_div. An NMOS in inversion
+       tracked the MIM corner as well but moved the ratio by 0.3 % between ss and sf, and an inverted PMOS by
+       0.4 %. Its well and diffusions sit at the tap potential, so it adds no junction leakage to the tap (R1).
+     - Covered here. The ratio run after gives -0.010 % (high MIM) and +0.028 % (low MIM) at ss -40 C, and
+       ``tests/test_sizing.py`` holds the non-MIM parts at k : (N-k) within 5 %.
+
+Review of the first sky130 block
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - F1
+     - The tap's fast ratio fell short of k/N. The ratio run before gives 0.3750 (tt), 0.3778 (ss), 0.3723 (ff),
+       0.3744 (sf) and 0.3770 (fs) at -40 C, and a 1 V/ms ramp from 0 V tripped at 3.17 to 3.22 V there. The
+       stray estimate left out the M_div and hysteresis gates and the extracted plate capacitance.
+     - high
+     - Each part of the tap network is simulated on its own, the compensation MOS balances the non-MIM parts
+       (B8), and ``kontrip trim`` feeds the extracted wiring back into the sizing, at most three passes. The trim
+       run held after two passes.
+     - Fixed for the fast ratio. The ratio run after gives 0.39957 (tt), 0.39996 (ss), 0.39904 (ff), 0.39962 (sf)
+       and 0.39939 (fs) at -40 C, and the ``tap_ratio`` row holds at every corner. The 1 V/s ramp still misses at
+       the two slowest stacks, by 10.1 mV rising and 7.5 mV falling at sf -40 C and 5.5 mV and 6.7 mV at ss -40 C
+       in the confirm run. At sf -40 C the tap runs 0.35 % low on the slow ramp while both the fast ramp and the
+       dc sweep put it within 0.1 % of k/N, so the cause lies in the stack's own settling and not in the tap
+       network. Listed as ``kontrip_sky130:spec:confirm_rise`` and
+       ``confirm_fall``.
+   * - F2
+     - The predicted trip restates the target, so ``pred_err`` repeats the trip error.
+     - medium
+     - Prediction from the tables at the real operating point.
+     - Not built (``kontrip:tables``).
+   * - F3
+     - A second Monte Carlo seed gives a trip sigma of 13.6 mV against 12.3 mV.
+     - medium
+     - Pelgrom-based area sizing and a matched layout.
+     - Not built (``kontrip:pelgrom``, ``kontrip:layout-style``).
+   * - F4
+     - A fully-on ``nfet_g5v0d10v5`` gives negative thermal noise in ``.noise``, which concerns the low-pass
+       resistor and the hysteresis switch.
+     - medium
+     - Hand check of the noise bench and the resistor's contribution on its own.
+     - Not built (``kontrip:noise``).

@@ -23,6 +23,8 @@ everything that failed stands in `signoff/pending`.
 | target | does |
 |---|---|
 | `make cells-sky130` | runs `kontrip size` and rewrites `cells/sky130/` |
+| `kontrip trim sky130` | sizes, draws, extracts and measures the tap ratio, at most three passes, and rewrites `cells/sky130/tap_wiring.toml` |
+| `kontrip ratio sky130 NETLIST` | prints the fast tap ratio of any netlist of the cell at every corner, `--passive` to move the MIM corner |
 | `make layout-sky130` | draws `build/sky130/kontrip_sensor.gds` with Magic |
 | `make signoff-sky130` | `signoff run signoff/kontrip_sky130.toml` |
 | `make test` | pytest, a check that the committed cells are what the tool writes, and the sign-off |
@@ -45,9 +47,32 @@ everything that failed stands in `signoff/pending`.
 3. `kontrip size designs/sensor_3v0.toml` compares the taps, sizes the block and writes
    `cells/sky130/kontrip_sensor.json`, `kontrip_sensor.spice` and `bench_params.spice`. These are generated and
    committed. Edit the request or the kit, never the cells.
-4. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the block with Magic's device generators.
-5. `signoff/kontrip_sky130.toml` runs DRC, LVS and extraction, then `benches/dc.sp` at every corner on the extracted
-   netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
+4. The tap network is sized from ngspice runs of its parts. Each part (top and bottom MIM, C_lpf, the M_div and
+   hysteresis gates, the low-pass device, the stack and the compensation MOS) is ramped with the tap forced to
+   k/N of VSTORE, and its charge gives its share towards VSTORE and towards VSS. The compensation MOS, a PMOS in
+   accumulation from VSTORE to the tap, makes the non-MIM parts divide k : (N-k) like the MIMs, so the MIM corner
+   moves both sides alike. The bottom MIM then centres the ratio on k/N where the stack is open. `kontrip size`
+   prints the parts and, at every corner, their hand sum beside a simulated 1 V/ms ramp of the whole schematic.
+5. `kontrip trim sky130` draws and extracts the block, measures the fast ratio on the extracted netlist and writes
+   the extracted wiring of the tap network into `cells/sky130/tap_wiring.toml`, which the next sizing reads. It
+   stops once the ratio holds within 0.5 % at every corner and 0.15 % where the stack is open, after three passes
+   at most. The file is generated and committed, so `make` from a clean clone gives the committed cells.
+6. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the block with Magic's device generators.
+7. `signoff/kontrip_sky130.toml` runs DRC, LVS and extraction, then `benches/dc.sp` and `benches/confirm.sp` at
+   every corner on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
+
+## Benches
+
+| bench | stimulus | prints |
+|---|---|---|
+| dc | VSTORE swept up from 1.5 V to 3.3 V and back, 0.5 mV steps from 2.85 V to 3.15 V | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err |
+| confirm | the dc sweep, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | d_rise, d_fall, trip_fast, tap_fast, tap_error |
+
+Every bench loads PUMP_EN with 2 pF. confirm's d_rise and d_fall are the largest distance of a slow-ramp trip from
+the dc trip, and a missing crossing prints 3.3 V, which fails its row. tap_fast is the tap over VSTORE on the fast
+ramp just before the trip, and tap_error its distance from k/N, which the project's own row `tap_ratio` holds
+within 0.5 %. `signoff/kontrip_sky130_crossings.toml` runs both benches by hand at the corners that the
+specification does not pair (slow transistors with low MIM, fast with high).
 
 ## Python packages
 
