@@ -21,6 +21,8 @@ Runs named below:
   ``--passive high`` and ``--passive low``.
 - *confirm run*: ``signoff sim signoff/kontrip_sky130.toml confirm --samples 0`` on the extracted netlist of the
   trimmed block, all 15 corners.
+- *crossings run*: ``signoff sim signoff/kontrip_sky130_crossings.toml confirm --samples 0`` and the same for
+  ``dc``, on that netlist, at ss -40 C and sf -40 C with low MIM and ff 85 C with high MIM.
 
 Findings of the plan's review
 -----------------------------
@@ -248,7 +250,9 @@ Review of the first sky130 block
        the two slowest stacks, by 10.1 mV rising and 7.5 mV falling at sf -40 C and 5.5 mV and 6.7 mV at ss -40 C
        in the confirm run. At sf -40 C the tap runs 0.35 % low on the slow ramp while both the fast ramp and the
        dc sweep put it within 0.1 % of k/N, so the cause lies in the stack's own settling and not in the tap
-       network. Listed as ``kontrip_sky130:spec:confirm_rise`` and
+       network. The crossings run gives the same picture: trip_ramp, tap_ratio, trip_rise and hysteresis hold at
+       all three crossings, ff 85 C with high MIM meets the confirm rows, and ss and sf -40 C with low MIM miss
+       them by 5.4 and 10.4 mV rising and 7.4 and 8.4 mV falling. Listed as ``kontrip_sky130:spec:confirm_rise`` and
        ``confirm_fall``.
    * - F2
      - The predicted trip restates the target, so ``pred_err`` repeats the trip error.

@@ -1,7 +1,6 @@
 """Probe currents of a kit at every corner, printed as the [corners] table of kits/<kit>.toml."""
 
 import os
-import re
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,10 +9,9 @@ import jinja2
 import pandas
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from . import kits, render
+from . import kits, render, spice
 from .kits import CORNERS, KitError
 
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 
 
@@ -57,17 +55,7 @@ def deck_for(template, facts, corner):
 
 def parse(log, corner, names):
     """The six probe currents of one run's output; every one must be there and positive."""
-    found = {}
-    for line in log.splitlines():
-        match = VALUE.match(line.strip())
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise KitError(f"{corner}: {line.strip()} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise KitError(f"{corner}: the probe printed no {', '.join(missing)}")
+    found = spice.parse(log, names, corner)
     if not all(value > 0 for value in found.values()):
         raise KitError(f"{corner}: a probe current is not positive")
     return found

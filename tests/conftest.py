@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -11,6 +12,14 @@ KIT = ROOT / "kits" / "sky130.toml"
 sys.path.insert(0, str(ROOT))
 
 from kontrip import kits, sizing  # noqa: E402
+
+
+def bench_module(name):
+    """A post script of benches/ loaded as a module."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def edited_copy(source, target, start, line):

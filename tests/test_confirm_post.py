@@ -1,8 +1,8 @@
-import importlib.util
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import bench_module
 
 ROOT = Path(__file__).resolve().parent.parent
 DC_HEADER = ("v-sweep", "v(vstore)", "v(pump_en)", "v(xdut.tap)", "v(pred)", "v(ratio)")
@@ -17,10 +17,7 @@ RATIO = 0.4
 
 @pytest.fixture(scope="module")
 def confirm_post():
-    spec = importlib.util.spec_from_file_location("confirm_post", ROOT / "benches" / "confirm_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module("confirm_post")
 
 
 @pytest.fixture(scope="module")

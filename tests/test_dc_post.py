@@ -1,9 +1,9 @@
-import importlib.util
 import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import bench_module
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "dc"
@@ -16,10 +16,7 @@ STEP = 0.0005
 
 @pytest.fixture(scope="module")
 def dc_post():
-    spec = importlib.util.spec_from_file_location("dc_post", ROOT / "benches" / "dc_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_module("dc_post")
 
 
 @pytest.fixture(scope="module")
