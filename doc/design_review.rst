@@ -219,9 +219,10 @@ Found while building
      - high
      - A change of the tap network, reviewed here. A PMOS in accumulation, gate on VSTORE and source, drain and
        well on the tap, is sized so that the non-MIM parts divide k : (N-k) like the MIMs. In accumulation its
-       charge barely depends on V_T, and at sf and fs it moves with the NMOS gates of M_div. An NMOS in inversion
-       tracked the MIM corner as well but moved the ratio by 0.3 % between ss and sf, and an inverted PMOS by
-       0.4 %. Its well and diffusions sit at the tap potential, so it adds no junction leakage to the tap (R1).
+       charge barely depends on V_T, and at sf and fs it moves with the NMOS gates of M_div. On hand-edited copies of the
+       same netlist (not kept), an NMOS in inversion tracked the MIM corner as well but moved the ratio by 0.35 %
+       between ss and sf -40 C. An inverted PMOS was left after single-device charge runs showed its charge
+       moving against the M_div gates at sf and fs. Its well and diffusions sit at the tap potential, so it adds no junction leakage to the tap (R1).
      - Covered here. The ratio run after gives -0.010 % (high MIM) and +0.028 % (low MIM) at ss -40 C, and
        ``tests/test_sizing.py`` holds the non-MIM parts at k : (N-k) within 5 %.
 
