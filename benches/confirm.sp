@@ -23,6 +23,21 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
+* The ramps run before the dc sweeps. After the sweeps, the same slow ramp tripped 7 mV later at sf_m40,
+* while a deck without them and this order agree to 0.1 mV.
+* SLOW RAMP, 1 V/s from 0 V to 3.3 V and down to 2.7 V
+* A 0.2 ms step limit resolves VSTORE to 0.2 mV along the ramp
+alter @vslow[pwl] = [ 0 0 3.3 3.3 3.9 2.7 ]
+tran 0.2m 3.9 0 0.2m
+wrdata confirm_slow.txt v(vstore) v(pump_en) v(xdut.tap) v(ratio)
+
+* FAST RAMP, 1 V/ms from 0 V to 3.3 V
+alter @vslow[pwl] = [ 0 0 1 0 ]
+alter @vfast[pwl] = [ 0 0 3.3m 3.3 ]
+tran 2u 3.3m 0 2u
+wrdata confirm_fast.txt v(vstore) v(pump_en) v(xdut.tap) v(ratio)
+alter @vfast[pwl] = [ 0 0 1 0 ]
+
 * DC RISING
 dc vs 1.5 2.85 0.01
 wrdata dc_rise_low.txt v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)
@@ -41,16 +56,5 @@ wrdata dc_fall_mid.txt v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)
 dc vs 2.85 1.5 -0.01
 wrdata dc_fall_low.txt v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)
 
-* SLOW RAMP, 1 V/s from 0 V to 3.3 V and down to 2.7 V
-* A 0.2 ms step limit resolves VSTORE to 0.2 mV along the ramp
-alter @vslow[pwl] = [ 0 0 3.3 3.3 3.9 2.7 ]
-tran 0.2m 3.9 0 0.2m
-wrdata confirm_slow.txt v(vstore) v(pump_en) v(xdut.tap) v(ratio)
-
-* FAST RAMP, 1 V/ms from 0 V to 3.3 V
-alter @vslow[pwl] = [ 0 0 1 0 ]
-alter @vfast[pwl] = [ 0 0 3.3m 3.3 ]
-tran 2u 3.3m 0 2u
-wrdata confirm_fast.txt v(vstore) v(pump_en) v(xdut.tap) v(ratio)
 .endc
 .end

@@ -22,7 +22,8 @@ Runs named below:
 - *confirm run*: ``signoff sim signoff/kontrip_sky130.toml confirm --samples 0`` on the extracted netlist of the
   trimmed block, all 15 corners.
 - *crossings run*: ``signoff sim signoff/kontrip_sky130_crossings.toml confirm --samples 0`` and the same for
-  ``dc``, on that netlist, at ss -40 C and sf -40 C with low MIM and ff 85 C with high MIM.
+  ``dc``, on that netlist, at ss -40 C and sf -40 C with low MIM and ff 85 C with high MIM, with the bench of
+  B9.
 
 Findings of the plan's review
 -----------------------------
@@ -56,7 +57,7 @@ Findings of the plan's review
        compensation MOS and the bottom MIM from them (B8), and trims after extraction.
      - Covered here. The ``tap_ratio`` row holds the extracted fast ratio within 0.5 % of k/N at every corner, and
        ``tests/test_tapnet.py`` holds the hand sum within 0.1 % of the simulated schematic where the stack is open.
-       The slow-ramp rows miss at ss and sf -40 C (F1), and the chatter bench is not built (``kontrip:benches``).
+       confirm_fall misses at ss and sf -40 C (F1), and the chatter bench is not built (``kontrip:benches``).
    * - R3
      - At k/N = 2/5 equation 4 is 1, so a swap of its terms cannot move the rising trip.
      - high
@@ -211,6 +212,13 @@ Found while building
        time-dependent sources too, so the confirm bench holds its ramps flat at 0 V until their transient. With the
        ramps in place from the start, the fallback points of the dc sweep in that bench read VSTORE 1.5 V too high
        at ss_m40, sf_m40 and tt_m40.
+   * - B9
+     - The slow ramp of the confirm bench tripped 6.8 mV later at sf -40 C when it ran after the dc sweeps in the
+       same ngspice session (3.0073 V against 3.0006 V). A copy of the deck without the sweeps and one with the
+       ramps first both gave 3.0006 V. The cause inside ngspice is not found.
+     - medium
+     - The confirm bench runs its two ramps first and the dc sweeps after them.
+     - Covered here by the confirm run, where confirm_rise holds at all 15 corners (3.3 mV at sf -40 C).
    * - B8
      - Once the bottom MIM alone trims the ratio, the MIM corner moves it, because the non-MIM parts (the M_div
        gates and most of the wiring) sit at the bottom. A copy of the extracted netlist of commit 2cbc435 with the
@@ -247,14 +255,17 @@ Review of the first sky130 block
        (B8), and ``kontrip trim`` feeds the extracted wiring back into the sizing, at most three passes. The trim
        run held after two passes.
      - Fixed for the fast ratio. The ratio run after gives 0.39957 (tt), 0.39996 (ss), 0.39904 (ff), 0.39962 (sf)
-       and 0.39939 (fs) at -40 C, and the ``tap_ratio`` row holds at every corner. The 1 V/s ramp still misses at
-       the two slowest stacks, by 10.1 mV rising and 7.5 mV falling at sf -40 C and 5.5 mV and 6.7 mV at ss -40 C
-       in the confirm run. At sf -40 C the tap runs 0.35 % low on the slow ramp while both the fast ramp and the
-       dc sweep put it within 0.1 % of k/N, so the cause lies in the stack's own settling and not in the tap
-       network. The crossings run gives the same picture: trip_ramp, tap_ratio, trip_rise and hysteresis hold at
-       all three crossings, ff 85 C with high MIM meets the confirm rows, and ss and sf -40 C with low MIM miss
-       them by 5.4 and 10.4 mV rising and 7.4 and 8.4 mV falling. Listed as ``kontrip_sky130:spec:confirm_rise`` and
-       ``confirm_fall``.
+       and 0.39939 (fs) at -40 C, and the ``tap_ratio`` row holds at every corner. In the confirm run confirm_rise and trip_ramp hold at
+       all 15 corners, but confirm_fall misses at the two slowest stacks, by 10.1 mV at sf -40 C and 7.6 mV at
+       ss -40 C. At sf -40 C the tap sits 0.05 % below k/N on the slow ramp up to the trip and 0.3 % above it on
+       the way down. Between 3.29 V and 3.0 V on the way down the tap moves 0.386 times as far as VSTORE. After
+       the trip X is low, the top device of every M_div chain leaves saturation, and the incremental gate
+       capacitance on the tap grows, so the tap network no longer divides k : (N-k) for small steps, and the stack
+       cannot restore the tap within the 0.6 s of the excursion. The crossings run gives the same picture.
+       trip_ramp, tap_ratio, confirm_rise, trip_rise and hysteresis hold at all three crossings, ff 85 C with
+       high MIM meets confirm_fall, and ss and sf -40 C with low MIM miss it by 8.4 and 11.0 mV. Bigger MIMs or
+       M_div in weaker inversion would shrink the share of the nonlinear gates. Neither is tried yet. Listed as
+       ``kontrip_sky130:spec:confirm_fall``.
    * - F2
      - The predicted trip restates the target, so ``pred_err`` repeats the trip error.
      - medium
