@@ -84,7 +84,9 @@ Findings of the plan's review
      - high
      - Budget of 100 core-minutes, printed with the wall time at the end of ``.ci/run``.
      - Covered here: ``.ci/run`` prints both. A clean clone of commit c48c31d took 5.5 minutes and 28.5
-       core-minutes on an 8-core machine. The 2-core timing was not run.
+       core-minutes on an 8-core machine. With the confirm bench, a clean clone of commit 470c795 took 14.1
+       minutes and 72.0 core-minutes there, while other simulations shared the machine. The 2-core timing was
+       not run.
    * - R7
      - The dc bench costs most of the budget.
      - medium
@@ -263,8 +265,10 @@ Review of the first sky130 block
        capacitance on the tap grows, so the tap network no longer divides k : (N-k) for small steps, and the stack
        cannot restore the tap within the 0.6 s of the excursion. The crossings run gives the same picture.
        trip_ramp, tap_ratio, confirm_rise, trip_rise and hysteresis hold at all three crossings, ff 85 C with
-       high MIM meets confirm_fall, and ss and sf -40 C with low MIM miss it by 8.4 and 11.0 mV. Bigger MIMs or
-       M_div in weaker inversion would shrink the share of the nonlinear gates. Neither is tried yet. Listed as
+       high MIM meets confirm_fall, and ss and sf -40 C with low MIM miss it by 8.4 and 11.0 mV. Bigger MIMs shrink
+       the share of the nonlinear gates. A trial with every MIM doubled (``lpf_corner_hz`` at 50 kHz, trimmed in
+       two passes, not kept) gave 4.8 mV at sf -40 C and 5.7 mV at ss -40 C for 20,517 um2 of block, so we kept
+       the present size. M_div in weaker inversion is not tried yet. Listed as
        ``kontrip_sky130:spec:confirm_fall``.
    * - F2
      - The predicted trip restates the target, so ``pred_err`` repeats the trip error.

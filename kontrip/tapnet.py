@@ -53,9 +53,9 @@ def part_devices(devices):
     return found
 
 
-def instance(device, nets, diffusion_um):
+def instance(device, nets, diffusion_um, suffix=""):
     pins = ("top", "bottom") if device["kind"] == "mim" else ("d", "g", "s", "b")
-    words = [f"X{device['name']}"] + [nets(device["pins"][pin]) for pin in pins] + [device["model"]]
+    words = [f"X{device['name']}{suffix}"] + [nets(device["pins"][pin]) for pin in pins] + [device["model"]]
     words += [f"w={device['w']}", f"l={device['l']}"]
     if device["kind"] != "mim":
         device = render.junctions({"devices": [device]}, diffusion_um)[0]
@@ -86,9 +86,7 @@ def parts_deck(header, parts, target, ratio, diffusion_um):
 
             lines.append(f"* {label}, tap at {share:.6g} VSTORE")
             lines.append(f"v{node} {node} 0 pwl(0 0 {end:.6g} {share * target:.6g})")
-            for device in devices:
-                lines.append(instance(device, nets, diffusion_um).replace(f"X{device['name']}",
-                                                                       f"X{device['name']}_{index}{tag}", 1))
+            lines += [instance(device, nets, diffusion_um, f"_{index}{tag}") for device in devices]
             names.append(f"q{node}")
     lines += [".control", f"tran {end / STEPS:.6g} {end:.6g}"]
     lines += [f"meas tran {name} integ i(v{name[1:]}) from=0 to={end:.6g}" for name in names]
