@@ -227,8 +227,8 @@ Found while building
        bottom MIM trimmed to 25.86 um and no compensation gave +0.72 % at ss -40 C with high MIM and -0.92 % with
        low MIM (``kontrip ratio --passive``), against 0.5 % allowed.
      - high
-     - A change of the tap network, reviewed here. A PMOS in accumulation, gate on VSTORE and source, drain and
-       well on the tap, is sized so that the non-MIM parts divide k : (N-k) like the MIMs. In accumulation its
+     - A change of the tap network, recorded here with the runs that chose it. A PMOS in accumulation, gate
+       on VSTORE and source, drain and well on the tap, is sized so that the non-MIM parts divide k : (N-k) like the MIMs. In accumulation its
        charge barely depends on V_T, and at sf and fs it moves with the NMOS gates of M_div. On hand-edited copies of the
        same netlist (not kept), an NMOS in inversion tracked the MIM corner as well but moved the ratio by 0.35 %
        between ss and sf -40 C. An inverted PMOS was left after single-device charge runs showed its charge
