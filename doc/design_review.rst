@@ -1,9 +1,10 @@
 Design review of kontrip_sensor
 ===============================
 
-This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what
-we found while building the first sky130 block (B1 to B8) and the review of that block (F1 to F4). Each row names the failing case, its severity, the fix or
-the reason for none, the test or run that covers it, and its status today. A figure names the run that made it.
+This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
+found while building the first sky130 block (B1 to B8) and the review of that block (F1 to F4). Each row names the
+failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status today. A
+figure names the run that made it.
 
 Runs named below:
 
@@ -227,12 +228,13 @@ Found while building
        bottom MIM trimmed to 25.86 um and no compensation gave +0.72 % at ss -40 C with high MIM and -0.92 % with
        low MIM (``kontrip ratio --passive``), against 0.5 % allowed.
      - high
-     - A change of the tap network, recorded here with the runs that chose it. A PMOS in accumulation, gate
-       on VSTORE and source, drain and well on the tap, is sized so that the non-MIM parts divide k : (N-k) like the MIMs. In accumulation its
-       charge barely depends on V_T, and at sf and fs it moves with the NMOS gates of M_div. On hand-edited copies of the
-       same netlist (not kept), an NMOS in inversion tracked the MIM corner as well but moved the ratio by 0.35 %
-       between ss and sf -40 C. An inverted PMOS was left after single-device charge runs showed its charge
-       moving against the M_div gates at sf and fs. Its well and diffusions sit at the tap potential, so it adds no junction leakage to the tap (R1).
+     - A change of the tap network, recorded here with the runs that chose it. A PMOS in accumulation, gate on VSTORE
+       and source, drain and well on the tap, is sized so that the non-MIM parts divide k : (N-k) like the MIMs. In
+       accumulation its charge barely depends on V_T, and at sf and fs it moves with the NMOS gates of M_div. On
+       hand-edited copies of the same netlist (not kept), an NMOS in inversion tracked the MIM corner as well but
+       moved the ratio by 0.35 % between ss and sf -40 C. An inverted PMOS was left after single-device charge runs
+       showed its charge moving against the M_div gates at sf and fs. Its well and diffusions sit at the tap
+       potential, so it adds no junction leakage to the tap (R1).
      - Covered here. The ratio run after gives -0.010 % (high MIM) and +0.028 % (low MIM) at ss -40 C, and
        ``tests/test_sizing.py`` holds the non-MIM parts at k : (N-k) within 5 %.
 
@@ -256,20 +258,19 @@ Review of the first sky130 block
      - Each part of the tap network is simulated on its own, the compensation MOS balances the non-MIM parts
        (B8), and ``kontrip trim`` feeds the extracted wiring back into the sizing, at most three passes. The trim
        run held after two passes.
-     - Fixed for the fast ratio. The ratio run after gives 0.39957 (tt), 0.39996 (ss), 0.39904 (ff), 0.39962 (sf)
-       and 0.39939 (fs) at -40 C, and the ``tap_ratio`` row holds at every corner. In the confirm run confirm_rise and trip_ramp hold at
-       all 15 corners, but confirm_fall misses at the two slowest stacks, by 10.1 mV at sf -40 C and 7.6 mV at
-       ss -40 C. At sf -40 C the tap sits 0.05 % below k/N on the slow ramp up to the trip and 0.3 % above it on
-       the way down. Between 3.29 V and 3.0 V on the way down the tap moves 0.386 times as far as VSTORE. After
-       the trip X is low, the top device of every M_div chain leaves saturation, and the incremental gate
-       capacitance on the tap grows, so the tap network no longer divides k : (N-k) for small steps, and the stack
-       cannot restore the tap within the 0.6 s of the excursion. The crossings run gives the same picture.
-       trip_ramp, tap_ratio, confirm_rise, trip_rise and hysteresis hold at all three crossings, ff 85 C with
-       high MIM meets confirm_fall, and ss and sf -40 C with low MIM miss it by 8.4 and 11.0 mV. Bigger MIMs shrink
-       the share of the nonlinear gates. A trial with every MIM doubled (``lpf_corner_hz`` at 50 kHz, trimmed in
-       two passes, not kept) gave 4.8 mV at sf -40 C and 5.7 mV at ss -40 C for 20,517 um2 of block, so we kept
-       the present size. M_div in weaker inversion is not tried yet. Listed as
-       ``kontrip_sky130:spec:confirm_fall``.
+     - Fixed for the fast ratio. The ratio run after gives 0.39957 (tt), 0.39996 (ss), 0.39904 (ff), 0.39962 (sf) and
+       0.39939 (fs) at -40 C, and the ``tap_ratio`` row holds at every corner. In the confirm run confirm_rise and
+       trip_ramp hold at all 15 corners, but confirm_fall misses at the two slowest stacks, by 10.1 mV at sf -40 C and
+       7.6 mV at ss -40 C. At sf -40 C the tap sits 0.05 % below k/N on the slow ramp up to the trip and 0.3 % above
+       it on the way down. Between 3.29 V and 3.0 V on the way down the tap moves 0.386 times as far as VSTORE. After
+       the trip X is low, the top device of every M_div chain leaves saturation, and the incremental gate capacitance
+       on the tap grows, so the tap network no longer divides k : (N-k) for small steps, and the stack cannot restore
+       the tap within the 0.6 s of the excursion. The crossings run gives the same picture. trip_ramp, tap_ratio,
+       confirm_rise, trip_rise and hysteresis hold at all three crossings, ff 85 C with high MIM meets confirm_fall,
+       and ss and sf -40 C with low MIM miss it by 8.4 and 11.0 mV. Bigger MIMs shrink the share of the nonlinear
+       gates. A trial with every MIM doubled (``lpf_corner_hz`` at 50 kHz, trimmed in two passes, not kept) gave 4.8
+       mV at sf -40 C and 5.7 mV at ss -40 C for 20,517 um2 of block, so we kept the present size. M_div in weaker
+       inversion is not tried yet. Listed as ``kontrip_sky130:spec:confirm_fall``.
    * - F2
      - The predicted trip restates the target, so ``pred_err`` repeats the trip error.
      - medium
