@@ -2,7 +2,7 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the first sky130 block (B1 to B8) and the review of that block (F1 to F4). Each row names the
+found while building the first sky130 block (B1 to B9) and the review of that block (F1 to F4). Each row names the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status today. A
 figure names the run that made it.
 
