@@ -1,18 +1,13 @@
 """Probe currents of a kit at every corner, printed as the [corners] table of kits/<kit>.toml."""
 
 import os
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
 import pandas
-from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from . import kits, render, spice
 from .kits import CORNERS, KitError
-
-SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 
 
 def labels(points):
@@ -53,29 +48,15 @@ def deck_for(template, facts, corner):
         raise KitError(f"probe deck: {error}") from None
 
 
-def parse(log, corner, names):
-    """The six probe currents of one run's output; every one must be there and positive."""
-    found = spice.parse(log, names, corner)
+def positive(found, corner):
     if not all(value > 0 for value in found.values()):
         raise KitError(f"{corner}: a probe current is not positive")
     return found
 
 
-def run_corner(deck, corner, folder, names):
-    """One ngspice run in its own folder, with one thread."""
-    run_folder = Path(folder) / corner
-    run_folder.mkdir()
-    (run_folder / ".spiceinit").write_text(SPICE_INIT)
-    netlist = run_folder / "probe.sp"
-    netlist.write_text(deck)
-    log = run_folder / "probe.stdout"
-    with open(log, "w") as stream:
-        code = NGspiceSimulator.run(netlist, ["-b"], timeout=600, stdout=stream, stderr=stream, cwd=run_folder)
-    # spicelib sends ngspice's own output to a .log beside the netlist
-    text = log.read_text() + "".join(path.read_text() for path in run_folder.glob("probe*.log"))
-    if code != 0:
-        raise KitError(f"{corner}: ngspice exited with {code}")
-    return parse(text, corner, names)
+def parse(log, corner, names):
+    """The six probe currents of one run's output; every one must be there and positive."""
+    return positive(spice.parse(log, names, corner), corner)
 
 
 def probe(kit_name, folder="kits", workers=2):
@@ -87,9 +68,9 @@ def probe(kit_name, folder="kits", workers=2):
     template = deck_path.read_text()
     decks = {corner: deck_for(template, facts, corner) for corner in CORNERS}
     names = labels(facts)
-    with tempfile.TemporaryDirectory(prefix="kontrip-probe-") as scratch:
-        with ThreadPoolExecutor(max_workers=workers) as pool:
-            rows = list(pool.map(lambda corner: run_corner(decks[corner], corner, scratch, names), CORNERS))
+    # the probe reads the kit afresh each time, so its runs skip the cache
+    results = spice.run_all({corner: (decks[corner], names) for corner in CORNERS}, workers, cache=None)
+    rows = [[positive(results[corner], corner)[name] for name in names] for corner in CORNERS]
     return pandas.DataFrame(rows, index=list(CORNERS), columns=list(names))
 
 
