@@ -18,17 +18,8 @@ SLOW_END_V = 2.7
 
 
 def crossings(rows, falling):
-    """VSTORE at every crossing of PUMP_EN through VSTORE/2 in the given sense, above ENABLED_FROM_V."""
-    found = []
-    for index, (before, after) in enumerate(zip(rows, rows[1:])):
-        a = before["v(pump_en)"] - before["v(vstore)"] / 2
-        b = after["v(pump_en)"] - after["v(vstore)"] / 2
-        if (falling and a > 0 >= b) or (not falling and a < 0 <= b):
-            share = a / (a - b)
-            vstore = before["v(vstore)"] + share * (after["v(vstore)"] - before["v(vstore)"])
-            if vstore >= ENABLED_FROM_V:
-                found.append((vstore, index))
-    return found
+    """The dc bench's crossings above ENABLED_FROM_V."""
+    return [(vstore, index) for vstore, index in dc_post.crossings(rows, falling) if vstore >= ENABLED_FROM_V]
 
 
 def split_at_peak(rows):

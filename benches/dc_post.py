@@ -59,16 +59,22 @@ def read_direction(folder, names):
     return rows
 
 
-def last_crossing(rows, falling):
-    """VSTORE where PUMP_EN last crosses VSTORE/2 in the given sense, or None."""
-    found = None
-    for before, after in zip(rows, rows[1:]):
+def crossings(rows, falling):
+    """Every crossing of PUMP_EN through VSTORE/2 in the given sense, as (VSTORE, index of the row before)."""
+    found = []
+    for index, (before, after) in enumerate(zip(rows, rows[1:])):
         a = before["v(pump_en)"] - before["v(vstore)"] / 2
         b = after["v(pump_en)"] - after["v(vstore)"] / 2
         if (falling and a > 0 >= b) or (not falling and a < 0 <= b):
             share = a / (a - b)
-            found = before["v(vstore)"] + share * (after["v(vstore)"] - before["v(vstore)"])
+            found.append((before["v(vstore)"] + share * (after["v(vstore)"] - before["v(vstore)"]), index))
     return found
+
+
+def last_crossing(rows, falling):
+    """VSTORE where PUMP_EN last crosses VSTORE/2 in the given sense, or None."""
+    found = crossings(rows, falling)
+    return found[-1][0] if found else None
 
 
 def value_at(rows, column, vstore):
