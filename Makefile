@@ -20,7 +20,7 @@ venv: .venv/done
 
 # SIZING
 cells-sky130: venv
-	$(PYTHON) -m kontrip size $(REQUEST) --kit sky130
+	$(PYTHON) -m kontrip size $(REQUEST) --kit sky130 --workers $(SIGNOFF_JOBS)
 
 # LAYOUT
 layout-sky130: cells-sky130

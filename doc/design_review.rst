@@ -2,7 +2,7 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the first sky130 block (B1 to B9) and the review of that block (F1 to F4). Each row names the
+found while building the first sky130 block (B1 to B11) and the review of that block (F1 to F4). Each row names the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status today. A
 figure names the run that made it.
 
@@ -25,6 +25,11 @@ Runs named below:
 - *crossings run*: ``signoff sim signoff/kontrip_sky130_crossings.toml confirm --samples 0`` and the same for
   ``dc``, on that netlist, at ss -40 C and sf -40 C with low MIM and ff 85 C with high MIM, with the bench of
   B9.
+- *100 kHz table run*: ``signoff run signoff/kontrip_sky130.toml`` on the first sizing from the device tables,
+  with ``lpf_corner_hz`` still at 100 kHz (not kept), extracted netlist.
+- *table sign-off run*: ``signoff run signoff/kontrip_sky130.toml`` on the block sized from the device tables with
+  the low-pass corner of B10, extracted netlist, all 15 corners.
+- *compare run*: ``kontrip compare sky130`` on the figures of the table sign-off run.
 
 Findings of the plan's review
 -----------------------------
@@ -48,8 +53,10 @@ Findings of the plan's review
        many 10 um fingers as the fast bound allows (two). The netlist carries AD, AS,
        PD and PS (B3).
      - Covered here by ``tap_err`` at ss_m40 and sf_m40 on the extracted netlist (second sign-off run). The table
-       test of ID against gmin and the operating-point prediction with the real tap loads come with the tables
-       (``kontrip:tables``).
+       test in ``tests/test_tables.py`` runs one stack finger at ss -40 C, V_SG = V_SD = 0.6 V. It carries
+       1.8074 pA at gmin 1e-15 (the table agrees to the fifth digit) and 1.8068 pA at 1e-18, and the default gmin
+       of 1e-12 makes it 2.4068 pA. The table model solves the stack with the tap's junction leakage drawn from
+       it, so the predicted tap carries the real tap loads.
    * - R2
      - The capacitive divider ignored C_lpf and the tap's gate, well and wiring capacitance, so a 1 V/s ramp
        tripped late and a 1 V/ms ramp at ss -40 C never tripped.
@@ -237,6 +244,21 @@ Found while building
        potential, so it adds no junction leakage to the tap (R1).
      - Covered here. The ratio run after gives -0.010 % (high MIM) and +0.028 % (low MIM) at ss -40 C, and
        ``tests/test_sizing.py`` holds the non-MIM parts at k : (N-k) within 5 %.
+   * - B10
+     - The square law put the low-pass resistor at 634 kOhm, and the tables give 786 kOhm at tt 27 C, so the first
+       block's corner was 81 kHz, not the requested 100 kHz. Sized for 100 kHz from the tables, every MIM shrank by
+       about a tenth and the block to 9,287 um2, and confirm_fall at sf -40 C went from 10.1 mV to 12.0 mV (100 kHz
+       table run).
+     - medium
+     - The request asks for 80 kHz, the corner the first block had, which keeps its tap network.
+     - Covered here. The table sign-off run gives confirm_fall of 10.0 mV at sf -40 C and 10,335 um2.
+   * - B11
+     - With the table sizes a MIM's supply drop landed on the right supply bus 0.355 um below one of the bus's via1
+       pads, and the two pads left a neck 0.01 um high, which both DRC decks flag as metal2 spacing (100 kHz table
+       run).
+     - low
+     - The met2 buses are drawn as wide as a via1 pad.
+     - Covered here by drc in the table sign-off run.
 
 Review of the first sky130 block
 --------------------------------
@@ -274,8 +296,15 @@ Review of the first sky130 block
    * - F2
      - The predicted trip restates the target, so ``pred_err`` repeats the trip error.
      - medium
-     - Prediction from the tables at the real operating point.
-     - Not built (``kontrip:tables``).
+     - ``kontrip tables`` sweeps the kit's devices at every corner, and ``kontrip/model.py`` solves the block's DC
+       operating point from them. Every series chain is solved node by node with its body bias, M_ref's drain
+       sits at the mirror diode and M_div's at the first inverter's threshold. Equation 4 gives the first guess,
+       and the tables correct M_div and centre the hysteresis unit. The prediction covers both trips, hysteresis,
+       quiescent current and stack current at every corner.
+     - Fixed. In the table sign-off run trip_predicted is 1.3 mV at tt 27 C. The compare run gives the largest
+       errors over the 15 corners as +6.0 mV for the rising trip (sf 85 C), -4.2 mV for the falling trip (fs
+       -40 C) and +5.1 mV for hysteresis (sf 85 C). The prediction is high at 85 C, where the extracted block
+       trips lower than the schematic model.
    * - F3
      - A second Monte Carlo seed gives a trip sigma of 13.6 mV against 12.3 mV.
      - medium

@@ -1,4 +1,4 @@
-"""kontrip size REQUEST, kontrip probe KIT, kontrip trim KIT and kontrip ratio KIT NETLIST"""
+"""kontrip tables KIT, size REQUEST, compare KIT, trim KIT and ratio KIT NETLIST"""
 
 import argparse
 import hashlib
@@ -8,10 +8,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import kits, render, sizing, tapnet, trim
+from . import compare, kits, render, sizing, tables, tapnet, trim
 
 
 WIRING = "cells/{kit}/tap_wiring.toml"
+VALUES = "build/signoff/kontrip_{kit}/spec/values.csv"
 
 
 def digest(path):
@@ -44,6 +45,8 @@ def size_command(args, out):
         kit = kits.load(kits_name := sizing.check_kit_name(name), args.kits)
         wiring_path = Path(args.wiring.format(kit=kits_name))
         wiring = tapnet.read_feedback(wiring_path)
+        # sweep the tables here where they are missing, so that their time and size are printed
+        tables.load(kit, args.workers, out)
         report = sizing.size(request, kit, wiring, args.workers)
         report["generator"] = "kontrip size"
         report["inputs"] = {str(args.request): digest(args.request), str(kit.path): digest(kit.path)}
@@ -52,7 +55,9 @@ def size_command(args, out):
         chosen = next(row for row in report["taps"] if row["n"] == report["tap"]["n"] and row["k"] == report["tap"]["k"])
         out.write(f"{kits_name}: ")
         sizing.print_taps(report["taps"], chosen, out)
+        sizing.print_correction(report, out)
         sizing.print_network(report, out)
+        sizing.print_prediction(report, out)
         folder = Path(args.cells) / kits_name
         files[folder / "kontrip_sensor.json"] = json.dumps(report, indent=1) + "\n"
         files[folder / "kontrip_sensor.spice"] = render.netlist(report, kit.rules["diffusion_um"])
@@ -62,9 +67,15 @@ def size_command(args, out):
         out.write(f"wrote {path}\n")
 
 
-def probe_command(args, out):
-    from . import probe
-    out.write(probe.corners_table(probe.probe(sizing.check_kit_name(args.kit), args.kits, args.workers)))
+def tables_command(args, out):
+    kit = kits.load(sizing.check_kit_name(args.kit), args.kits)
+    tables.build(kit, args.workers, out)
+
+
+def compare_command(args, out):
+    name = sizing.check_kit_name(args.kit)
+    compare.compare(Path(args.cells) / name / "kontrip_sensor.json",
+                    Path(args.values.format(kit=name)), out)
 
 
 def trim_command(args, out):
@@ -85,10 +96,14 @@ def main(argv=None):
     size.add_argument("--cells", default="cells", help="folder to write into")
     size.add_argument("--wiring", default=WIRING, help="extracted wiring of the tap network, written by kontrip trim")
     size.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
-    probe = commands.add_parser("probe", help="print the probe currents of a kit at every corner")
-    probe.add_argument("kit")
-    probe.add_argument("--kits", default="kits", help="folder of kit files and probe decks")
-    probe.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    sweep = commands.add_parser("tables", help="sweep the kit's devices at every corner into the device tables")
+    sweep.add_argument("kit")
+    sweep.add_argument("--kits", default="kits", help="folder of kit files and sweep decks")
+    sweep.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    comparing = commands.add_parser("compare", help="print the prediction beside the last sign-off's figures")
+    comparing.add_argument("kit")
+    comparing.add_argument("--cells", default="cells", help="folder of the sized cells")
+    comparing.add_argument("--values", default=VALUES, help="figures of the last sign-off run")
     trimming = commands.add_parser("trim", help="size, draw, extract and measure the tap ratio, at most three passes")
     trimming.add_argument("kit")
     trimming.add_argument("--request", default="designs/sensor_3v0.toml")
@@ -103,7 +118,7 @@ def main(argv=None):
     ratio.add_argument("--passive", help="passives at every corner (nom, low or high) in place of the kit's pairing")
     args = parser.parse_args(argv)
     try:
-        {"size": size_command, "probe": probe_command, "trim": trim_command,
+        {"size": size_command, "tables": tables_command, "compare": compare_command, "trim": trim_command,
          "ratio": ratio_command}[args.command](args, sys.stdout)
     except (sizing.SizingError, kits.KitError, OSError) as error:
         print(f"kontrip: {error}", file=sys.stderr)

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-RULES = ("diffusion_um", "junction_leakage_a", "gate_f_per_um2", "junction_f_per_um2", "nwell_f_per_um2",
+RULES = ("diffusion_um", "grid_um", "stack_finger_w_um", "stack_l_um", "junction_leakage_a", "junction_f_per_um2", "nwell_f_per_um2",
          "nwell_margin_um", "wiring_f")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 CORNERS = tuple(f"{process}_{temp}" for process in PROCESSES for temp in ("m40", "27", "85"))
@@ -41,10 +41,10 @@ class Kit:
     pmos: Device
     mim: dict
     rules: dict
-    probe: dict
-    corners: dict
+    tables: dict
     corner_deck: Path
     passive: dict
+    corners: tuple = CORNERS
 
     def temperature(self, corner):
         word = corner.split("_")[1]
@@ -84,41 +84,51 @@ def read(name, folder="kits"):
     return path, data
 
 
-def probe_section(data, path):
-    """The [probe] devices and bias points, checked."""
-    if not isinstance(data.get("probe"), dict):
-        raise KitError(f"{path}: no [probe] section")
-    probe = dict(data["probe"])
-    for key in ("nmos_vgs", "pmos_vsg"):
-        values = probe.get(key)
-        if (not isinstance(values, list) or len(values) != 3
-                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values)
-                or not values[0] < values[1] < values[2]):
-            raise KitError(f"{path} [probe]: {key} needs three rising voltages")
-    for key in ("nmos_w", "nmos_l", "pmos_w", "pmos_l"):
-        probe[key] = number(probe, key, f"{path} [probe]")
-    return probe
+def voltages(values, where, key):
+    if (not isinstance(values, list) or not values
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v >= 0
+                       for v in values)
+            or any(b <= a for a, b in zip(values, values[1:]))):
+        raise KitError(f"{where}: {key} needs rising voltages of 0 or more")
+    return [float(v) for v in values]
+
+
+def tables_section(data, path, devices):
+    """The [tables] sweep: deck, gate step and drain voltages, and the devices swept."""
+    table = data.get("tables")
+    where = f"{path} [tables]"
+    if not isinstance(table, dict):
+        raise KitError(f"{path}: no [tables] section")
+    deck = table.get("deck")
+    if not isinstance(deck, str) or not (path.parent / deck).is_file():
+        raise KitError(f"{where}: deck must name a sweep deck beside the kit file")
+    grid = {"deck": path.parent / deck, "vgs_max": number(table, "vgs_max", where),
+            "vgs_step": number(table, "vgs_step", where), "vds": voltages(table.get("vds"), where, "vds")}
+    if not 0 < grid["vgs_step"] < grid["vgs_max"] or not math.isclose(
+            grid["vgs_max"] / grid["vgs_step"], round(grid["vgs_max"] / grid["vgs_step"]), abs_tol=1e-6):
+        raise KitError(f"{where}: vgs_max must be a whole number of vgs_step")
+    rows = table.get("device")
+    if not isinstance(rows, list) or not rows:
+        raise KitError(f"{where}: needs [[tables.device]] rows")
+    grid["devices"] = []
+    for row in rows:
+        if not isinstance(row, dict) or row.get("kind") not in ("nmos", "pmos") or not isinstance(row.get("name"), str):
+            raise KitError(f"{where}: a device row needs a name and a kind of nmos or pmos")
+        w, l = number(row, "w", where), number(row, "l", where)
+        devices[row["kind"]].check(f"table device {row['name']}", w, l)
+        grid["devices"].append({"name": row["name"], "kind": row["kind"], "w": w, "l": l,
+                                "vsb": voltages(row.get("vsb"), f"{where} {row['name']}", "vsb")})
+    if len({row["name"] for row in grid["devices"]}) != len(grid["devices"]):
+        raise KitError(f"{where}: device names repeat")
+    return grid
 
 
 def load(name, folder="kits"):
     """The kit named NAME from FOLDER/NAME.toml."""
     path, data = read(name, folder)
-    for section in ("nmos", "pmos", "mim", "rules", "probe", "corners"):
+    for section in ("nmos", "pmos", "mim", "rules", "tables"):
         if not isinstance(data.get(section), dict):
             raise KitError(f"{path}: no [{section}] section")
-
-    corners = {}
-    for corner in CORNERS:
-        entry = data["corners"].get(corner)
-        if not isinstance(entry, dict):
-            raise KitError(f"{path}: no probe data for corner {corner}")
-        for key in ("nmos_id", "pmos_id"):
-            values = entry.get(key)
-            if (not isinstance(values, list) or len(values) != 3
-                    or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0
-                               for v in values)):
-                raise KitError(f"{path}: corner {corner}: {key} needs three positive currents")
-        corners[corner] = {key: [float(v) for v in entry[key]] for key in ("nmos_id", "pmos_id")}
 
     mim = {key: number(data["mim"], key, f"{path} [mim]")
            for key in ("ca_f_per_um2", "dw_um", "side_min", "side_max")}
@@ -126,10 +136,11 @@ def load(name, folder="kits"):
     if not isinstance(mim["model"], str) or not mim["model"]:
         raise KitError(f"{path} [mim]: needs a model name")
     rules = {key: number(data["rules"], key, f"{path} [rules]") for key in RULES}
-    probe = probe_section(data, path)
+    devices = {kind: device(data[kind], f"{path} [{kind}]") for kind in ("nmos", "pmos")}
+    tables = tables_section(data, path, devices)
     typical = data.get("typical", "tt_27")
-    if typical not in corners:
-        raise KitError(f"{path}: typical corner {typical} has no probe data")
+    if typical not in CORNERS:
+        raise KitError(f"{path}: typical corner {typical} is not a corner of the specification")
 
     deck = data.get("corner_deck")
     if not isinstance(deck, str) or not (path.parent / deck).is_file():
@@ -139,5 +150,5 @@ def load(name, folder="kits"):
         raise KitError(f"{path}: [passive] must pair each of {', '.join(PROCESSES)} with one of "
                        f"{', '.join(PASSIVES)}")
 
-    return Kit(name, path, str(data.get("models", "")), typical, device(data["nmos"], f"{path} [nmos]"),
-               device(data["pmos"], f"{path} [pmos]"), mim, rules, probe, corners, path.parent / deck, dict(passive))
+    return Kit(name, path, str(data.get("models", "")), typical, devices["nmos"], devices["pmos"], mim, rules,
+               tables, path.parent / deck, dict(passive))

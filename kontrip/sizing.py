@@ -1,7 +1,7 @@
-"""First-cut sizing of kontrip_sensor from the request, the kit's probe data and equation 4.
+"""Sizing of kontrip_sensor from the request and the kit's device tables.
 
-Transconductors follow the square law, with V_T fitted at each corner from the probe's gm/ID.
-The stack follows the weak-inversion slope between the probe's points.
+Equation 4 gives the first guess for M_div and the hysteresis unit; the table model of the block (model.py)
+corrects both at the real operating point and predicts the trips at every corner.
 """
 
 import math
@@ -12,10 +12,17 @@ from pathlib import Path
 import numpy
 import scipy.optimize
 
-from . import paper, render, spice, tapnet
-from .kits import KitError
+from . import model, paper, render, spice, tapnet
+from . import tables as device_tables
+from .kits import CORNERS, KitError
 
-SQUARE_LAW = 2.0
+# gate span beyond the two gate voltages of the alpha-power fit
+FIT_SPAN_V = 0.05
+# least distance of a usable tap above the transconductor's V_T
+TAP_ABOVE_VT_V = 0.1
+MAX_SERIES = 20
+# hysteresis shares of I_div scanned for the window
+SHARES = (1e-4, 1e-3, 1e-2, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0)
 # mirror devices of W = L = 20 um keep the mirror's share of the trip spread small beside the stack's
 MIRROR_SIDE_UM = 20.0
 # width of the compensation MOS in the first parts run, scaled afterwards
@@ -65,74 +72,172 @@ def load_request(path):
     return request
 
 
-# DEVICE ESTIMATES
+# DEVICE FITS
 
-def nmos_fit(kit, corner):
-    """Square-law V_T and the current of a W/L = 1 device at V_GS = V_ref, from the probe's three points."""
-    low, mid, high = kit.corners[corner]["nmos_id"]
-    v_low, v_mid, v_high = kit.probe["nmos_vgs"]
-    gm = (high - low) / (v_high - v_low)
-    overdrive = SQUARE_LAW * mid / gm
-    per_square = mid * kit.probe["nmos_l"] / kit.probe["nmos_w"]
-    return {"vt": v_mid - overdrive, "overdrive": overdrive, "id_per_square": per_square, "vgs": v_mid}
+def alpha_power(tables, kit, corner, unit_w, low, high, vds):
+    """V_T, exponent and current factor of an alpha-power law I = K (V_GS - V_T)^a per square of the
+    transconductor unit, fitted to the table between the gate voltages LOW and HIGH."""
+    curve = tables.curve(corner, "nmos", kit.nmos.l_max, unit_w)
+    gates = numpy.linspace(low - FIT_SPAN_V, high + FIT_SPAN_V, 7)
+    currents = numpy.array([curve.current(v, vds) for v in gates])
+    if not (currents > 0).all():
+        raise SizingError(f"the transconductor carries no current near {low:.3g} V at {corner}")
 
+    def residual(p):
+        vt, exponent, log_k = p
+        return numpy.log(currents) - (log_k + exponent * numpy.log(numpy.maximum(gates - vt, 1e-6)))
 
-def stack_finger_current(kit, corner, vsg):
-    """Current of one stack finger at V_SG, by the weak-inversion slope through the nearest probe points."""
-    points = kit.probe["pmos_vsg"]
-    currents = kit.corners[corner]["pmos_id"]
-    index = 0 if vsg <= points[1] else 1
-    slope = math.log(currents[index + 1] / currents[index]) / (points[index + 1] - points[index])
-    return currents[index] * math.exp(slope * (vsg - points[index]))
-
-
-def trip_at_corner(kit, corner, ratio_tap, vref, tap_design, vt_design):
-    """Rising trip at a corner for a tap sized at the typical corner, by the square law."""
-    vt = nmos_fit(kit, corner)["vt"]
-    tap = vt + (vref - vt) * (tap_design - vt_design) / (vref - vt_design)
-    return tap / ratio_tap
+    highest_vt = gates[0] - 0.01
+    start = [min(max(low - 0.4, 0.0), highest_vt - 0.05), 2.0, math.log(currents[3] / 0.4 ** 2)]
+    fit = scipy.optimize.least_squares(residual, start, bounds=([0.0, 1.0, -60], [highest_vt, 3.0, 10]))
+    vt, exponent, log_k = fit.x
+    return {"vt": float(vt), "exponent": float(exponent), "k": float(math.exp(log_k))}
 
 
-# TAP CHOICE
+def equation4_ratio(fit, vref, ratio_tap, vstore):
+    """(W/L)_div over (W/L)_ref from equation 4 with the fitted V_T, raised to the fitted exponent."""
+    return paper.equation4(1.0, vref, fit["vt"], ratio_tap, vstore) ** fit["exponent"]
 
-def stack_fingers(kit, request, stack_count, lpf_devices):
-    """Finger counts that keep the stack inside its bounds: (least, most, chosen), or None."""
+
+def on_grid(kit, width):
+    grid = kit.rules["grid_um"]
+    return round(round(width / grid) * grid, 6)
+
+
+def circuit(kit, request, stack, chain):
+    """The block as the table model reads it."""
+    nmos, pmos = kit.nmos, kit.pmos
+    mirror = {"w": MIRROR_SIDE_UM, "l": MIRROR_SIDE_UM}
+    return {
+        "vref": request["vref_v"],
+        "leakage_a": stack["leakage_a"],
+        "stack": {"count": stack["n"], "k": stack["k"], "w": stack["finger_w"] * stack["fingers"], "l": stack["l"]},
+        "ref": {"units": chain["units"], "series": chain["series"], "w": chain["unit_w"], "l": chain["unit_l"]},
+        "div": {"units": chain["units"], "series": chain["series"], "w": chain["div_unit_w"], "l": chain["unit_l"]},
+        "hyst": {"series": chain["series"]},
+        "switch": {"w": nmos.w_min, "l": nmos.l_min},
+        "mirror": mirror,
+        "inverter_source": mirror,
+        "inverter_p": {"w": pmos.w_min, "l": pmos.l_min},
+        "inverter_n": {"w": nmos.w_min, "l": nmos.l_min},
+        "inverter_limit": {"w": nmos.w_min, "l": nmos.l_max},
+    }
+
+
+# STACK
+
+def stack_fingers(kit, tables, request, stack_count, leakage):
+    """Finger counts that keep the stack inside its bounds at its share of the target, or None."""
     vsg = request["target_v"] / stack_count
-    slow = min(stack_finger_current(kit, corner, vsg) for corner in kit.corners)
-    fast = max(stack_finger_current(kit, corner, vsg) for corner in kit.corners)
-    leakage = 2 * lpf_devices * kit.rules["junction_leakage_a"]
-    least = max(1, math.ceil(request["stack_leakage_ratio"] * leakage / slow))
-    most = math.floor(request["stack_current_max_a"] / fast)
+    finger_w, stack_l = kit.rules["stack_finger_w_um"], kit.rules["stack_l_um"]
+    currents = {corner: finger_w / stack_l * tables.curve(corner, "pmos", stack_l, finger_w).current(vsg, vsg)
+                for corner in CORNERS}
+    slow_corner, fast_corner = worst(currents, min), worst(currents, max)
+    least = max(1, math.ceil(request["stack_leakage_ratio"] * leakage / currents[slow_corner]))
+    most = math.floor(request["stack_current_max_a"] / currents[fast_corner])
     if least > most:
         return None
     # the most fingers under the fast bound, for matching and for leakage margin at the slow end
     chosen = most
-    return {"least": least, "most": most, "fingers": chosen, "leakage_a": leakage,
-            "slow_a": chosen * slow, "fast_a": chosen * fast}
+    return {"least": least, "most": most, "fingers": chosen, "leakage_a": leakage, "finger_w": finger_w,
+            "l": stack_l, "slow_corner": slow_corner, "fast_corner": fast_corner,
+            "slow_a": chosen * currents[slow_corner], "fast_a": chosen * currents[fast_corner]}
 
 
-def compare_taps(kit, request, lpf_devices):
-    """Every tap k/N of the request with its worst trip error over the corners and its stack."""
-    vref, target = request["vref_v"], request["target_v"]
-    vt_design = nmos_fit(kit, kit.typical)["vt"]
+def worst(values, pick):
+    """The key whose value PICK (min or max) selects; the first such key in CORNERS order on a tie."""
+    best = pick(values.values())
+    return next(key for key, value in values.items() if value == best)
+
+
+# REFERENCE CHAIN
+
+def reference_chain(kit, tables, request, units):
+    """Series count and unit width that carry I_ref at the typical corner with the mirror at its diode."""
+    target, typical = request["target_v"], kit.typical
+    probe_w = kit.tables["devices"][0]["w"]
+    for series in range(1, MAX_SERIES + 1):
+        chain = {"units": units, "series": series, "unit_w": probe_w, "div_unit_w": probe_w,
+                 "unit_l": kit.nmos.l_max}
+        stack = {"n": 2, "k": 1, "finger_w": 1.0, "fingers": 1, "l": kit.rules["stack_l_um"], "leakage_a": 0.0}
+        block = model.Block(tables, typical, circuit(kit, request, stack, chain))
+        pb = target - block.diode(*block.mirror, request["iref_a"])
+        links = [(block.ref[0], block.ref[1], request["vref_v"])] * series
+        per_width = block.chain_current(links, pb) / probe_w
+        unit_w = on_grid(kit, request["iref_a"] / (units * per_width))
+        if unit_w >= kit.nmos.w_min:
+            return {"units": units, "series": series, "unit_w": unit_w, "unit_l": kit.nmos.l_max, "pb_v": pb}
+    raise SizingError(f"no chain of {MAX_SERIES} devices brings a unit above the kit's least width")
+
+
+def mirror_states(kit, tables, request, stack, chain):
+    """The mirror side of the comparison at the target, at every corner; it does not depend on the tap."""
+    states = {}
+    for corner in CORNERS:
+        block = model.Block(tables, corner, circuit(kit, request, stack, chain))
+        states[corner] = block.state(request["target_v"])
+    return states
+
+
+# TAP CHOICE
+
+def corrected_width(block, state, chain, gate):
+    """Unit width of M_div that balances the mirror at the typical corner, from the tables."""
+    links = block.div_links(gate)
+    pulled = chain["units"] * block.chain_current(links, state["x"])
+    return chain["div_unit_w"] * state["i_x"] / pulled
+
+
+def tap_trips(kit, tables, request, stack, chain, states):
+    """Rising trip at every corner, the mirror side frozen at its state at the target."""
+    trips = {}
+    for corner in CORNERS:
+        block = model.Block(tables, corner, circuit(kit, request, stack, chain))
+        try:
+            gate = block.gate_at_balance(states[corner], falling=False)
+            trips[corner] = block.vstore_for_tap(gate, request["target_v"])
+        except model.ModelError:
+            raise model.ModelError(f"no trip inside the tables at {corner}") from None
+    return trips
+
+
+def compare_taps(kit, tables, request, chain, states, leakage):
+    """Every tap k/N of the request: equation 4, its correction and the trip error over the corners."""
+    vref, target, typical = request["vref_v"], request["target_v"], kit.typical
     rows = []
+    vt = alpha_power(tables, kit, typical, chain["unit_w"], vref, vref, chain["pb_v"])["vt"]
     for stack_count in request["stack_devices"]:
+        stack = stack_fingers(kit, tables, request, stack_count, leakage)
         for k in range(1, stack_count):
             ratio = k / stack_count
             tap = ratio * target
             row = {"n": stack_count, "k": k, "tap_v": tap, "feasible": True, "reason": ""}
-            if tap <= vt_design + 0.1:
+            if tap <= vt + TAP_ABOVE_VT_V:
                 row.update(feasible=False, reason="tap below V_T")
+                rows.append(row)
+                continue
+            fit = alpha_power(tables, kit, typical, chain["unit_w"], min(tap, vref), max(tap, vref),
+                              chain["pb_v"])
+            sized = stack or {"fingers": 1, "finger_w": kit.rules["stack_finger_w_um"],
+                              "l": kit.rules["stack_l_um"], "leakage_a": leakage}
+            sized = dict(sized, n=stack_count, k=k)
+            first = equation4_ratio(fit, vref, ratio, target)
+            trial = dict(chain, div_unit_w=chain["unit_w"] * first)
+            block = model.Block(tables, typical, circuit(kit, request, sized, trial))
+            try:
+                width = corrected_width(block, states[typical], trial, block.tap(target))
+                trips = tap_trips(kit, tables, request, sized, dict(trial, div_unit_w=width), states)
+            except model.ModelError as error:
+                row.update(feasible=False, reason=str(error))
+                rows.append(row)
+                continue
+            errors = [trips[corner] - target for corner in CORNERS]
+            row.update(eq4_ratio=first, corrected_ratio=width / chain["unit_w"], error_min_v=min(errors),
+                       error_max_v=max(errors), error_worst_v=max(abs(e) for e in errors))
+            if stack is None:
+                row.update(feasible=False, reason="stack bounds cross")
             else:
-                errors = [trip_at_corner(kit, corner, ratio, vref, tap, vt_design) - target for corner in kit.corners]
-                row["error_min_v"], row["error_max_v"] = min(errors), max(errors)
-                row["error_worst_v"] = max(abs(e) for e in errors)
-                stack = stack_fingers(kit, request, stack_count, lpf_devices)
-                if stack is None:
-                    row.update(feasible=False, reason="stack bounds cross")
-                else:
-                    row["stack"] = stack
-                    row["fingers"] = stack["fingers"]
+                row.update(stack=dict(stack, n=stack_count, k=k), fingers=stack["fingers"])
             rows.append(row)
     return rows
 
@@ -145,56 +250,85 @@ def choose_tap(rows):
 
 
 def print_taps(rows, chosen, out):
-    out.write("tap comparison (square law, worst rising-trip error over 15 corners)\n")
-    out.write(f"{'k/N':>6} {'tap V':>7} {'err min mV':>11} {'err max mV':>11} {'fingers':>8}  note\n")
+    out.write("tap comparison (tables, worst rising-trip error over 15 corners; M_div over M_ref from equation 4 "
+              "and corrected at the typical corner)\n")
+    out.write(f"{'k/N':>6} {'tap V':>7} {'eq 4':>7} {'tables':>7} {'err min mV':>11} {'err max mV':>11} "
+              f"{'fingers':>8}  note\n")
     for row in rows:
         mark = "chosen" if row is chosen else row["reason"]
         if "error_worst_v" in row:
             fingers = row.get("fingers", "-")
-            out.write(f"{row['k']:>2}/{row['n']:<3} {row['tap_v']:7.3f} {row['error_min_v'] * 1e3:11.1f} "
+            out.write(f"{row['k']:>2}/{row['n']:<3} {row['tap_v']:7.3f} {row['eq4_ratio']:7.4f} "
+                      f"{row['corrected_ratio']:7.4f} {row['error_min_v'] * 1e3:11.1f} "
                       f"{row['error_max_v'] * 1e3:11.1f} {fingers:>8}  {mark}\n")
         else:
-            out.write(f"{row['k']:>2}/{row['n']:<3} {row['tap_v']:7.3f} {'-':>11} {'-':>11} {'-':>8}  {mark}\n")
+            out.write(f"{row['k']:>2}/{row['n']:<3} {row['tap_v']:7.3f} {'-':>7} {'-':>7} {'-':>11} {'-':>11} "
+                      f"{'-':>8}  {mark}\n")
 
 
 # HYSTERESIS
 
-def hysteresis_at(kit, corner, share, ratio_tap):
-    """Hysteresis at VSTORE for a hysteresis current SHARE of I_div, by the square law."""
-    overdrive = nmos_fit(kit, corner)["overdrive"]
-    return overdrive * (1 - (1 + share) ** (-1 / SQUARE_LAW)) / ratio_tap
+def hysteresis_spread(blocks, rising, states, share, target):
+    """Hysteresis at every corner for a hysteresis current SHARE of I_div, the mirror side frozen."""
+    values = {}
+    for corner, block in blocks.items():
+        state = dict(states[corner], i_x=states[corner]["i_x"] / (1 + share))
+        gate = block.gate_at_balance(state, falling=False)
+        values[corner] = rising[corner] - block.vstore_for_tap(gate, target)
+    return values
 
 
-def centred_share(kit, request, ratio_tap):
-    """Hysteresis share whose extremes over the corners sit symmetrically, in ratio, in the window."""
+def hysteresis_units(kit, tables, request, stack, chain, fit):
+    """Units of M_div (4n) for one hysteresis unit.
+
+    Equation 4 at the falling trip gives the first guess; the tables then give the share whose extremes over
+    the corners sit symmetrically, in ratio, in the window.
+    """
+    target, vref = request["target_v"], request["vref_v"]
+    ratio_tap = stack["k"] / stack["n"]
     centre = math.sqrt(request["hysteresis_min_v"] * request["hysteresis_max_v"])
+    blocks, states, rising = {}, {}, {}
+    for corner in CORNERS:
+        blocks[corner] = model.Block(tables, corner, circuit(kit, request, stack, chain))
+        found = blocks[corner].trip(target)
+        states[corner], rising[corner] = found, found["vstore"]
 
     def excess(log_share):
-        values = numpy.array([hysteresis_at(kit, corner, math.exp(log_share), ratio_tap) for corner in kit.corners])
-        return math.log(math.sqrt(values.min() * values.max()) / centre)
+        values = hysteresis_spread(blocks, rising, states, math.exp(log_share), target).values()
+        if min(values) <= 0:
+            return -math.inf
+        return math.log(math.sqrt(min(values) * max(values)) / centre)
 
-    low, high = 1e-4, 10.0
-    if excess(math.log(low)) > 0 or excess(math.log(high)) < 0:
+    # scan up from the least share; a falling trip that leaves the tables ends the scan unresolved
+    low, high = SHARES[0], SHARES[-1]
+    bracket = None
+    last = None
+    for share in SHARES:
+        try:
+            value = excess(math.log(share))
+        except model.ModelError:
+            break
+        if value >= 0:
+            bracket = (last, share) if last is not None else None
+            break
+        last = share
+    if bracket is None:
         raise SizingError(f"no hysteresis current between {low:g} and {high:g} of I_div centres the "
                           f"{request['hysteresis_min_v'] * 1e3:g} to {request['hysteresis_max_v'] * 1e3:g} mV window")
-    return math.exp(scipy.optimize.brentq(excess, math.log(low), math.log(high)))
+    share = math.exp(scipy.optimize.brentq(excess, *map(math.log, bracket), xtol=1e-6))
+    falling = rising[kit.typical] - hysteresis_spread({kit.typical: blocks[kit.typical]}, rising, states, share,
+                                                      target)[kit.typical]
 
-
-def hysteresis_units(kit, request, ratio_tap, wl_ref):
-    """Units of M_div (4n) for one hysteresis unit, from equation 4 at the falling trip."""
-    target, vref = request["target_v"], request["vref_v"]
-    vt = nmos_fit(kit, kit.typical)["vt"]
-    share = centred_share(kit, request, ratio_tap)
-    falling = target - hysteresis_at(kit, kit.typical, share, ratio_tap)
-    rising_wl = paper.equation4(wl_ref, vref, vt, ratio_tap, target) ** SQUARE_LAW / wl_ref ** (SQUARE_LAW - 1)
-    falling_wl = paper.equation4(wl_ref, vref, vt, ratio_tap, falling) ** SQUARE_LAW / wl_ref ** (SQUARE_LAW - 1)
+    # equation 4 at the falling trip, the first guess
+    rising_wl = equation4_ratio(fit, vref, ratio_tap, target)
+    falling_wl = equation4_ratio(fit, vref, ratio_tap, falling)
     unit = falling_wl - rising_wl
     if unit <= 0:
         raise SizingError(f"hysteresis unit comes out negative ({unit / rising_wl:.3g} of M_div): "
                           f"the falling trip lies above the rising trip")
-    n = max(1, round(rising_wl / unit / 4))
-    return {"falling_trip_v": falling, "share_wanted": unit / rising_wl, "n": n, "share": 1 / (4 * n),
-            "rising_wl_ratio": rising_wl / wl_ref}
+    n = max(1, round(1 / (4 * share)))
+    return {"falling_trip_v": falling, "share_eq4": unit / rising_wl, "share_wanted": share, "n": n,
+            "share": 1 / (4 * n)}
 
 
 # CAPACITORS
@@ -225,44 +359,56 @@ def size(request, kit, wiring=None, workers=2):
     WIRING is the extracted wiring on the tap network from the trim's feedback file, or None before the first
     extraction, when the kit's wiring estimate stands in.
     """
-    target, vref = request["target_v"], request["vref_v"]
-    typical = nmos_fit(kit, kit.typical)
+    target, vref, typical = request["target_v"], request["vref_v"], kit.typical
+    tables = device_tables.load(kit, workers)
     lpf_devices = 1
+    leakage = 2 * lpf_devices * kit.rules["junction_leakage_a"]
 
-    rows = compare_taps(kit, request, lpf_devices)
+    # tap: every k/N with a provisional reference chain of four units
+    chain = reference_chain(kit, tables, request, 4)
+    placeholder = {"n": 2, "k": 1, "finger_w": 1.0, "fingers": 1, "l": kit.rules["stack_l_um"], "leakage_a": 0.0}
+    states = mirror_states(kit, tables, request, placeholder, dict(chain, div_unit_w=chain["unit_w"]))
+    rows = compare_taps(kit, tables, request, chain, states, leakage)
     chosen = choose_tap(rows)
+    stack = chosen["stack"]
     stack_count, k = chosen["n"], chosen["k"]
     ratio_tap = k / stack_count
     tap = ratio_tap * target
 
-    # transconductor units: 4n equal chains of long devices
-    hysteresis = hysteresis_units(kit, request, ratio_tap, 1.0)
-    units = 4 * hysteresis["n"]
-    unit_l = kit.nmos.l_max
-    series = 1
-    while True:
-        unit_w = request["iref_a"] * series * unit_l / (units * typical["id_per_square"])
-        if unit_w >= kit.nmos.w_min:
+    # transconductor units (4n equal chains) and the hysteresis unit, until both settle
+    for _ in range(3):
+        fit = alpha_power(tables, kit, typical, chain["unit_w"], min(tap, vref), max(tap, vref), chain["pb_v"])
+        first = equation4_ratio(fit, vref, ratio_tap, target)
+        trial = dict(chain, div_unit_w=chain["unit_w"] * first)
+        block = model.Block(tables, typical, circuit(kit, request, stack, trial))
+        corrected = corrected_width(block, block.state(target), trial, block.tap(target))
+        chain = dict(trial, div_unit_w=on_grid(kit, corrected))
+        hysteresis = hysteresis_units(kit, tables, request, stack, chain, fit)
+        if chain["units"] == 4 * hysteresis["n"]:
             break
-        series += 1
-        if series > 20:
-            raise SizingError("no chain of 20 devices brings a unit above the kit's least width")
-    div_w = unit_w * hysteresis["rising_wl_ratio"]
+        chain = reference_chain(kit, tables, request, 4 * hysteresis["n"])
+    else:
+        raise SizingError("the hysteresis unit and the transconductor units do not settle")
+    units, series, unit_w, unit_l = chain["units"], chain["series"], chain["unit_w"], chain["unit_l"]
+    div_w = chain["div_unit_w"]
+    correction = {"vt_v": fit["vt"], "exponent": fit["exponent"], "eq4_ratio": first,
+                  "eq4_unit_w": unit_w * first, "corrected_unit_w": corrected, "div_unit_w": div_w}
 
     # stack
-    stack = chosen["stack"]
-    finger_w, stack_l = kit.probe["pmos_w"], kit.probe["pmos_l"]
+    finger_w, stack_l = stack["finger_w"], stack["l"]
 
-    # low-pass resistor and capacitor
-    overdrive_r = target - tap - typical["vt"]
-    kp = SQUARE_LAW * typical["id_per_square"] / typical["overdrive"] ** 2
-    r_lpf = lpf_devices * (kit.nmos.l_max / kit.nmos.w_min) / (kp * overdrive_r)
+    # low-pass resistor, its devices in triode between the tap and the gate of M_div
+    resistor = tables.curve(typical, "nmos", kit.nmos.l_max, kit.nmos.w_min)
+    conductance = resistor.value("gds", target - tap, 0.0, tap) * kit.nmos.w_min / kit.nmos.l_max
+    r_lpf = lpf_devices / conductance
     c_lpf = 1 / (2 * math.pi * request["lpf_corner_hz"] * r_lpf)
     lpf_caps = mim_split(kit, c_lpf, "C_lpf")
 
     # tap network: k parts on top, N - k parts at the bottom, C_lpf and strays among them
     rules = kit.rules
-    gate_f = finger_w * stack["fingers"] * stack_l * rules["gate_f_per_um2"]
+    gate_per_um2 = tables.curve(typical, "pmos", stack_l, finger_w).value(
+        "cgg", target / stack_count, target / stack_count)
+    gate_f = finger_w * stack["fingers"] * stack_l * gate_per_um2
     junction_f = 2 * finger_w * stack["fingers"] * rules["diffusion_um"] * rules["junction_f_per_um2"]
     well_side_w = finger_w + 2 * rules["nwell_margin_um"]
     well_side_l = stack["fingers"] * (stack_l + rules["diffusion_um"]) + 2 * rules["nwell_margin_um"]
@@ -291,7 +437,7 @@ def size(request, kit, wiring=None, workers=2):
             nodes[index - 1], nodes[index - 1], nodes[index], nodes[index])
     mos("MR1", "lpf", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, "tap", "VSTORE", "gate_div", "VSS")
 
-    def chain(prefix, role, w, drain, gate):
+    def series_chain(prefix, role, w, drain, gate):
         net = drain
         for step in range(1, series + 1):
             after = "VSS" if step == series else f"{prefix.lower()}_{step}"
@@ -299,10 +445,10 @@ def size(request, kit, wiring=None, workers=2):
             net = after
 
     for unit in range(1, units + 1):
-        chain(f"MREF{unit}", "ref", unit_w, "pb", "VREF")
+        series_chain(f"MREF{unit}", "ref", unit_w, "pb", "VREF")
     for unit in range(1, units + 1):
-        chain(f"MDIV{unit}", "div", div_w, "x", "gate_div")
-    chain("MH", "hyst", div_w, "hs", "gate_div")
+        series_chain(f"MDIV{unit}", "div", div_w, "x", "gate_div")
+    series_chain("MH", "hyst", div_w, "hs", "gate_div")
     mos("MSW", "hyst_switch", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "x", "en_b", "hs", "VSS")
     mos("MPD", "mirror", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "pb", "pb", "VSTORE", "VSTORE")
     mos("MPM", "mirror", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "x", "pb", "VSTORE", "VSTORE")
@@ -325,18 +471,24 @@ def size(request, kit, wiring=None, workers=2):
     # tap network from its simulated parts
     mos("MC", "tap_comp", "pmos", COMP_TRIAL_W_UM, kit.pmos.l_max, 1, "tap", "VSTORE", "tap", "tap")
     tap_info = {"n": stack_count, "k": k, "ratio": ratio_tap}
-    network = tap_network(kit, request, devices, wiring, tap_info, stack, workers)
+    conductances = {corner: model.Block(tables, corner, circuit(kit, request, stack, chain)).stack_conductance(target)
+                    for corner in CORNERS}
+    network = tap_network(kit, request, devices, wiring, tap_info, conductances, workers)
 
-    # predictions
+    # predictions at every corner from the tables
+    model_circuit = circuit(kit, request, stack, chain)
     corners = {}
-    for corner in kit.corners:
-        fit = nmos_fit(kit, corner)
+    for corner in CORNERS:
+        block = model.Block(tables, corner, model_circuit)
+        rise = block.trip(target)
+        fall = block.trip(rise["vstore"], falling=True)
+        quiescent = block.quiescent(target)
         corners[corner] = {
-            "trip_rise_v": trip_at_corner(kit, corner, ratio_tap, vref, tap, typical["vt"]),
-            "hysteresis_v": hysteresis_at(kit, corner, hysteresis["share"], ratio_tap),
-            "vt_v": fit["vt"],
-            "stack_a": stack["fingers"] * stack_finger_current(kit, corner, target / stack_count),
-            "iref_a": units * fit["id_per_square"] * unit_w / (series * unit_l),
+            "trip_rise_v": rise["vstore"], "trip_fall_v": fall["vstore"],
+            "hysteresis_v": rise["vstore"] - fall["vstore"],
+            "iq_a": max(quiescent.values()), "stack_a": block.stack_current(target),
+            "iref_a": rise["i_ref"], "x_v": rise["x"], "pb_v": rise["pb"],
+            "tap_v": block.tap(target),
         }
 
     return {
@@ -345,13 +497,13 @@ def size(request, kit, wiring=None, workers=2):
         "tap": {"n": stack_count, "k": k, "ratio": ratio_tap, "tap_v": tap},
         "taps": [{key: value for key, value in row.items() if key != "stack"} for row in rows],
         "stack": stack,
-        "transconductor": {"units": units, "n": hysteresis["n"], "series": series, "unit_w": round(unit_w, 3),
-                           "div_unit_w": round(div_w, 3), "unit_l": unit_l},
+        "transconductor": {"units": units, "n": hysteresis["n"], "series": series, "unit_w": unit_w,
+                           "div_unit_w": div_w, "unit_l": unit_l, "correction": correction},
         "hysteresis": hysteresis,
         "lpf": {"devices": lpf_devices, "r_ohm": r_lpf, "c_f": lpf_caps["total_f"]},
         "tap_network": network,
-        "prediction": {"trip_rise_v": corners[kit.typical]["trip_rise_v"], "corners": corners},
-        "bench": {"trip_pred": corners[kit.typical]["trip_rise_v"], "tap_ratio": ratio_tap, "cload": request["load_f"]},
+        "prediction": {"trip_rise_v": corners[typical]["trip_rise_v"], "corners": corners},
+        "bench": {"trip_pred": corners[typical]["trip_rise_v"], "tap_ratio": ratio_tap, "cload": request["load_f"]},
         "devices": devices,
     }
 
@@ -373,7 +525,7 @@ def parts_runs(kit, request, devices, wiring, ratio, workers):
                                      kit.rules["wiring_f"]) for corner in kit.corners}
 
 
-def tap_network(kit, request, devices, wiring, tap, stack, workers):
+def tap_network(kit, request, devices, wiring, tap, conductances, workers):
     """Size the compensation MOS and the bottom MIM in DEVICES, then compare the hand sum with the cell."""
     target, ratio, k, count = request["target_v"], tap["ratio"], tap["k"], tap["n"]
     share = k / (count - k)
@@ -381,7 +533,7 @@ def tap_network(kit, request, devices, wiring, tap, stack, workers):
     bottoms = [d for d in devices if d["role"] == "tap_bottom"]
     first = parts_runs(kit, request, devices, wiring, ratio, workers)
     total_f = sum(v[0] + v[1] for label, v in first[kit.typical][0].items() if label != "stack")
-    opened = tapnet.open_corners(kit, stack["fingers"], count, k, total_f, target, stack_finger_current)
+    opened = tapnet.open_corners(conductances, count, k, total_f, target)
     # the stack conducts at warm corners, so the shares are taken where it is open
     reference = next((c for c in opened if kit.process(c) == kit.process(kit.typical)), (opened or [kit.typical])[0])
 
@@ -441,6 +593,28 @@ def tap_network(kit, request, devices, wiring, tap, stack, workers):
                              "simulated": significant(simulated[corner]), "open": corner in opened}
                     for corner in kit.corners},
     }
+
+
+def print_correction(report, out):
+    chain, hysteresis = report["transconductor"], report["hysteresis"]
+    fix = chain["correction"]
+    out.write(f"M_div: equation 4 with V_T = {fix['vt_v']:.4f} V and exponent {fix['exponent']:.3f} gives "
+              f"{fix['eq4_ratio']:.4f} of M_ref, unit W = {fix['eq4_unit_w']:.4f} um; the tables at the operating "
+              f"point give {fix['corrected_unit_w']:.4f} um, drawn {chain['div_unit_w']:g} um "
+              f"(M_ref unit {chain['unit_w']:g} um, {chain['units']} units of {chain['series']} in series)\n")
+    out.write(f"hysteresis unit: equation 4 at the falling trip ({hysteresis['falling_trip_v']:.4f} V) gives "
+              f"{hysteresis['share_eq4']:.4f} of M_div, the tables centre the window at "
+              f"{hysteresis['share_wanted']:.4f}, drawn 1/{4 * hysteresis['n']}\n")
+
+
+def print_prediction(report, out):
+    out.write("prediction from the tables\n")
+    out.write(f"{'corner':<8} {'rise V':>8} {'fall V':>8} {'hyst mV':>8} {'iq uA':>7} {'stack nA':>9} "
+              f"{'I_ref nA':>9} {'X V':>6}\n")
+    for corner, row in report["prediction"]["corners"].items():
+        out.write(f"{corner:<8} {row['trip_rise_v']:8.4f} {row['trip_fall_v']:8.4f} {row['hysteresis_v'] * 1e3:8.1f} "
+                  f"{row['iq_a'] * 1e6:7.3f} {row['stack_a'] * 1e9:9.4g} {row['iref_a'] * 1e9:9.1f} "
+                  f"{row['x_v']:6.3f}\n")
 
 
 def print_network(report, out):

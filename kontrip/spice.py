@@ -58,8 +58,8 @@ def parse(log, names, where):
     return found
 
 
-def run_one(deck, names, where, scratch):
-    """One ngspice run in a folder of its own."""
+def execute(deck, where, scratch):
+    """One ngspice run in a folder of its own: the folder and everything ngspice printed."""
     folder = Path(tempfile.mkdtemp(dir=scratch, prefix="run-"))
     (folder / ".spiceinit").write_text(SPICE_INIT)
     netlist = folder / "deck.sp"
@@ -74,7 +74,26 @@ def run_one(deck, names, where, scratch):
     if re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
         line = next(line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line))
         raise SpiceError(f"{where}: {line.strip()}")
-    return parse(text, names, where)
+    return folder, text
+
+
+def run_one(deck, names, where, scratch):
+    return parse(execute(deck, where, scratch)[1], names, where)
+
+
+def run_files(jobs, workers=2):
+    """Texts of the files each job's run writes: JOBS maps a key to (deck, file names); never cached."""
+    def one(key, deck, files, scratch):
+        folder, _ = execute(deck, key, scratch)
+        missing = [name for name in files if not (folder / name).is_file()]
+        if missing:
+            raise SpiceError(f"{key}: ngspice wrote no {', '.join(missing)}")
+        return {name: (folder / name).read_text() for name in files}
+
+    with tempfile.TemporaryDirectory(prefix="kontrip-spice-") as scratch:
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            futures = {key: pool.submit(one, key, deck, files, scratch) for key, (deck, files) in jobs.items()}
+            return {key: future.result() for key, future in futures.items()}
 
 
 def run_all(jobs, workers=2, cache=CACHE):

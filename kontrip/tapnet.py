@@ -179,18 +179,16 @@ def cell_ratios(kit, netlist, target, vref, load, corners, workers, passive=None
     return {corner: results[corner]["tap_end"] / target for corner in corners}
 
 
-def open_corners(kit, fingers, count, k, total_f, target, stack_current):
-    """Corners where the stack settles over OPEN_RAMPS ramp times or more."""
+def open_corners(conductances, count, k, total_f, target):
+    """Corners where the stack settles over OPEN_RAMPS ramp times or more.
+
+    CONDUCTANCES holds dI/dV_SG of one stack device, diode-connected, at each corner.
+    """
     found = []
     ramp = target / RAMP_V_PER_S
-    vsg = target / count
-    for corner in kit.corners:
-        current = fingers * stack_current(kit, corner, vsg)
-        low, high = kit.corners[corner]["pmos_id"][0], kit.corners[corner]["pmos_id"][2]
-        points = kit.probe["pmos_vsg"]
-        slope = math.log(high / low) / (points[2] - points[0])
-        # k diodes below the tap and N - k above it, each of conductance I dln(I)/dV_SG
-        conductance = current * slope * (1 / k + 1 / (count - k))
+    for corner, device in conductances.items():
+        # k diodes below the tap and N - k above it
+        conductance = device * (1 / k + 1 / (count - k))
         if total_f / conductance >= OPEN_RAMPS * ramp:
             found.append(corner)
     return found

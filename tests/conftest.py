@@ -1,4 +1,5 @@
 import importlib.util
+import shutil
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ KIT = ROOT / "kits" / "sky130.toml"
 # Import kontrip from this work tree even when pytest starts elsewhere
 sys.path.insert(0, str(ROOT))
 
-from kontrip import kits, sizing  # noqa: E402
+from kontrip import kits, sizing, tables  # noqa: E402
 
 
 def bench_module(name):
@@ -40,8 +41,10 @@ def edited_request(tmp_path):
 
 @pytest.fixture
 def edited_kits(tmp_path):
-    """A kit folder under tmp_path holding the real kit with one line replaced."""
+    """A kit folder under tmp_path holding the real kit with one line replaced, beside the kit's decks."""
     def edit(start, line):
+        # the decks come along, since the loader refuses a kit without its sweep deck or corner header
+        shutil.copytree(KIT.parent, tmp_path / "kits", dirs_exist_ok=True)
         edited_copy(KIT, tmp_path / "kits" / "sky130.toml", start, line)
         return tmp_path / "kits"
     return edit
@@ -55,6 +58,12 @@ def kit():
 @pytest.fixture(scope="session")
 def design():
     return sizing.load_request(REQUEST)
+
+
+@pytest.fixture(scope="session")
+def device_tables(kit):
+    """The kit's device tables, swept on the first use and read from build/tables after that."""
+    return tables.load(kit, workers=2)
 
 
 @pytest.fixture(scope="session")

@@ -18,10 +18,11 @@ def test_unknown_kit_is_refused():
 
 
 @pytest.mark.parametrize("start, line, message", [
-    ("fs_85 =", "", "corner fs_85"),
-    ("[probe]", "", r"\[probe\]"),
+    ("[tables]", "", r"\[tables\]"),
     ("w_min =", "w_min = 0.42.0", "sky130.toml"),
-    ("ss_27 =", 'ss_27 = { nmos_id = [2.5e-07, 2.8e-07], pmos_id = [1.2e-10, 3.6e-10, 1.1e-09] }', "three positive"),
+    ("grid_um =", "", "grid_um"),
+    ("vgs_step =", "vgs_step = 0.7", "whole number of vgs_step"),
+    ('deck = "sky130_tables.sp"', 'deck = "absent.sp"', "sweep deck"),
 ])
 def test_damaged_kit_is_refused(edited_kits, start, line, message):
     folder = edited_kits(start, line)

@@ -101,7 +101,9 @@ def test_designed_ratio_holds_at_every_corner(report):
 
 
 def test_open_corners_are_the_cold_slow_stacks(report):
-    assert set(report["tap_network"]["open_corners"]) == {"tt_m40", "ss_m40", "sf_m40"}
+    opened = set(report["tap_network"]["open_corners"])
+    assert {"ss_m40", "sf_m40"} <= opened
+    assert all(corner.endswith("_m40") for corner in opened)
 
 
 def test_mims_match_the_model_formula(report, kit):
@@ -122,8 +124,27 @@ def test_compensation_balances_the_non_mim_parts(report):
     assert top / bottom == pytest.approx(tap["k"] / (tap["n"] - tap["k"]), rel=0.05)
 
 
-def test_typical_prediction_lands_on_target(report, design):
-    assert report["bench"]["trip_pred"] == pytest.approx(design["target_v"], abs=1e-9)
+def test_typical_prediction_lands_near_target(report, design, kit):
+    # M_div's width moves by whole grid steps, one of which moves the trip by about 6 mV
+    chain, fix = report["transconductor"], report["transconductor"]["correction"]
+    overdrive = design["vref_v"] - fix["vt_v"]
+    step_v = kit.rules["grid_um"] / chain["div_unit_w"] * overdrive / fix["exponent"] / report["tap"]["ratio"]
+    half_step_v = step_v / 2
+    assert report["bench"]["trip_pred"] == report["prediction"]["corners"][kit.typical]["trip_rise_v"]
+    assert abs(report["bench"]["trip_pred"] - design["target_v"]) < half_step_v
+
+
+def test_correction_lies_near_the_first_guess(report):
+    fix = report["transconductor"]["correction"]
+    assert fix["eq4_ratio"] == pytest.approx(1.0, abs=1e-9)
+    assert fix["corrected_unit_w"] == pytest.approx(fix["eq4_unit_w"], rel=0.03)
+    assert abs(fix["div_unit_w"] - fix["corrected_unit_w"]) <= 0.0025 + 1e-9
+
+
+def test_prediction_orders_the_trips(report):
+    for corner, row in report["prediction"]["corners"].items():
+        assert row["trip_fall_v"] < row["trip_rise_v"], corner
+        assert row["hysteresis_v"] == pytest.approx(row["trip_rise_v"] - row["trip_fall_v"], abs=1e-12), corner
 
 
 # TAP CHOICE

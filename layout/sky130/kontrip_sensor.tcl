@@ -1196,14 +1196,15 @@ proc kontrip::build {json_path gds_path} {
     hwire m4 [expr {$trunk_left - 0.3}] [expr {$trunk_right + 0.3}] $bus_y $m4_width
 
     # BUSES
+    # Buses are as wide as a via1 pad, so a supply drop landing on one leaves no thin neck between pads
     dict for {net ys} $left_span {
         if {[llength $ys] == 0} continue
         set x [dict get $bus_x $net]
-        vwire m2 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] $m2_width
+        vwire m2 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] 0.32
     }
     dict for {net ys} $right_span {
         set x [dict get $right_bus $net]
-        vwire m2 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] $m2_width
+        vwire m2 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] 0.32
     }
 
     # LABELS

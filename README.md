@@ -22,7 +22,9 @@ everything that failed stands in `signoff/pending`.
 
 | target | does |
 |---|---|
+| `kontrip tables sky130` | sweeps the kit's devices at every corner into the device tables under `build/tables/sky130/` |
 | `make cells-sky130` | runs `kontrip size` and rewrites `cells/sky130/` |
+| `kontrip compare sky130` | prints the sizing's prediction beside the figures of the last sign-off run, corner by corner |
 | `kontrip trim sky130` | sizes, draws, extracts and measures the tap ratio, at most three passes, and rewrites `cells/sky130/tap_wiring.toml` |
 | `kontrip ratio sky130 NETLIST` | prints the fast tap ratio of any netlist of the cell at every corner, `--passive` to move the MIM corner |
 | `make layout-sky130` | draws `build/sky130/kontrip_sensor.gds` with Magic |
@@ -42,11 +44,21 @@ everything that failed stands in `signoff/pending`.
 
 1. `designs/sensor_3v0.toml` holds the request: target, reference, hysteresis window, reference current, PUMP_EN
    load and the stack bounds.
-2. `kits/sky130.toml` holds device names, each model's W and L range, MIM density and a few probe currents per
-   corner. `kontrip probe sky130` fills `kits/sky130_probe.sp` from the `[probe]` section and prints that table again.
-3. `kontrip size designs/sensor_3v0.toml` compares the taps, sizes the block and writes
-   `cells/sky130/kontrip_sensor.json`, `kontrip_sensor.spice` and `bench_params.spice`. These are generated and
-   committed. Edit the request or the kit, never the cells.
+2. `kits/sky130.toml` holds device names, each model's W and L range, MIM density, a few layout rules and the
+   `[tables]` sweep. `kontrip tables sky130` runs `kits/sky130_tables.sp` for each table device at each of the 15
+   corners (gmin 1e-15, one thread a run) and keeps ID, gm, gds, gmbs and the gate capacitance over V_GS, V_DS and
+   V_SB, per square and per um2 of gate. The tables are keyed by a hash of the kit file, the sweep deck and the
+   corner header, and `kontrip size` sweeps them first where they are missing or stale.
+3. `kontrip size designs/sensor_3v0.toml` works from the tables. It solves the block's DC operating point at every
+   corner (`kontrip/model.py`), chain by chain and node by node, with M_ref's drain at the mirror diode, M_div's at
+   the first inverter's threshold and the tap held by the stack against its junction leakage. For every tap k/N of
+   the request it takes equation 4 with V_T and exponent fitted to the tables as the first guess for M_div,
+   corrects it at the typical corner and predicts the rising trip at every corner. It takes the tap with the least
+   worst error whose stack meets its bounds. The hysteresis unit follows from equation 4 at the falling trip and
+   is then centred in the window over the corners by the tables. The report prints each step, the corrected
+   width and the prediction of rising and falling trip, hysteresis, quiescent current and stack current at every
+   corner, and writes `cells/sky130/kontrip_sensor.json`, `kontrip_sensor.spice` and `bench_params.spice`. These
+   are generated and committed. Edit the request or the kit, never the cells.
 4. The tap network is sized from ngspice runs of its parts. Each part (top and bottom MIM, C_lpf, the M_div and
    hysteresis gates, the low-pass device, the stack and the compensation MOS) is ramped with the tap forced to
    k/N of VSTORE, and its charge gives its share towards VSTORE and towards VSS. The compensation MOS, a PMOS in
@@ -60,6 +72,9 @@ everything that failed stands in `signoff/pending`.
 6. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the block with Magic's device generators.
 7. `signoff/kontrip_sky130.toml` runs DRC, LVS and extraction, then `benches/dc.sp` and `benches/confirm.sp` at
    every corner on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
+8. `kontrip compare sky130` reads the last run's `build/signoff/kontrip_sky130/spec/values.csv` and prints the
+   predicted rising trip, falling trip and hysteresis beside the measured ones at each corner, with the error of
+   each. The quiescent and stack currents are printed alone until their benches exist.
 
 ## Benches
 
