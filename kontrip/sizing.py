@@ -155,15 +155,18 @@ def worst(values, pick):
 def reference_chain(kit, tables, request, units):
     """Series count and unit width that carry I_ref at the typical corner with the mirror at its diode."""
     target, typical = request["target_v"], kit.typical
-    probe_w = kit.tables["devices"][0]["w"]
+    widths = [d["w"] for d in kit.tables["devices"] if d["kind"] == "nmos" and math.isclose(d["l"], kit.nmos.l_max)]
+    if not widths:
+        raise SizingError(f"{kit.path}: no nmos table at L = {kit.nmos.l_max:g} um for the transconductors")
+    table_w = widths[0]
     for series in range(1, MAX_SERIES + 1):
-        chain = {"units": units, "series": series, "unit_w": probe_w, "div_unit_w": probe_w,
+        chain = {"units": units, "series": series, "unit_w": table_w, "div_unit_w": table_w,
                  "unit_l": kit.nmos.l_max}
         stack = {"n": 2, "k": 1, "finger_w": 1.0, "fingers": 1, "l": kit.rules["stack_l_um"], "leakage_a": 0.0}
         block = model.Block(tables, typical, circuit(kit, request, stack, chain))
         pb = target - block.diode(*block.mirror, request["iref_a"])
         links = [(block.ref[0], block.ref[1], request["vref_v"])] * series
-        per_width = block.chain_current(links, pb) / probe_w
+        per_width = block.chain_current(links, pb) / table_w
         unit_w = on_grid(kit, request["iref_a"] / (units * per_width))
         if unit_w >= kit.nmos.w_min:
             return {"units": units, "series": series, "unit_w": unit_w, "unit_l": kit.nmos.l_max, "pb_v": pb}

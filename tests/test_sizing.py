@@ -177,3 +177,21 @@ def test_infeasible_tap_is_never_chosen():
 def test_no_feasible_tap_is_refused():
     with pytest.raises(sizing.SizingError, match="no tap meets the stack bounds"):
         sizing.choose_tap([tap_row(5, 2, 0.0, feasible=False)])
+
+
+# WORST CORNER
+
+@pytest.mark.parametrize("values, pick, expected", [
+    ({"ss_m40": 1e-12, "ff_85": 4e-7}, min, "ss_m40"),
+    ({"ff_85": 4e-7, "ss_m40": 1e-12}, min, "ss_m40"),
+    ({"ss_m40": 1e-12, "ff_85": 4e-7}, max, "ff_85"),
+    ({"ff_85": 4e-7, "ss_m40": 1e-12}, max, "ff_85"),
+])
+def test_worst_corner_in_either_order(values, pick, expected):
+    assert sizing.worst(values, pick) == expected
+
+
+def test_stack_bounds_name_their_corners(report):
+    stack = report["stack"]
+    assert stack["slow_corner"].endswith("_m40")
+    assert stack["fast_corner"].endswith("_85")

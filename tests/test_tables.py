@@ -288,7 +288,7 @@ def test_key_follows_each_input(kit, kit_copy, name, old, new):
     assert tables.key(kits.load("sky130", kit_copy)) != tables.key(kit)
 
 
-def test_key_follows_the_pdk(kit, monkeypatch):
+def test_key_follows_the_pdk(kit, monkeypatch, tmp_path):
     before = tables.key(kit)
-    monkeypatch.setenv("PDK_ROOT", "/elsewhere/pdk")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     assert tables.key(kit) != before
