@@ -2,12 +2,14 @@
 
 PYTHON := .venv/bin/python
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 REQUEST := designs/sensor_3v0.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all venv cells-sky130 layout-sky130 signoff-sky130 test pytest cells-unchanged pending clean
+.PHONY: all venv cells-sky130 cells-sg13g2 layout-sky130 layout-sg13g2 signoff-sky130 signoff-sg13g2 test pytest \
+        cells-unchanged pending clean
 
-all: signoff-sky130
+all: signoff-sky130 signoff-sg13g2
 
 # ENVIRONMENT
 venv: .venv/done
@@ -22,6 +24,9 @@ venv: .venv/done
 cells-sky130: venv
 	$(PYTHON) -m kontrip size $(REQUEST) --kit sky130 --workers $(SIGNOFF_JOBS)
 
+cells-sg13g2: venv
+	$(PYTHON) -m kontrip size $(REQUEST) --kit sg13g2 --workers $(SIGNOFF_JOBS)
+
 # LAYOUT
 layout-sky130: cells-sky130
 	mkdir -p build/sky130
@@ -29,22 +34,32 @@ layout-sky130: cells-sky130
 	    || { tail -20 build/sky130/magic.log; exit 1; }
 	test -s build/sky130/kontrip_sensor.gds
 
+layout-sg13g2: cells-sg13g2
+	mkdir -p build/sg13g2
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd json_path=cells/sg13g2/kontrip_sensor.json \
+	    -rd gds_path=build/sg13g2/kontrip_sensor.gds -r layout/sg13g2/kontrip_sensor.py > build/sg13g2/klayout.log 2>&1 \
+	    || { tail -20 build/sg13g2/klayout.log; exit 1; }
+	test -s build/sg13g2/kontrip_sensor.gds
+
 # SIGNOFF
 signoff-sky130: layout-sky130
 	signoff run signoff/kontrip_sky130.toml -j $(SIGNOFF_JOBS)
+
+signoff-sg13g2: layout-sg13g2
+	signoff run signoff/kontrip_sg13g2.toml -j $(SIGNOFF_JOBS)
 
 # TESTS
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-cells-unchanged: cells-sky130
+cells-unchanged: cells-sky130 cells-sg13g2
 	git diff --exit-code --stat -- cells
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest cells-unchanged signoff-sky130 pending
+test: pytest cells-unchanged signoff-sky130 signoff-sg13g2 pending
 
 clean:
 	rm -rf build

@@ -36,6 +36,10 @@ dc vs 3.3 3.15 -0.01
 wrdata dc_fall_high.txt v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)
 dc vs 3.15 2.85 -0.0005
 wrdata dc_fall_mid.txt v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)
+* Below the falling trip only the PUMP_EN-high branch is left. Point the nodeset there again, since points that
+* fall back to gmin or source stepping start from it.
+alterparam x_start=3.3
+reset
 dc vs 2.85 1.5 -0.01
 wrdata dc_fall_low.txt v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)
 .endc

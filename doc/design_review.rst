@@ -2,7 +2,7 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the first sky130 block (B1 to B11) and the review of that block (F1 to F4). Each row names the
+found while building the blocks (B1 to B15) and the review of that block (F1 to F4). Each row names the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status today. A
 figure names the run that made it.
 
@@ -30,6 +30,12 @@ Runs named below:
 - *table sign-off run*: ``signoff run signoff/kontrip_sky130.toml`` on the block sized from the device tables with
   the low-pass corner of B10, extracted netlist, all 15 corners.
 - *compare run*: ``kontrip compare sky130`` on the figures of the table sign-off run.
+- *first SG13G2 sizing*: ``kontrip size designs/sensor_3v0.toml --kit sg13g2`` with every unit of M_div one
+  hysteresis step, before the device budget of B12 (not kept).
+- *SG13G2 schematic runs*: ``signoff sim signoff/kontrip_sg13g2.toml dc --schematic --samples 0`` and the same
+  for ``confirm``, on the SG13G2 cells of B12 with the twelve-finger stack of B14, all 15 corners.
+- *SG13G2 sign-off run*: ``signoff run signoff/kontrip_sg13g2.toml -j 8`` on the drawn and trimmed SG13G2 block
+  with the stack of B14, extracted netlist. It took 10.5 minutes and 51 core-minutes on 8 cores.
 
 Findings of the plan's review
 -----------------------------
@@ -259,6 +265,48 @@ Found while building
      - low
      - The met2 buses are drawn as wide as a via1 pad.
      - Covered here by drc in the table sign-off run.
+   * - B12
+     - On SG13G2 one square of the high-voltage NMOS carries 16.6 uA at V_GS = 1.2 V and tt 27 C, against 7.2 uA
+       on sky130, and no gate is longer than 10 um. At the requested 0.3 uA the window asks for n = 3, so each of
+       the 12 units is a chain of 21 devices of 0.31 um by 10 um. The first SG13G2 sizing had 525 transconductor
+       devices, and its 1 V/ms ratio runs of the schematic took minutes per corner, too slow for the benches and
+       CI.
+     - high
+     - A change of the transconductors, recorded here. Each kit gives a device budget for one side of the
+       comparison (60 on SG13G2, 200 on sky130). Where 4n units would pass it, the tool takes fewer units, and
+       the hysteresis unit becomes a longer chain of the same device (same width, same length per gate), whose
+       length the tables pick for the share that centres the window. Both M_div and the hysteresis chain stay
+       built from one device, so no other width or bin enters (B4). SG13G2 gets 4 units of 7 and a hysteresis
+       chain of 24, 103 devices in all. sky130 keeps 8 units of 4 with one unit for hysteresis.
+     - Covered by ``tests/test_sg13g2.py`` (budget just past and at 32 on sky130, the chain the nearest share).
+       The SG13G2 sign-off run gives trip_rise of 3.0038 to 3.0053 V, hysteresis of 40.0 to 58.0 mV, a trip
+       sigma of 7.1 mV and trip_predicted of 0.5 mV.
+   * - B13
+     - One low-pass device of 0.3 um by 10 um gives 300 kOhm on SG13G2, so C_lpf at 80 kHz came out 6.6 pF, and
+       the MIMs 22,000 um2 (first SG13G2 sizing).
+     - medium
+     - The kit sets the number of low-pass devices, one on sky130 and three on SG13G2 (0.9 MOhm, 2.2 pF). On
+       SG13G2 the stack carries 0.42 nA at ss -40 C, far above the leakage of the six junctions on the tap at the
+       kit's figure.
+     - Covered here by the stack bounds of ``kontrip size``.
+   * - B14
+     - The first drawn SG13G2 block had stack devices of twelve 1 um fingers, which extraction lists as twelve
+       devices each. Below about 2 V at ss and fs -40 C nearly every DC point then fell back to gmin stepping and
+       the transient operating point, and the dc and confirm benches ran past their time limits there. On copies
+       of the extracted ss -40 C deck (not kept), a sweep from 1.5 V to 2.0 V took 72 s on the schematic and more
+       than 300 s extracted, with or without the wiring capacitors, the layout's junction areas or
+       ``pre_layout``, and 56 s once the five stack devices were put back as one device each.
+     - medium
+     - One finger of 10 um by 4 um for each stack device on SG13G2, which still meets both stack bounds.
+     - Covered here. In the SG13G2 sign-off run the dc bench at ss -40 C takes about 3 minutes.
+   * - B15
+     - After the falling trip the dc and confirm benches kept the nodeset of ``x`` at the PUMP_EN-low side down to
+       1.5 V, although only the PUMP_EN-high branch is left below 2.85 V. Points that fall back to gmin or source
+       stepping start from that nodeset, so they started on the wrong side.
+     - low
+     - The nodeset goes back to the PUMP_EN-high side, with a reset, before the sweep from 2.85 V to 1.5 V. A
+       falling trip below 2.85 V still leaves no crossing in the falling sweeps and fails the hysteresis row.
+     - Covered by the hysteresis row of both sign-off runs and the hyst_swap fault.
 
 Review of the first sky130 block
 --------------------------------

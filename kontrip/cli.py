@@ -60,7 +60,7 @@ def size_command(args, out):
         sizing.print_prediction(report, out)
         folder = Path(args.cells) / kits_name
         files[folder / "kontrip_sensor.json"] = json.dumps(report, indent=1) + "\n"
-        files[folder / "kontrip_sensor.spice"] = render.netlist(report, kit.rules["diffusion_um"])
+        files[folder / "kontrip_sensor.spice"] = render.netlist(report, kit.netlist)
         files[folder / "bench_params.spice"] = render.bench_params(report)
     write_all(files)
     for path in files:
@@ -115,7 +115,7 @@ def main(argv=None):
     ratio.add_argument("--request", default="designs/sensor_3v0.toml")
     ratio.add_argument("--kits", default="kits", help="folder of kit files")
     ratio.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
-    ratio.add_argument("--passive", help="passives at every corner (nom, low or high) in place of the kit's pairing")
+    ratio.add_argument("--passive", help="passives at every corner, one of the kit's pairing (sky130: nom, low or high)")
     args = parser.parse_args(argv)
     try:
         {"size": size_command, "tables": tables_command, "compare": compare_command, "trim": trim_command,

@@ -5,11 +5,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-RULES = ("diffusion_um", "grid_um", "stack_finger_w_um", "stack_l_um", "junction_leakage_a", "junction_f_per_um2", "nwell_f_per_um2",
-         "nwell_margin_um", "wiring_f")
+RULES = ("diffusion_um", "grid_um", "stack_finger_w_um", "stack_l_um", "mirror_side_um", "lpf_devices",
+         "chain_devices_max", "junction_leakage_a", "junction_f_per_um2", "nwell_f_per_um2", "nwell_margin_um",
+         "wiring_f")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 CORNERS = tuple(f"{process}_{temp}" for process in PROCESSES for temp in ("m40", "27", "85"))
-PASSIVES = ("nom", "low", "high")
 
 
 class KitError(Exception):
@@ -44,6 +44,7 @@ class Kit:
     tables: dict
     corner_deck: Path
     passive: dict
+    netlist: dict
     corners: tuple = CORNERS
 
     def temperature(self, corner):
@@ -146,9 +147,15 @@ def load(name, folder="kits"):
     if not isinstance(deck, str) or not (path.parent / deck).is_file():
         raise KitError(f"{path}: corner_deck must name a corner header beside the kit file")
     passive = data.get("passive")
-    if not isinstance(passive, dict) or set(passive) != set(PROCESSES) or not set(passive.values()) <= set(PASSIVES):
-        raise KitError(f"{path}: [passive] must pair each of {', '.join(PROCESSES)} with one of "
-                       f"{', '.join(PASSIVES)}")
+    if (not isinstance(passive, dict) or set(passive) != set(PROCESSES)
+            or not all(isinstance(word, str) and word.isalpha() for word in passive.values())):
+        raise KitError(f"{path}: [passive] must pair each of {', '.join(PROCESSES)} with a corner of its passives")
 
+    style = data.get("netlist", {})
+    if not isinstance(style, dict) or not all(isinstance(style.get(key, ""), str) for key in ("length", "area",
+                                                                                             "fingers")):
+        raise KitError(f"{path} [netlist]: length, area and fingers are words")
+    netlist = {"diffusion_um": rules["diffusion_um"], "length": style.get("length", ""),
+               "area": style.get("area", ""), "fingers": style.get("fingers", "nf")}
     return Kit(name, path, str(data.get("models", "")), typical, devices["nmos"], devices["pmos"], mim, rules,
-               tables, path.parent / deck, dict(passive))
+               tables, path.parent / deck, dict(passive), netlist)

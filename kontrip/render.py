@@ -12,11 +12,12 @@ def _environment():
                               trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
 
 
-def junctions(report, diffusion_um):
+def junctions(report, style):
     """AD, AS, PD and PS of each MOS device, one diffusion strip between fingers and at each end.
 
-    Fingers alternate, so an even count puts one strip more on the source side.
+    Fingers alternate, so an even count puts one strip more on the source side. STYLE is the kit's netlist style.
     """
+    diffusion_um = style["diffusion_um"]
     devices = []
     for device in report["devices"]:
         device = dict(device)
@@ -31,9 +32,22 @@ def junctions(report, diffusion_um):
     return devices
 
 
-def netlist(report, diffusion_um):
+def sizes(device, style):
+    """The size words of one instance line, in the kit's units; a MOS device needs its junctions first."""
+    length, area = style["length"], style["area"]
+    words = [f"w={device['w']}{length}", f"l={device['l']}{length}"]
+    if device["kind"] != "mim":
+        if device["nf"] > 1:
+            words.append(f"{style['fingers']}={device['nf']}")
+        words += [f"ad={device['ad']}{area}", f"as={device['as']}{area}", f"pd={device['pd']}{length}",
+                  f"ps={device['ps']}{length}"]
+    return " ".join(words)
+
+
+def netlist(report, style):
+    devices = [dict(device, sizes=sizes(device, style)) for device in junctions(report, style)]
     return _environment().get_template("kontrip_sensor.spice.j2").render(
-        kit=report["kit"], request=report["request"], devices=junctions(report, diffusion_um))
+        kit=report["kit"], request=report["request"], devices=devices)
 
 
 def bench_params(report):

@@ -20,11 +20,9 @@ from .kits import CORNERS, KitError
 FIT_SPAN_V = 0.05
 # least distance of a usable tap above the transconductor's V_T
 TAP_ABOVE_VT_V = 0.1
-MAX_SERIES = 20
+MAX_SERIES = 40
 # hysteresis shares of I_div scanned for the window
 SHARES = (1e-4, 1e-3, 1e-2, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0)
-# mirror devices of W = L = 20 um keep the mirror's share of the trip spread small beside the stack's
-MIRROR_SIDE_UM = 20.0
 # width of the compensation MOS in the first parts run, scaled afterwards
 COMP_TRIAL_W_UM = 10.0
 MIM_LABELS = ("top MIM", "bottom MIM", "C_lpf")
@@ -107,14 +105,14 @@ def on_grid(kit, width):
 def circuit(kit, request, stack, chain):
     """The block as the table model reads it."""
     nmos, pmos = kit.nmos, kit.pmos
-    mirror = {"w": MIRROR_SIDE_UM, "l": MIRROR_SIDE_UM}
+    mirror = {"w": kit.rules["mirror_side_um"], "l": kit.rules["mirror_side_um"]}
     return {
         "vref": request["vref_v"],
         "leakage_a": stack["leakage_a"],
         "stack": {"count": stack["n"], "k": stack["k"], "w": stack["finger_w"] * stack["fingers"], "l": stack["l"]},
         "ref": {"units": chain["units"], "series": chain["series"], "w": chain["unit_w"], "l": chain["unit_l"]},
         "div": {"units": chain["units"], "series": chain["series"], "w": chain["div_unit_w"], "l": chain["unit_l"]},
-        "hyst": {"series": chain["series"]},
+        "hyst": {"series": chain.get("hyst_series", chain["series"])},
         "switch": {"w": nmos.w_min, "l": nmos.l_min},
         "mirror": mirror,
         "inverter_source": mirror,
@@ -334,6 +332,38 @@ def hysteresis_units(kit, tables, request, stack, chain, fit):
             "share": 1 / (4 * n)}
 
 
+def fewest_units(kit, tables, request, n):
+    """The reference chain of 4n units, or of fewer units where 4n chains would pass the kit's device budget."""
+    for count in range(n, 0, -1):
+        chain = reference_chain(kit, tables, request, 4 * count)
+        if count == 1 or chain["units"] * chain["series"] <= kit.rules["chain_devices_max"]:
+            return chain
+
+
+def hysteresis_chain(kit, tables, request, stack, chain, hysteresis):
+    """Series count and share of I_div of the hysteresis unit: one unit of M_div where the units give its share,
+    else a longer chain.
+
+    A longer chain of the same devices carries less than a unit, so the share holds with fewer units.
+    """
+    if chain["units"] == 4 * hysteresis["n"]:
+        return chain["series"], 1 / chain["units"]
+    block = model.Block(tables, kit.typical, circuit(kit, request, stack, chain))
+    state = block.state(hysteresis["falling_trip_v"])
+    gate = block.tap(hysteresis["falling_trip_v"])
+    pulled = chain["units"] * block.chain_current(block.div_links(gate), state["x"])
+    best = None
+    for count in range(chain["series"], 4 * MAX_SERIES + 1):
+        links = block.div_links(gate)[:1] * count
+        share = block.chain_current(links, state["x"]) / pulled
+        error = abs(math.log(share / hysteresis["share_wanted"]))
+        if best is None or error < best[0]:
+            best = (error, count, share)
+        if share < hysteresis["share_wanted"]:
+            break
+    return best[1], best[2]
+
+
 # CAPACITORS
 
 def mim_value(kit, side):
@@ -364,7 +394,7 @@ def size(request, kit, wiring=None, workers=2):
     """
     target, vref, typical = request["target_v"], request["vref_v"], kit.typical
     tables = device_tables.load(kit, workers)
-    lpf_devices = 1
+    lpf_devices = round(kit.rules["lpf_devices"])
     leakage = 2 * lpf_devices * kit.rules["junction_leakage_a"]
 
     # tap: every k/N with a provisional reference chain of four units
@@ -387,11 +417,14 @@ def size(request, kit, wiring=None, workers=2):
         corrected = corrected_width(block, block.state(target), trial, block.tap(target))
         chain = dict(trial, div_unit_w=on_grid(kit, corrected))
         hysteresis = hysteresis_units(kit, tables, request, stack, chain, fit)
-        if chain["units"] == 4 * hysteresis["n"]:
+        wanted = fewest_units(kit, tables, request, hysteresis["n"])
+        if chain["units"] == wanted["units"]:
             break
-        chain = reference_chain(kit, tables, request, 4 * hysteresis["n"])
+        chain = wanted
     else:
         raise SizingError("the hysteresis unit and the transconductor units do not settle")
+    chain["hyst_series"], hysteresis["share"] = hysteresis_chain(kit, tables, request, stack, chain, hysteresis)
+    hysteresis["series"] = chain["hyst_series"]
     units, series, unit_w, unit_l = chain["units"], chain["series"], chain["unit_w"], chain["unit_l"]
     div_w = chain["div_unit_w"]
     correction = {"vt_v": fit["vt"], "exponent": fit["exponent"], "eq4_ratio": first,
@@ -438,12 +471,15 @@ def size(request, kit, wiring=None, workers=2):
     for index in range(stack_count, 0, -1):
         mos(f"MS{index}", "stack", "pmos", finger_w * stack["fingers"], stack_l, stack["fingers"],
             nodes[index - 1], nodes[index - 1], nodes[index], nodes[index])
-    mos("MR1", "lpf", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, "tap", "VSTORE", "gate_div", "VSS")
+    lpf_nets = ["tap"] + [f"lpf_{index}" for index in range(1, lpf_devices)] + ["gate_div"]
+    for index in range(1, lpf_devices + 1):
+        mos(f"MR{index}", "lpf", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, lpf_nets[index - 1], "VSTORE",
+            lpf_nets[index], "VSS")
 
-    def series_chain(prefix, role, w, drain, gate):
+    def series_chain(prefix, role, w, drain, gate, count=series):
         net = drain
-        for step in range(1, series + 1):
-            after = "VSS" if step == series else f"{prefix.lower()}_{step}"
+        for step in range(1, count + 1):
+            after = "VSS" if step == count else f"{prefix.lower()}_{step}"
             mos(f"{prefix}_{step}", role, "nmos", w, unit_l, 1, net, gate, after, "VSS")
             net = after
 
@@ -451,11 +487,12 @@ def size(request, kit, wiring=None, workers=2):
         series_chain(f"MREF{unit}", "ref", unit_w, "pb", "VREF")
     for unit in range(1, units + 1):
         series_chain(f"MDIV{unit}", "div", div_w, "x", "gate_div")
-    series_chain("MH", "hyst", div_w, "hs", "gate_div")
+    series_chain("MH", "hyst", div_w, "hs", "gate_div", chain["hyst_series"])
     mos("MSW", "hyst_switch", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "x", "en_b", "hs", "VSS")
-    mos("MPD", "mirror", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "pb", "pb", "VSTORE", "VSTORE")
-    mos("MPM", "mirror", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "x", "pb", "VSTORE", "VSTORE")
-    mos("MPL", "inv1_source", "pmos", MIRROR_SIDE_UM, MIRROR_SIDE_UM, 1, "a1", "pb", "VSTORE", "VSTORE")
+    side = kit.rules["mirror_side_um"]
+    mos("MPD", "mirror", "pmos", side, side, 1, "pb", "pb", "VSTORE", "VSTORE")
+    mos("MPM", "mirror", "pmos", side, side, 1, "x", "pb", "VSTORE", "VSTORE")
+    mos("MPL", "inv1_source", "pmos", side, side, 1, "a1", "pb", "VSTORE", "VSTORE")
     mos("MP1", "inv1", "pmos", kit.pmos.w_min, kit.pmos.l_min, 1, "en_b", "x", "a1", "VSTORE")
     mos("MN1", "inv1", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "en_b", "x", "b1", "VSS")
     mos("MNL", "inv1_source", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, "b1", "VREF", "VSS", "VSS")
@@ -500,7 +537,8 @@ def size(request, kit, wiring=None, workers=2):
         "tap": {"n": stack_count, "k": k, "ratio": ratio_tap, "tap_v": tap},
         "taps": [{key: value for key, value in row.items() if key != "stack"} for row in rows],
         "stack": stack,
-        "transconductor": {"units": units, "n": hysteresis["n"], "series": series, "unit_w": unit_w,
+        "transconductor": {"units": units, "n": hysteresis["n"], "series": series,
+                           "hyst_series": chain["hyst_series"], "unit_w": unit_w,
                            "div_unit_w": div_w, "unit_l": unit_l, "correction": correction},
         "hysteresis": hysteresis,
         "lpf": {"devices": lpf_devices, "r_ohm": r_lpf, "c_f": lpf_caps["total_f"]},
@@ -522,7 +560,7 @@ def parts_runs(kit, request, devices, wiring, ratio, workers):
     target = request["target_v"]
     parts = tapnet.part_devices(devices)
     jobs = {corner: tapnet.parts_deck(spice.corner_header(kit, corner), parts, target, ratio,
-                                      kit.rules["diffusion_um"]) for corner in kit.corners}
+                                      kit.netlist) for corner in kit.corners}
     results = spice.run_all(jobs, workers)
     return {corner: tapnet.hand_sums(results[corner], list(parts), wiring, devices, target, ratio,
                                      kit.rules["wiring_f"]) for corner in kit.corners}
@@ -554,9 +592,11 @@ def tap_network(kit, request, devices, wiring, tap, conductances, workers):
         devices.remove(comp)
         scale = 0.0
     else:
-        kit.pmos.check("MC", comp_w, comp["l"])
+        # fingers where one gate would pass the model's widest
+        fingers = math.ceil(comp_w / kit.pmos.w_max)
+        kit.pmos.check("MC", comp_w / fingers, comp["l"])
         scale = comp_w / comp["w"]
-        comp["w"] = comp_w
+        comp["w"], comp["nf"] = comp_w, fingers
 
     # Bottom MIM side that centres the open corners on k/N
     side_now, dw = bottoms[0]["w"], kit.mim["dw_um"]
@@ -579,8 +619,7 @@ def tap_network(kit, request, devices, wiring, tap, conductances, workers):
 
     # Hand sum and simulated cell at every corner
     final = parts_runs(kit, request, devices, wiring, ratio, workers)
-    netlist = render.netlist({"kit": kit.name, "request": request["name"], "devices": devices},
-                             kit.rules["diffusion_um"])
+    netlist = render.netlist({"kit": kit.name, "request": request["name"], "devices": devices}, kit.netlist)
     simulated = tapnet.cell_ratios(kit, netlist, target, request["vref_v"], request["load_f"], list(kit.corners),
                                    workers)
     return {
@@ -607,7 +646,8 @@ def print_correction(report, out):
               f"(M_ref unit {chain['unit_w']:g} um, {chain['units']} units of {chain['series']} in series)\n")
     out.write(f"hysteresis unit: equation 4 at the falling trip ({hysteresis['falling_trip_v']:.4f} V) gives "
               f"{hysteresis['share_eq4']:.4f} of M_div, the tables centre the window at "
-              f"{hysteresis['share_wanted']:.4f}, drawn 1/{4 * hysteresis['n']}\n")
+              f"{hysteresis['share_wanted']:.4f}, drawn as a chain of {hysteresis['series']} beside "
+              f"{chain['units']} units of {chain['series']}\n")
 
 
 def print_prediction(report, out):

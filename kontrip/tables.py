@@ -45,7 +45,7 @@ def deck(kit, corner, names=None):
             continue
         model = getattr(kit, device["kind"]).model
         junction = render.junctions({"devices": [{"kind": device["kind"], "w": device["w"], "nf": 1}]},
-                                    kit.rules["diffusion_um"])[0]
+                                    kit.netlist)[0]
         devices.append(dict(device, model=model, ad=junction["ad"], pd=junction["pd"]))
     try:
         return environment.from_string(grid["deck"].read_text()).render(

@@ -53,19 +53,14 @@ def part_devices(devices):
     return found
 
 
-def instance(device, nets, diffusion_um, suffix=""):
+def instance(device, nets, style, suffix=""):
     pins = ("top", "bottom") if device["kind"] == "mim" else ("d", "g", "s", "b")
     words = [f"X{device['name']}{suffix}"] + [nets(device["pins"][pin]) for pin in pins] + [device["model"]]
-    words += [f"w={device['w']}", f"l={device['l']}"]
-    if device["kind"] != "mim":
-        device = render.junctions({"devices": [device]}, diffusion_um)[0]
-        if device["nf"] > 1:
-            words.append(f"nf={device['nf']}")
-        words += [f"ad={device['ad']}", f"as={device['as']}", f"pd={device['pd']}", f"ps={device['ps']}"]
-    return " ".join(words)
+    device = render.junctions({"devices": [device]}, style)[0]
+    return " ".join(words + [render.sizes(device, style)])
 
 
-def parts_deck(header, parts, target, ratio, diffusion_um):
+def parts_deck(header, parts, target, ratio, style):
     """Every part at two tap ratios, each with its own tap source, on a ramp of VSTORE from 0 V."""
     end = target / RAMP_V_PER_S
     lines = ["* tap network parts of kontrip_sensor, each with the tap forced to a ratio of VSTORE", header,
@@ -86,7 +81,7 @@ def parts_deck(header, parts, target, ratio, diffusion_um):
 
             lines.append(f"* {label}, tap at {share:.6g} VSTORE")
             lines.append(f"v{node} {node} 0 pwl(0 0 {end:.6g} {share * target:.6g})")
-            lines += [instance(device, nets, diffusion_um, f"_{index}{tag}") for device in devices]
+            lines += [instance(device, nets, style, f"_{index}{tag}") for device in devices]
             names.append(f"q{node}")
     lines += [".control", f"tran {end / STEPS:.6g} {end:.6g}"]
     lines += [f"meas tran {name} integ i(v{name[1:]}) from=0 to={end:.6g}" for name in names]

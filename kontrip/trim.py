@@ -99,8 +99,9 @@ def ratio_command(kit_name, netlist, out, kits_folder="kits", request_path="desi
     """The fast ratio of any netlist of the cell at every corner, optionally at other passives."""
     request = sizing.load_request(request_path)
     kit = kits.load(sizing.check_kit_name(kit_name), kits_folder)
-    if passive is not None and passive not in kits.PASSIVES:
-        raise TrimError(f"passive must be one of {', '.join(kits.PASSIVES)}")
+    choices = sorted(set(kit.passive.values()))
+    if passive is not None and passive not in choices:
+        raise TrimError(f"passive must be one of {', '.join(choices)}")
     netlist = Path(netlist)
     if not netlist.is_file():
         raise TrimError(f"no netlist {netlist}")

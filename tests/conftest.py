@@ -69,3 +69,13 @@ def device_tables(kit):
 @pytest.fixture(scope="session")
 def report(design, kit):
     return sizing.size(design, kit)
+
+
+@pytest.fixture(scope="session")
+def sg13g2_kit():
+    return kits.load("sg13g2", ROOT / "kits")
+
+
+@pytest.fixture(scope="session")
+def sg13g2_report(design, sg13g2_kit):
+    return sizing.size(design, sg13g2_kit, workers=2)

@@ -22,15 +22,16 @@ def test_size_writes_three_files_twice_alike(tmp_path):
     assert size(tmp_path / "two") == 0
     first, second = snapshot(tmp_path / "one"), snapshot(tmp_path / "two")
     assert {path.name for path in first} == OUTPUTS
-    assert {path.parent for path in first} == {Path("sky130")}
+    assert {path.parent for path in first} == {Path("sky130"), Path("sg13g2")}
     assert first == second
 
 
 def test_committed_cells_match_a_fresh_run(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert cli.main(["size", "designs/sensor_3v0.toml", "--cells", str(tmp_path)]) == 0
-    assert snapshot(tmp_path / "sky130") == {Path(name): (ROOT / "cells" / "sky130" / name).read_bytes()
-                                            for name in sorted(OUTPUTS)}
+    for kit in ("sky130", "sg13g2"):
+        assert snapshot(tmp_path / kit) == {Path(name): (ROOT / "cells" / kit / name).read_bytes()
+                                           for name in sorted(OUTPUTS)}
 
 
 def test_unknown_kit_writes_nothing(tmp_path):

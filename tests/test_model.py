@@ -55,7 +55,7 @@ def test_two_device_chain_balances_at_its_middle_node(block):
 
 def chain_deck(kit, curve):
     """The table device alone and two of it in series, printing their currents as one and two."""
-    junction = render.junctions({"devices": [{"kind": "nmos", "w": curve.w, "nf": 1}]}, kit.rules["diffusion_um"])[0]
+    junction = render.junctions({"devices": [{"kind": "nmos", "w": curve.w, "nf": 1}]}, kit.netlist)[0]
 
     def instance(name, drain, source):
         return (f"x{name} {drain} g {source} 0 {kit.nmos.model} w={curve.w} l={curve.l} "

@@ -7,7 +7,7 @@ from kontrip import render, sizing
 
 @pytest.fixture(scope="module")
 def netlist(report, kit):
-    return render.netlist(report, kit.rules["diffusion_um"])
+    return render.netlist(report, kit.netlist)
 
 
 def instances(text):

@@ -73,7 +73,7 @@ def test_divider_is_4n_units_and_hysteresis_one_more(report):
     assert chain["units"] == 4 * report["hysteresis"]["n"]
     assert len({device["name"].split("_")[0] for device in divider}) == chain["units"]
     assert len(divider) == chain["units"] * chain["series"]
-    assert len(hysteresis) == chain["series"]
+    assert len(hysteresis) == chain["hyst_series"] == chain["series"]
     sizes = {(device["w"], device["l"], device["nf"]) for device in divider + hysteresis}
     assert sizes == {(chain["div_unit_w"], chain["unit_l"], 1)}
 

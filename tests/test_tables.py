@@ -33,7 +33,7 @@ def unit(device_tables):
 def operating_point(kit, corner, device, vgs, vds, vsb=0.0, options=()):
     """Deck of one table device at one bias, printing its drain current as id."""
     junction = render.junctions({"devices": [{"kind": device["kind"], "w": device["w"], "nf": 1}]},
-                                kit.rules["diffusion_um"])[0]
+                                kit.netlist)[0]
     # a pmos sits on the same sources with every voltage negated
     sign = 1 if device["kind"] == "nmos" else -1
     model = getattr(kit, device["kind"]).model

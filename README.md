@@ -5,31 +5,37 @@ the storage node VSTORE and drops the charge pump's enable PUMP_EN once VSTORE r
 sensor of "A Sensing Scheme Utilizing Current-Mode Comparison for On-Chip DC-DC Converter" (Korean, title in
 translation), section II.2, equations 1 to 4.
 
-Today the repository holds the first sky130A block, `kontrip_sensor`, sized for a 3.0 V target. The SG13G2 block and
-the later benches and views are listed in `signoff/pending`.
+The repository holds `kontrip_sensor` on two kits, sized from one request for a 3.0 V target: sky130A with its 5 V
+devices, drawn by Magic, and IHP SG13G2 with its high-voltage devices, drawn by KLayout. The later benches and
+views are listed in `signoff/pending`.
 
 ## Set-up
 
 ```
-make        # sizes, draws and signs off the block
-make test   # what CI runs: pytest, the sizing against the committed cells, then the whole sign-off
+make        # sizes, draws and signs off the block on both kits
+make test   # what CI runs: pytest, the sizing against the committed cells, then the whole sign-off of both kits
 ```
 
 `make` creates `.venv` with the packages of `pyproject.toml` and writes everything it builds into `build/`. The
-needed tools are ngspice 45, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off
-command of this machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+needed tools are ngspice 45, Magic, Netgen, KLayout, the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`, and
+`signoff`, the sign-off command of this machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
 | target | does |
 |---|---|
-| `kontrip tables sky130` | sweeps the kit's devices at every corner into the device tables under `build/tables/sky130/` |
-| `make cells-sky130` | runs `kontrip size` and rewrites `cells/sky130/` |
-| `kontrip compare sky130` | prints the sizing's prediction beside the figures of the last sign-off run, corner by corner |
-| `kontrip trim sky130` | sizes, draws, extracts and measures the tap ratio, at most three passes, and rewrites `cells/sky130/tap_wiring.toml` |
-| `kontrip ratio sky130 NETLIST` | prints the fast tap ratio of any netlist of the cell at every corner, `--passive` to move the MIM corner |
+KIT is `sky130` or `sg13g2`.
+
+| target | does |
+|---|---|
+| `kontrip tables KIT` | sweeps the kit's devices at every corner into the device tables under `build/tables/KIT/` |
+| `make cells-KIT` | runs `kontrip size` and rewrites `cells/KIT/` |
+| `kontrip compare KIT` | prints the sizing's prediction beside the figures of the last sign-off run, corner by corner |
+| `kontrip trim KIT` | sizes, draws, extracts and measures the tap ratio, at most three passes, and rewrites `cells/KIT/tap_wiring.toml` |
+| `kontrip ratio KIT NETLIST` | prints the fast tap ratio of any netlist of the cell at every corner, `--passive` to move the MIM corner |
 | `make layout-sky130` | draws `build/sky130/kontrip_sensor.gds` with Magic |
-| `make signoff-sky130` | `signoff run signoff/kontrip_sky130.toml` |
-| `make test` | pytest, a check that the committed cells are what the tool writes, and the sign-off |
+| `make layout-sg13g2` | draws `build/sg13g2/kontrip_sensor.gds` with KLayout and the kit's SG13_dev PCells |
+| `make signoff-KIT` | `signoff run signoff/kontrip_KIT.toml` |
+| `make test` | pytest, a check that the committed cells are what the tool writes, and both sign-offs |
 
 ## Ports
 
@@ -42,37 +48,43 @@ everything that failed stands in `signoff/pending`.
 
 ## Flow
 
-1. `designs/sensor_3v0.toml` holds the request: target, reference, hysteresis window, reference current, PUMP_EN
-   load and the stack bounds.
-2. `kits/sky130.toml` holds device names, each model's W and L range, MIM density, a few layout rules and the
-   `[tables]` sweep. `kontrip tables sky130` runs `kits/sky130_tables.sp` for each table device at each of the 15
-   corners (gmin 1e-15, one thread a run) and keeps ID, gm, gds, gmbs and the gate capacitance over V_GS, V_DS and
-   V_SB, per square and per um2 of gate. The tables are keyed by a hash of the kit file, the sweep deck and the
-   corner header, and `kontrip size` sweeps them first where they are missing or stale.
+The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
+
+1. `designs/sensor_3v0.toml` holds the request: the kits, target, reference, hysteresis window, reference
+   current, PUMP_EN load and the stack bounds.
+2. `kits/KIT.toml` holds device names, each model's W and L range, MIM density, the netlist's units, a few layout
+   rules and the `[tables]` sweep. `kontrip tables KIT` runs `kits/KIT_tables.sp` for each table device at each of
+   the 15 corners (gmin 1e-15, one thread a run) and keeps ID, gm, gds, gmbs and the gate capacitance over V_GS,
+   V_DS and V_SB, per square and per um2 of gate. The tables are keyed by a hash of the kit file, the sweep deck
+   and the corner header, and `kontrip size` sweeps them first where they are missing or stale. SG13G2's runs
+   load the kit's PSP model through the corner header.
 3. `kontrip size designs/sensor_3v0.toml` works from the tables. It solves the block's DC operating point at every
    corner (`kontrip/model.py`), chain by chain and node by node, with M_ref's drain at the mirror diode, M_div's at
    the first inverter's threshold and the tap held by the stack against its junction leakage. For every tap k/N of
    the request it takes equation 4 with V_T and exponent fitted to the tables as the first guess for M_div,
    corrects it at the typical corner and predicts the rising trip at every corner. It takes the tap with the least
    worst error whose stack meets its bounds. The hysteresis unit follows from equation 4 at the falling trip and
-   is then centred in the window over the corners by the tables. The report prints each step, the corrected
-   width and the prediction of rising and falling trip, hysteresis, quiescent current and stack current at every
-   corner, and writes `cells/sky130/kontrip_sensor.json`, `kontrip_sensor.spice` and `bench_params.spice`. These
-   are generated and committed. Edit the request or the kit, never the cells.
+   is then centred in the window over the corners by the tables. It is one more unit of M_div, or, where the kit's
+   device budget leaves fewer units, a longer chain of the same device. The report prints each step, the
+   corrected width and the prediction of rising and falling trip, hysteresis, quiescent current and stack
+   current at every corner, and writes `cells/KIT/kontrip_sensor.json`, `kontrip_sensor.spice` and
+   `bench_params.spice`. These are generated and committed. Edit the request or the kit, never the cells.
 4. The tap network is sized from ngspice runs of its parts. Each part (top and bottom MIM, C_lpf, the M_div and
-   hysteresis gates, the low-pass device, the stack and the compensation MOS) is ramped with the tap forced to
+   hysteresis gates, the low-pass devices, the stack and the compensation MOS) is ramped with the tap forced to
    k/N of VSTORE, and its charge gives its share towards VSTORE and towards VSS. The compensation MOS, a PMOS in
    accumulation from VSTORE to the tap, makes the non-MIM parts divide k : (N-k) like the MIMs, so the MIM corner
    moves both sides alike. The bottom MIM then centres the ratio on k/N where the stack is open. `kontrip size`
    prints the parts and, at every corner, their hand sum beside a simulated 1 V/ms ramp of the whole schematic.
-5. `kontrip trim sky130` draws and extracts the block, measures the fast ratio on the extracted netlist and writes
-   the extracted wiring of the tap network into `cells/sky130/tap_wiring.toml`, which the next sizing reads. It
+5. `kontrip trim KIT` draws and extracts the block, measures the fast ratio on the extracted netlist and writes
+   the extracted wiring of the tap network into `cells/KIT/tap_wiring.toml`, which the next sizing reads. It
    stops once the ratio holds within 0.5 % at every corner and 0.15 % where the stack is open, after three passes
    at most. The file is generated and committed, so `make` from a clean clone gives the committed cells.
-6. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the block with Magic's device generators.
-7. `signoff/kontrip_sky130.toml` runs DRC, LVS and extraction, then `benches/dc.sp` and `benches/confirm.sp` at
+6. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the sky130 block with Magic's device generators.
+   `layout/sg13g2/kontrip_sensor.py` reads the same JSON and draws the SG13G2 block in KLayout with the kit's
+   SG13_dev PCells (nmosHV, pmosHV, cmim, ntap1, ptap1), each stack PMOS in its own NWell with its tie.
+7. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then `benches/dc.sp` and `benches/confirm.sp` at
    every corner on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
-8. `kontrip compare sky130` reads the last run's `build/signoff/kontrip_sky130/spec/values.csv` and prints the
+8. `kontrip compare KIT` reads the last run's `build/signoff/kontrip_KIT/spec/values.csv` and prints the
    predicted rising trip, falling trip and hysteresis beside the measured ones at each corner, with the error of
    each. The quiescent and stack currents are printed alone until their benches exist.
 
