@@ -35,7 +35,6 @@ class Device:
 class Kit:
     name: str
     path: Path
-    models: str
     typical: str
     nmos: Device
     pmos: Device
@@ -157,5 +156,5 @@ def load(name, folder="kits"):
         raise KitError(f"{path} [netlist]: length, area and fingers are words")
     netlist = {"diffusion_um": rules["diffusion_um"], "length": style.get("length", ""),
                "area": style.get("area", ""), "fingers": style.get("fingers", "nf")}
-    return Kit(name, path, str(data.get("models", "")), typical, devices["nmos"], devices["pmos"], mim, rules,
+    return Kit(name, path, typical, devices["nmos"], devices["pmos"], mim, rules,
                tables, path.parent / deck, dict(passive), netlist)
