@@ -2,7 +2,7 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the blocks (B1 to B15) and the review of that block (F1 to F4). Each row names the
+found while building the blocks (B1 to B17) and the review of that block (F1 to F4). Each row names the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status today. A
 figure names the run that made it.
 
@@ -36,6 +36,13 @@ Runs named below:
   for ``confirm``, on the SG13G2 cells of B12 with the twelve-finger stack of B14, all 15 corners.
 - *SG13G2 sign-off run*: ``signoff run signoff/kontrip_sg13g2.toml -j 8`` on the drawn and trimmed SG13G2 block
   with the stack of B14, extracted netlist. It took 10.5 minutes and 51 core-minutes on 8 cores.
+- *noise sizing run*: ``kontrip size designs/sensor_3v0.toml`` on the cells committed with the noise bench, both
+  kits. It gives the hand budget, the margins, the lone-device checks, the noise bench on the schematic at every
+  corner and ngspice's per-device summary at tt 27 C, all in ``cells/KIT/kontrip_sensor.json``.
+- *noise sign-off runs*: ``signoff run signoff/kontrip_KIT.toml -j 8`` on the same cells with the noise bench,
+  extracted netlist, all 15 corners, and ``kontrip compare KIT`` on their figures.
+- *lone-device probes*: decks in a scratch folder (not kept), one ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` of
+  0.42 um width with no drain voltage, its ngspice density at 100 Hz against 4kT/gds at tt 27 C.
 
 Findings of the plan's review
 -----------------------------
@@ -307,6 +314,35 @@ Found while building
      - The nodeset goes back to the PUMP_EN-high side, with a reset, before the sweep from 2.85 V to 1.5 V. A
        falling trip below 2.85 V still leaves no crossing in the falling sweeps and fails the hysteresis row.
      - Covered by the hysteresis row of both sign-off runs and the hyst_swap fault.
+   * - B16
+     - The plan's noise bench holds x at balance with an ideal servo. Our first bench servoed VSTORE, searching
+       50 mV around the predicted trip, and ``kontrip size`` runs the bench on the schematic. Under the
+       div_w_quarter fault the block trips above 3.3 V, the search found no balance, the sizing stopped and the
+       fault's build failed, which the faults check counts as no catch.
+     - low
+     - A 1 TH choke holds x at DC and leaves it free from 10 Hz up. VSTORE sits at the predicted rising (falling)
+       trip and the bench sweeps VREF from 0.6 to 1.8 V to the point where the choke carries no current. x is held
+       0.3 V above the first inverter's threshold for the rising balance and 0.15 V below it for the falling one,
+       and a balance on the wrong side of the inverter prints 1 V. Near the prediction VREF moves by a fraction of
+       the trip error.
+     - Covered by the noise row of both noise sign-off runs and the div_w_quarter fault. The noise row holds at
+       every corner after extraction, at most 0.379 mV (fs 85 C) on sky130 and 0.549 mV (ss 85 C) on SG13G2. At
+       tt 27 C the hand budget gives 274.1 and 354.6 uV against 256.1 and 385.4 uV from the bench, 1.070 and 0.920
+       of it. Over the corners the ratio lies between 0.992 and 1.101 on sky130 and 0.868 and 0.951 on SG13G2. In
+       the noise sizing run the balance sits at a VREF of 1.1907 to 1.2075 V on sky130 and 1.1962 to 1.2026 V on SG13G2, and under the
+       fault at 0.988 V at tt 27 C.
+   * - B17
+     - The request fixed the low-pass corner, so nothing tied C_lpf to the noise and the pump ripple that the
+       hysteresis has to ride out.
+     - medium
+     - The hysteresis at the gate of M_div must clear six sigma of the noise there, and the ripple of the chatter
+       conditions (100 mV peak to peak at 500 kHz) after the low-pass plus six sigma of the chatter bench's noise,
+       at every corner. The tool takes the least C_lpf that holds both, and no less than the request's
+       ``lpf_corner_max_hz`` of 80 kHz at tt 27 C allows, since C_lpf is also the unit part of the tap network
+       (B10, F1).
+     - Covered by ``tests/test_noise.py``. In the noise sizing run the bound sets C_lpf on both kits (2.53 pF on
+       sky130, 2.21 pF on SG13G2), and the margins alone would allow 1.30 and 1.13 pF. The least chatter margin
+       is 6.14 mV at fs -40 C on sky130 and 6.79 mV at ss -40 C on SG13G2.
 
 Review of the first sky130 block
 --------------------------------
@@ -360,7 +396,22 @@ Review of the first sky130 block
      - Not built (``kontrip:pelgrom``, ``kontrip:layout-style``).
    * - F4
      - A fully-on ``nfet_g5v0d10v5`` gives negative thermal noise in ``.noise``, which concerns the low-pass
-       resistor and the hysteresis switch.
+       resistor and the hysteresis switch. The lone-device probes show that the kit's holistic thermal noise model
+       reads a device with no drain voltage low over the whole range, 0.70 to 0.82 of 4kTR from L = 0.5 um to 20
+       um at V_GS = 1.8 V and V_SB = 1.2 V, far less near threshold, and negative with its source at VSS and V_GS
+       of 2.4 V or more at L = 0.5 um. The pfet reads 0.83 to 0.85.
      - medium
-     - Hand check of the noise bench and the resistor's contribution on its own.
-     - Not built (``kontrip:noise``).
+     - ``kontrip size`` sets three devices alone, fully on with no drain voltage, against 4kTR at every corner. They
+       are the low-pass device at the tap, and the hysteresis switch and the output NMOS at VSS. The noise bench
+       measures a lone copy of the low-pass resistor at the tap's bias and adds the missing part as a noise-only
+       current across the cell's resistor, so its vn_in carries the resistor at 4kTR. ngspice's per-device
+       summary at tt 27 C gives each device's share of vn_in. At the balances the switch is open (rising) or
+       works as a cascode under the hysteresis chain (falling), so it is never fully on there.
+     - Fixed for the low-pass resistor. In the noise sizing run the sky130 device reads 0.807 to 0.824 of 4kTR
+       over the corners, and the SG13G2 device (PSP) 1.006 to 1.010, where the bench adds nothing. On the sky130
+       schematic at tt 27 C the resistor gives 6.85 % of vn_in squared in the kit's reading and the added current
+       1.52 % more, which moves vn_in from 243.6 to 245.5 uV. The switch fully on at VSS reads negative at 14
+       corners on sky130 and 0.055 at fs 85 C, and its share of vn_in squared is under 1e-6 at both balances,
+       so it is left as it is. The output NMOS reads negative too, and at the falling balance its share is
+       negative, which its place after the inverter makes harmless. The hand check of the noise bench is
+       ``tests/test_noise.py``.

@@ -58,10 +58,11 @@ def size_command(args, out):
         sizing.print_correction(report, out)
         sizing.print_network(report, out)
         sizing.print_prediction(report, out)
+        sizing.print_noise(report, out)
         folder = Path(args.cells) / kits_name
-        files[folder / "kontrip_sensor.json"] = json.dumps(report, indent=1) + "\n"
+        files[folder / "kontrip_sensor.json"] = json.dumps(report, indent=1, allow_nan=False) + "\n"
         files[folder / "kontrip_sensor.spice"] = render.netlist(report, kit.netlist)
-        files[folder / "bench_params.spice"] = render.bench_params(report)
+        files[folder / "bench_params.spice"] = render.bench_params(report, kit.netlist)
     write_all(files)
     for path in files:
         out.write(f"wrote {path}\n")

@@ -50,6 +50,10 @@ def netlist(report, style):
         kit=report["kit"], request=report["request"], devices=devices)
 
 
-def bench_params(report):
+def bench_params(report, style):
+    replica = [dict(device, sizes=sizes(device, style)) for device in junctions(report, style)
+               if device["role"] == "lpf" and device["kind"] != "mim"]
+    if not replica:
+        raise KeyError("the report has no low-pass devices")
     return _environment().get_template("bench_params.spice.j2").render(
-        kit=report["kit"], request=report["request"], bench=report["bench"])
+        kit=report["kit"], request=report["request"], bench=report["bench"], replica=replica)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 import scipy.optimize
 
-from . import model, paper, render, spice, tapnet
+from . import model, noise, paper, render, spice, tapnet
 from . import tables as device_tables
 from .kits import CORNERS, KitError
 
@@ -36,8 +36,12 @@ class SizingError(Exception):
 # REQUEST
 
 REQUEST_NUMBERS = ("target_v", "vref_v", "hysteresis_min_v", "hysteresis_max_v", "iref_a", "load_f",
-                   "stack_current_max_a", "stack_leakage_ratio", "lpf_corner_hz", "tap_ratio_tolerance",
-                   "tap_ratio_cold_tolerance")
+                   "stack_current_max_a", "stack_leakage_ratio", "lpf_corner_max_hz", "tap_ratio_tolerance",
+                   "tap_ratio_cold_tolerance", "chatter_ripple_vpp", "chatter_ripple_hz", "chatter_noise_band_hz")
+# output inverter's NMOS
+OUTPUT_NMOS_W_UM = 1.0
+# C_lpf searched up to this multiple of the request's bound
+LPF_CEILING = 30.0
 
 
 def load_request(path):
@@ -433,12 +437,47 @@ def size(request, kit, wiring=None, workers=2):
     # stack
     finger_w, stack_l = stack["finger_w"], stack["l"]
 
-    # low-pass resistor, its devices in triode between the tap and the gate of M_div
-    resistor = tables.curve(typical, "nmos", kit.nmos.l_max, kit.nmos.w_min)
-    conductance = resistor.value("gds", target - tap, 0.0, tap) * kit.nmos.w_min / kit.nmos.l_max
-    r_lpf = lpf_devices / conductance
-    c_lpf = 1 / (2 * math.pi * request["lpf_corner_hz"] * r_lpf)
+    # predictions at every corner from the tables
+    model_circuit = circuit(kit, request, stack, chain)
+    corners, states = {}, {}
+    for corner in CORNERS:
+        block = model.Block(tables, corner, model_circuit)
+        rise = block.trip(target)
+        fall = block.trip(rise["vstore"], falling=True)
+        quiescent = block.quiescent(target)
+        states[corner] = (block, rise, fall)
+        corners[corner] = {
+            "trip_rise_v": rise["vstore"], "trip_fall_v": fall["vstore"],
+            "hysteresis_v": rise["vstore"] - fall["vstore"],
+            "iq_a": max(quiescent.values()), "stack_a": block.stack_current(target),
+            "iref_a": rise["i_ref"], "x_v": rise["x"], "pb_v": rise["pb"],
+            "tap_v": block.tap(target),
+        }
+
+    # low-pass resistor, its devices in triode between the tap and the gate of M_div, at every corner
+    def lpf_resistance(corner):
+        resistor = tables.curve(corner, "nmos", kit.nmos.l_max, kit.nmos.w_min)
+        return lpf_devices / (resistor.value("gds", target - tap, 0.0, tap) * kit.nmos.w_min / kit.nmos.l_max)
+
+    resistances = {corner: lpf_resistance(corner) for corner in CORNERS}
+    r_lpf = resistances[typical]
+
+    # C_lpf: the least that holds the hysteresis margins at every corner, and no less than the request's bound
+    spectra = noise_spectra(kit, model_circuit, states, workers)
+    devices_noise = {corner: noise.balance_devices(block, rise, target) for corner, (block, rise, _) in states.items()}
+    floor_f = 1 / (2 * math.pi * request["lpf_corner_max_hz"] * r_lpf)
+
+    def margin_of(c, density=None):
+        return lpf_margins(kit, request, corners, devices_noise, spectra, resistances,
+                           {"n": stack_count, "k": k, "ratio": ratio_tap}, c, density)
+
+    def evaluate(c):
+        return worst_margin(margin_of(c))
+
+    c_lpf = noise.smallest_lpf(evaluate, floor_f, LPF_CEILING * floor_f)
     lpf_caps = mim_split(kit, c_lpf, "C_lpf")
+    # what the margins alone would allow, for the report
+    c_margins = noise.smallest_lpf(evaluate, floor_f / LPF_CEILING, LPF_CEILING * floor_f)
 
     # tap network: k parts on top, N - k parts at the bottom, C_lpf and strays among them
     rules = kit.rules
@@ -497,7 +536,7 @@ def size(request, kit, wiring=None, workers=2):
     mos("MN1", "inv1", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "en_b", "x", "b1", "VSS")
     mos("MNL", "inv1_source", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, "b1", "VREF", "VSS", "VSS")
     mos("MP2", "inv2", "pmos", 2.0, kit.pmos.l_min, 1, "PUMP_EN", "en_b", "VSTORE", "VSTORE")
-    mos("MN2", "inv2", "nmos", 1.0, kit.nmos.l_min, 1, "PUMP_EN", "en_b", "VSS", "VSS")
+    mos("MN2", "inv2", "nmos", OUTPUT_NMOS_W_UM, kit.nmos.l_min, 1, "PUMP_EN", "en_b", "VSS", "VSS")
 
     def caps(prefix, role, split, top, bottom):
         for index in range(1, split["count"] + 1):
@@ -515,23 +554,13 @@ def size(request, kit, wiring=None, workers=2):
                     for corner in CORNERS}
     network = tap_network(kit, request, devices, wiring, tap_info, conductances, workers)
 
-    # predictions at every corner from the tables
-    model_circuit = circuit(kit, request, stack, chain)
-    corners = {}
-    for corner in CORNERS:
-        block = model.Block(tables, corner, model_circuit)
-        rise = block.trip(target)
-        fall = block.trip(rise["vstore"], falling=True)
-        quiescent = block.quiescent(target)
-        corners[corner] = {
-            "trip_rise_v": rise["vstore"], "trip_fall_v": fall["vstore"],
-            "hysteresis_v": rise["vstore"] - fall["vstore"],
-            "iq_a": max(quiescent.values()), "stack_a": block.stack_current(target),
-            "iref_a": rise["i_ref"], "x_v": rise["x"], "pb_v": rise["pb"],
-            "tap_v": block.tap(target),
-        }
+    # the lone-device checks, then the budget with the drawn C_lpf beside the bench on the schematic
+    thermal = thermal_checks(kit, states, target, workers)
 
-    return {
+    def margin_drawn(density):
+        return margin_of(lpf_caps["total_f"], density)
+
+    report = {
         "cell": "kontrip_sensor", "kit": kit.name, "request": request["name"],
         "ports": ["VSTORE", "VREF", "PUMP_EN", "VSS"], "labels": ["tap", "gate_div", "x"],
         "tap": {"n": stack_count, "k": k, "ratio": ratio_tap, "tap_v": tap},
@@ -541,11 +570,104 @@ def size(request, kit, wiring=None, workers=2):
                            "hyst_series": chain["hyst_series"], "unit_w": unit_w,
                            "div_unit_w": div_w, "unit_l": unit_l, "correction": correction},
         "hysteresis": hysteresis,
-        "lpf": {"devices": lpf_devices, "r_ohm": r_lpf, "c_f": lpf_caps["total_f"]},
+        "lpf": {"devices": lpf_devices, "r_ohm": r_lpf, "c_f": lpf_caps["total_f"], "c_wanted_f": c_lpf,
+                "c_margins_f": c_margins, "margins_at_least": c_margins <= floor_f / LPF_CEILING * (1 + 1e-9)},
         "tap_network": network,
         "prediction": {"trip_rise_v": corners[typical]["trip_rise_v"], "corners": corners},
-        "bench": {"trip_pred": corners[typical]["trip_rise_v"], "tap_ratio": ratio_tap, "cload": request["load_f"]},
+        "bench": {"trip_pred": corners[typical]["trip_rise_v"], "fall_pred": corners[typical]["trip_fall_v"],
+                  "tap_ratio": ratio_tap, "cload": request["load_f"]},
         "devices": devices,
+    }
+    report["noise"] = noise_report(kit, request, report, margin_drawn, thermal, floor_f, workers)
+    report["bench"]["noise_density"] = report["noise"]["chatter_density"]
+    return report
+
+
+# NOISE
+
+def noise_spectra(kit, model_circuit, states, workers):
+    """1/f fits of the transconductor units and the mirror devices, alone at their rising balance, every corner."""
+    jobs = {}
+    for corner, (block, rise, _) in states.items():
+        bias = {"vstore": rise["vstore"], "x": rise["x"], "pb": rise["pb"], "gate": rise["gate"],
+                "vref": model_circuit["vref"]}
+        jobs[corner] = (noise.flicker_deck(kit, corner, model_circuit, bias), noise.flicker_names())
+    results = spice.run_all(jobs, workers)
+    return {corner: noise.read_flicker(values) for corner, values in results.items()}
+
+
+def lpf_margins(kit, request, corners, devices_noise, spectra, resistances, tap, c_lpf, density=None):
+    """Budget and margins at every corner with C_lpf, the tap's own capacitance taken as N - 1 parts of C_lpf.
+
+    The chatter noise on VSTORE has DENSITY, or where it is None the largest equivalent density of the budget.
+    """
+    chatter = {"ripple_vpp": request["chatter_ripple_vpp"], "ripple_hz": request["chatter_ripple_hz"]}
+    freq = noise.grid(noise.BAND_HZ[0], request["chatter_noise_band_hz"])
+    low, high = noise.BAND_HZ
+    rows, parts_of = {}, {}
+    for corner in corners:
+        network = dict(tap, r_ohm=resistances[corner], c_lpf_f=c_lpf, c_tap_f=(tap["n"] - 1) * c_lpf)
+        parts = noise.budget(devices_noise[corner], spectra[corner], network,
+                             noise.kelvin(kit.temperature(corner)), freq)
+        parts_of[corner] = (parts, network)
+        rows[corner] = {"parts_v": noise.rms(parts, freq, low, high)}
+        rows[corner]["vn_v"] = noise.total(rows[corner]["parts_v"])
+    if density is None:
+        density = max(noise.equivalent_density(row["vn_v"]) for row in rows.values())
+    for corner, row in rows.items():
+        parts, network = parts_of[corner]
+        row.update(noise.margins(corners[corner]["hysteresis_v"], parts, freq, network, chatter, density))
+        row["r_lpf_ohm"] = network["r_ohm"]
+    return {"density": density, "corners": rows}
+
+
+def worst_margin(found):
+    return min(min(row["noise_margin_v"], row["chatter_margin_v"]) for row in found["corners"].values())
+
+
+def thermal_checks(kit, states, target, workers):
+    """The kit's thermal noise of the low-pass device, the hysteresis switch and the output NMOS against 4kTR."""
+    jobs = {}
+    lpf = {"w": kit.nmos.w_min, "l": kit.nmos.l_max}
+    switch = {"w": kit.nmos.w_min, "l": kit.nmos.l_min}
+    output = {"w": OUTPUT_NMOS_W_UM, "l": kit.nmos.l_min}
+    for corner, (block, rise, fall) in states.items():
+        tap = block.tap(rise["vstore"])
+        jobs[corner] = noise.thermal_deck(kit, corner, lpf, switch, output, target, tap)
+    return noise.thermal_runs(jobs, workers)
+
+
+def noise_report(kit, request, report, margin_drawn, thermal, floor_f, workers):
+    """The noise section of the report: budget, margins, the lone-device checks and the bench's own figures.
+
+    The margins take the chatter bench's density, the largest over the corners of the bench on the schematic.
+    """
+    netlist = render.netlist(report, kit.netlist)
+    params = render.bench_params(dict(report, bench=dict(report["bench"], noise_density=0.0)), kit.netlist)
+    bench = noise.bench_runs(kit, netlist, params, workers)
+    density = max(noise.equivalent_density(bench[corner]["vn_rise"]) for corner in bench)
+    lpf_noise = margin_drawn(density)
+    summary = noise.summary_runs(kit, kit.typical, netlist, params)
+    corners = {}
+    for corner, row in lpf_noise["corners"].items():
+        corners[corner] = dict(row, bench_rise_v=bench[corner]["vn_rise"], bench_fall_v=bench[corner]["vn_fall"],
+                               bench_kit_v=bench[corner]["vn_kit"], bench_lpf_ratio=bench[corner]["lpf_ratio"],
+                               bench_r_lpf_ohm=bench[corner]["r_lpf"], bench_vref_rise_v=bench[corner]["vref_rise"],
+                               bench_vref_fall_v=bench[corner]["vref_fall"], thermal=thermal[corner])
+    # a negative density reads as nan, which JSON cannot hold; it is kept as null
+    for row in corners.values():
+        row["thermal"] = {name: None if math.isnan(value) else value for name, value in row["thermal"].items()}
+    for groups in summary.values():
+        for name, value in groups.items():
+            groups[name] = None if math.isnan(value) else value
+    return {
+        "band_hz": list(noise.BAND_HZ),
+        "lpf_corner_max_hz": request["lpf_corner_max_hz"],
+        "lpf_floor_f": floor_f,
+        "hand_density": lpf_noise["density"],
+        "chatter_density": density,
+        "summary": {"corner": kit.typical, "balances": summary},
+        "corners": corners,
     }
 
 
@@ -680,3 +802,52 @@ def check_kit_name(name):
     if not isinstance(name, str) or not name.replace("_", "").isalnum():
         raise KitError(f"'{name}' is not a kit name")
     return name
+
+
+def print_noise(report, out):
+    section = report["noise"]
+    low, high = section["band_hz"]
+    lpf = report["lpf"]
+    out.write(f"noise at VSTORE over {low:g} Hz to {high / 1e3:g} kHz at the rising balance: the hand budget by part "
+              f"beside the noise bench on the schematic (mended, the kit's own reading, and the falling balance)\n")
+    first = next(iter(section["corners"].values()))
+    names = list(first["parts_v"])
+    out.write(f"{'corner':<8} " + " ".join(f"{name:>11}" for name in names)
+              + f" {'hand uV':>8} {'bench':>7} {'kit':>7} {'fall':>7} {'ratio':>6}\n")
+    for corner, row in section["corners"].items():
+        parts = " ".join(f"{row['parts_v'][name] * 1e6:11.1f}" for name in names)
+        out.write(f"{corner:<8} {parts} {row['vn_v'] * 1e6:8.1f} {row['bench_rise_v'] * 1e6:7.1f} "
+                  f"{row['bench_kit_v'] * 1e6:7.1f} {row['bench_fall_v'] * 1e6:7.1f} "
+                  f"{row['vn_v'] / row['bench_rise_v']:6.3f}\n")
+    margins = "at most" if lpf["margins_at_least"] else ""
+    corner_hz = 1 / (2 * math.pi * lpf["r_ohm"] * lpf["c_margins_f"])
+    out.write(f"low-pass: C_lpf {lpf['c_f'] * 1e12:.3f} pF drawn for {lpf['c_wanted_f'] * 1e12:.3f} pF, the larger of "
+              f"{section['lpf_floor_f'] * 1e12:.3f} pF from the {section['lpf_corner_max_hz'] / 1e3:g} kHz bound and "
+              f"{margins} {lpf['c_margins_f'] * 1e12:.3f} pF from the margins ({corner_hz / 1e3:.0f} kHz at the typical "
+              f"corner); chatter noise density {section['chatter_density'] * 1e6:.3f} uV/sqrt(Hz)\n".replace("  ", " "))
+    out.write("hysteresis at the gate of M_div against six sigma of noise, and against the filtered ripple and six "
+              "sigma of the chatter noise\n")
+    out.write(f"{'corner':<8} {'corner kHz':>10} {'hyst mV':>8} {'sigma uV':>9} {'margin mV':>10} {'ripple mV':>10} "
+              f"{'sigma uV':>9} {'margin mV':>10}\n")
+    for corner, row in section["corners"].items():
+        out.write(f"{corner:<8} {row['corner_hz'] / 1e3:10.1f} {row['hyst_gate_v'] * 1e3:8.2f} "
+                  f"{row['sigma_gate_v'] * 1e6:9.1f} {row['noise_margin_v'] * 1e3:10.2f} "
+                  f"{row['ripple_gate_vpp'] * 1e3:10.2f} {row['chatter_sigma_v'] * 1e6:9.1f} "
+                  f"{row['chatter_margin_v'] * 1e3:10.2f}\n")
+    corner, value = noise.worst(section["corners"], "chatter_margin_v")
+    out.write(f"least chatter margin {value * 1e3:.2f} mV at {corner}\n")
+    summary = section["summary"]
+    out.write(f"shares of vn_in^2 at {summary['corner']} from ngspice's per-device summary\n")
+    for balance, groups in summary["balances"].items():
+        shares = ", ".join(f"{group} " + ("negative" if power is None else f"{power / groups['total'] * 100:.3g} %")
+                           for group, power in groups.items() if group != "total")
+        out.write(f"{balance}: vn_in {math.sqrt(groups['total']) * 1e6:.1f} uV, {shares}\n")
+    out.write("the kit's thermal noise over 4kTR, lone devices fully on with no drain voltage (neg: negative)\n")
+    out.write(f"{'corner':<8} {'low-pass R':>11} {'ratio':>6} {'switch R':>10} {'ratio':>6} {'output R':>10} "
+              f"{'ratio':>6}\n")
+    for corner, row in section["corners"].items():
+        check = row["thermal"]
+        ratio = {name: "   neg" if check[f"{name}_ratio"] is None else f"{check[name + '_ratio']:6.3f}"
+                 for name in noise.THERMAL_DEVICES}
+        out.write(f"{corner:<8} {check['lpf_r'] / 1e3:9.1f} k {ratio['lpf']} {check['switch_r'] / 1e3:8.1f} k "
+                  f"{ratio['switch']} {check['output_r'] / 1e3:8.1f} k {ratio['output']}\n")

@@ -96,6 +96,14 @@ def run_files(jobs, workers=2):
             return {key: future.result() for key, future in futures.items()}
 
 
+def run_texts(jobs, workers=2):
+    """All that each deck of JOBS (a dict of key to deck) printed; never cached."""
+    with tempfile.TemporaryDirectory(prefix="kontrip-spice-") as scratch:
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            futures = {key: pool.submit(execute, deck, key, scratch) for key, deck in jobs.items()}
+            return {key: future.result()[1] for key, future in futures.items()}
+
+
 def run_all(jobs, workers=2, cache=CACHE):
     """Results of JOBS, a dict of key to (deck, names); decks already run are read from the cache."""
     results, pending = {}, {}

@@ -164,6 +164,46 @@ def test_garbled_corner_prediction_is_refused(tmp_path, edit):
         printed(report=edited_report(tmp_path, edit))
 
 
+# NOISE
+
+def test_larger_noise_line_is_taken_in_either_order():
+    # tt_27 lists its larger vn_in first, ss_m40 second
+    frame, _ = printed()
+    assert frame.loc["tt_27", "noise_meas"] == pytest.approx(250e-6)
+    assert frame.loc["ss_m40", "noise_meas"] == pytest.approx(260e-6)
+
+
+def test_noise_ratio_is_hand_over_measured():
+    frame, lines = printed()
+    assert frame.loc["tt_27", "noise_ratio"] == pytest.approx(270 / 250)
+    assert corner_lines(lines)["tt_27"][10:13] == ["270.0", "250.0", "1.080"]
+
+
+def test_values_without_noise_are_refused(tmp_path):
+    with pytest.raises(compare.CompareError, match="no noise at tt_m40"):
+        printed(values=edited_values(tmp_path, lambda text: without(text, "noise,")))
+
+
+@pytest.mark.parametrize("value", ["0", "-0.0001"], ids=["zero", "negative"])
+def test_noise_line_not_positive_is_refused(tmp_path, value):
+    def edit(text):
+        return text.replace("noise,tt_85,0.000250", f"noise,tt_85,{value}").replace(
+            "noise,tt_85,0.000240", f"noise,tt_85,{value}")
+
+    with pytest.raises(compare.CompareError, match="noise at tt_85"):
+        printed(values=edited_values(tmp_path, edit))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda report: report.pop("noise"), "no noise budget"),
+    (lambda report: report["noise"]["corners"].pop("ff_85"), "no noise budget"),
+    (lambda report: report["noise"]["corners"]["tt_27"].update(vn_v=-1e-4), "at tt_27 is no positive number"),
+], ids=["no_section", "corner_missing", "negative"])
+def test_report_without_a_noise_budget_is_refused(tmp_path, edit, message):
+    with pytest.raises(compare.CompareError, match=message):
+        printed(report=edited_report(tmp_path, edit))
+
+
 # COMMAND
 
 def test_command_prints_the_table(capsys):

@@ -21,15 +21,13 @@ needed tools are ngspice 45, Magic, Netgen, KLayout, the sky130A and ihp-sg13g2 
 `signoff`, the sign-off command of this machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
-| target | does |
-|---|---|
 KIT is `sky130` or `sg13g2`.
 
 | target | does |
 |---|---|
 | `kontrip tables KIT` | sweeps the kit's devices at every corner into the device tables under `build/tables/KIT/` |
 | `make cells-KIT` | runs `kontrip size` and rewrites `cells/KIT/` |
-| `kontrip compare KIT` | prints the sizing's prediction beside the figures of the last sign-off run, corner by corner |
+| `kontrip compare KIT` | prints the sizing's prediction and noise budget beside the figures of the last sign-off run, corner by corner |
 | `kontrip trim KIT` | sizes, draws, extracts and measures the tap ratio, at most three passes, and rewrites `cells/KIT/tap_wiring.toml` |
 | `kontrip ratio KIT NETLIST` | prints the fast tap ratio of any netlist of the cell at every corner, `--passive` to move the MIM corner |
 | `make layout-sky130` | draws `build/sky130/kontrip_sensor.gds` with Magic |
@@ -51,7 +49,7 @@ KIT is `sky130` or `sg13g2`.
 The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 
 1. `designs/sensor_3v0.toml` holds the request: the kits, target, reference, hysteresis window, reference
-   current, PUMP_EN load and the stack bounds.
+   current, PUMP_EN load, the stack bounds, the highest low-pass corner and the chatter conditions on VSTORE.
 2. `kits/KIT.toml` holds device names, each model's W and L range, MIM density, the netlist's units, a few layout
    rules and the `[tables]` sweep. `kontrip tables KIT` runs `kits/KIT_tables.sp` for each table device at each of
    the 15 corners (gmin 1e-15, one thread a run) and keeps ID, gm, gds, gmbs and the gate capacitance over V_GS,
@@ -75,18 +73,32 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
    accumulation from VSTORE to the tap, makes the non-MIM parts divide k : (N-k) like the MIMs, so the MIM corner
    moves both sides alike. The bottom MIM then centres the ratio on k/N where the stack is open. `kontrip size`
    prints the parts and, at every corner, their hand sum beside a simulated 1 V/ms ramp of the whole schematic.
-5. `kontrip trim KIT` draws and extracts the block, measures the fast ratio on the extracted netlist and writes
+5. `kontrip size` then sizes the low-pass and checks the noise (`kontrip/noise.py`).
+   - A hand budget gives the input-referred noise at the rising balance at every corner. Its parts are the
+     transconductors and the mirror (white noise from 4kT n gamma gm, flicker fitted to lone-device `.noise` runs
+     at their bias), the low-pass resistor at 4kTR against C_lpf and the tap in series, and the stack's noise on
+     the tap's capacitance.
+   - At every corner it sets the hysteresis at the gate of M_div against six sigma of that noise, and against
+     the pump ripple after the low-pass plus six sigma of the chatter bench's noise. C_lpf is the least that keeps
+     both margins positive at every corner, and no less than the request's highest corner at tt 27 C allows.
+   - It runs `benches/noise.sp` on the schematic at every corner and prints the bench beside the budget. The
+     largest equivalent white density becomes `noise_density` in `bench_params.spice`, for the chatter bench.
+   - It measures the kit's thermal noise of the low-pass device and the hysteresis switch alone, fully on with
+     no drain voltage, against 4kTR, and prints each part's share of the bench's noise from ngspice's
+     per-device summary at tt 27 C.
+6. `kontrip trim KIT` draws and extracts the block, measures the fast ratio on the extracted netlist and writes
    the extracted wiring of the tap network into `cells/KIT/tap_wiring.toml`, which the next sizing reads. It
    stops once the ratio holds within 0.5 % at every corner and 0.15 % where the stack is open, after three passes
    at most. The file is generated and committed, so `make` from a clean clone gives the committed cells.
-6. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the sky130 block with Magic's device generators.
+7. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the sky130 block with Magic's device generators.
    `layout/sg13g2/kontrip_sensor.py` reads the same JSON and draws the SG13G2 block in KLayout with the kit's
    SG13_dev PCells (nmosHV, pmosHV, cmim, ntap1, ptap1), each stack PMOS in its own NWell with its tie.
-7. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then `benches/dc.sp` and `benches/confirm.sp` at
-   every corner on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
-8. `kontrip compare KIT` reads the last run's `build/signoff/kontrip_KIT/spec/values.csv` and prints the
-   predicted rising trip, falling trip and hysteresis beside the measured ones at each corner, with the error of
-   each. The quiescent and stack currents are printed alone until their benches exist.
+8. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then `benches/dc.sp`, `benches/confirm.sp` and
+   `benches/noise.sp` at every corner on the extracted netlist, the Monte Carlo run and the planted faults of
+   `tests/faults/`.
+9. `kontrip compare KIT` reads the last run's `build/signoff/kontrip_KIT/spec/values.csv` and prints the
+   predicted rising trip, falling trip, hysteresis and noise beside the measured ones at each corner, with the
+   error of each. The quiescent and stack currents are printed alone until their benches exist.
 
 ## Benches
 
@@ -94,11 +106,21 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 |---|---|---|
 | dc | VSTORE swept up from 1.5 V to 3.3 V and back, 0.5 mV steps from 2.85 V to 3.15 V | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err |
 | confirm | the dc sweep, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | d_rise, d_fall, trip_fast, tap_fast, tap_error |
+| noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
 
 Every bench loads PUMP_EN with 2 pF. confirm's d_rise and d_fall are the largest distance of a slow-ramp trip from
 the dc trip, and a missing crossing prints 3.3 V, which fails its row. tap_fast is the tap over VSTORE on the fast
 ramp just before the trip, and tap_error its distance from k/N, which the project's own row `tap_ratio` holds
-within 0.5 %. `signoff/kontrip_sky130_crossings.toml` runs both benches by hand at the corners that the
+within 0.5 %.
+
+The noise bench holds x through a 1 TH choke at 0.3 V above the first inverter's threshold (PUMP_EN high) and
+0.15 V below it (PUMP_EN low), with VSTORE at the predicted rising and falling trip. The VREF at which the choke
+carries no current is the balance, and from 10 Hz up the choke leaves x free. vn_in is `.noise`'s input-referred total at VSTORE over the band, printed for both
+balances, and a balance on the wrong side of the inverter prints 1 V. The kit reads a fully-on
+`nfet_g5v0d10v5` below 4kTR, so the bench measures a lone copy of the low-pass resistor at the tap's bias
+(`kontrip_lpf_replica` from `bench_params.spice`) and adds the missing part as a noise-only current across the
+cell's resistor. vn_kit is the rising figure without it, lpf_ratio the kit's density over 4kTR, and en_10 to
+en_100k the density at each decade. `signoff/kontrip_sky130_crossings.toml` runs both benches by hand at the corners that the
 specification does not pair (slow transistors with low MIM, fast with high).
 
 ## Python packages
