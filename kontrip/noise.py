@@ -133,7 +133,6 @@ def balance_devices(block, rise, target):
         "stack": {"gm": stack_squares * stack.value("gm", drop, drop), "n": slope(stack, drop, drop),
                   "current": stack_squares * stack.current(drop, drop),
                   "conductance": stack_squares * (stack.value("gm", drop, drop) + stack.value("gds", drop, drop))},
-        "bias": {"vstore": vstore, "x": x, "pb": pb, "gate": gate, "vref": c["vref"]},
     }
 
 
@@ -222,23 +221,13 @@ def thermal_deck(kit, corner, lpf, switch, output, target, tap):
     return "\n".join(lines)
 
 
-NUMBER_OR_NAN = re.compile(r"^(\w+)\s*=\s*(-?nan|\S+)\s*$", re.IGNORECASE)
-
-
 def read_thermal(text, where):
     """Resistance and kit-over-4kTR ratio of each device; a negative density reads as nan."""
     names = [f"{device}_{quantity}" for device in THERMAL_DEVICES for quantity in ("r", "ratio")]
-    found = {}
-    for line in text.splitlines():
-        match = NUMBER_OR_NAN.match(line.strip())
-        if match and match[1] in names:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise NoiseError(f"{where}: '{line.strip()}' is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise NoiseError(f"{where}: ngspice printed no {', '.join(missing)}")
+    try:
+        found = spice.parse(text, names, where, finite=False)
+    except spice.SpiceError as error:
+        raise NoiseError(str(error)) from None
     for device in THERMAL_DEVICES:
         value = found[f"{device}_r"]
         if not math.isfinite(value) or value <= 0:

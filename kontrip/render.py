@@ -4,6 +4,8 @@ from pathlib import Path
 
 import jinja2
 
+from .kits import KitError
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -54,6 +56,6 @@ def bench_params(report, style):
     replica = [dict(device, sizes=sizes(device, style)) for device in junctions(report, style)
                if device["role"] == "lpf" and device["kind"] != "mim"]
     if not replica:
-        raise KeyError("the report has no low-pass devices")
+        raise KitError("the report has no low-pass devices for the bench's replica")
     return _environment().get_template("bench_params.spice.j2").render(
         kit=report["kit"], request=report["request"], bench=report["bench"], replica=replica)

@@ -40,8 +40,8 @@ def corner_header(kit, corner, passive=None):
         raise SpiceError(f"{kit.corner_deck}: {error}") from None
 
 
-def parse(log, names, where):
-    """The named values a run printed as 'name = value'; each must be there and finite."""
+def parse(log, names, where, finite=True):
+    """The named values a run printed as 'name = value'; each must be there, and finite unless FINITE is false."""
     found = {}
     for line in log.splitlines():
         match = VALUE.match(line.strip())
@@ -53,7 +53,7 @@ def parse(log, names, where):
     missing = [name for name in names if name not in found]
     if missing:
         raise SpiceError(f"{where}: ngspice printed no {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in found.values()):
+    if finite and not all(math.isfinite(value) for value in found.values()):
         raise SpiceError(f"{where}: a value is not finite")
     return found
 

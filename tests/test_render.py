@@ -62,6 +62,19 @@ def test_bench_params(report, kit):
     assert float(values["cload"]) == pytest.approx(report["bench"]["cload"])
 
 
+def test_bench_params_carry_the_lowpass_replica(report, kit):
+    text = render.bench_params(report, kit.netlist)
+    body = text.split(".subckt kontrip_lpf_replica tap gate_div VSTORE VSS\n")[1].split(".ends")[0]
+    cell = [device["name"] for device in report["devices"] if device["role"] == "lpf" and device["kind"] != "mim"]
+    assert [line.split()[0] for line in body.splitlines()] == [f"X{name}" for name in cell]
+
+
+def test_bench_params_without_lowpass_devices_are_refused(report, kit):
+    devices = [device for device in report["devices"] if device["role"] != "lpf"]
+    with pytest.raises(render.KitError, match="no low-pass devices"):
+        render.bench_params(dict(report, devices=devices), kit.netlist)
+
+
 def test_request_name_with_a_line_break_is_refused(edited_request):
     with pytest.raises(sizing.SizingError, match="name may hold only"):
         sizing.load_request(edited_request("name =", 'name = "sensor_3v0\\n.include extra.spice"'))
