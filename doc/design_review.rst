@@ -39,8 +39,9 @@ Runs named below:
 - *noise sizing run*: ``kontrip size designs/sensor_3v0.toml`` on the cells committed with the noise bench, both
   kits. It gives the hand budget, the margins, the lone-device checks, the noise bench on the schematic at every
   corner and ngspice's per-device summary at tt 27 C, all in ``cells/KIT/kontrip_sensor.json``.
-- *noise sign-off runs*: ``signoff run signoff/kontrip_KIT.toml -j 8`` on the same cells with the noise bench,
-  extracted netlist, all 15 corners, and ``kontrip compare KIT`` on their figures.
+- *noise sign-off runs*: ``signoff run signoff/kontrip_KIT.toml -j 8`` on the cells of commit d4fb084, whose
+  noise bench swept VREF in 1 mV steps (10 mV since, which moves vn_in by under 0.02 % at tt 27 C on the
+  schematic), extracted netlist, all 15 corners, and ``kontrip compare KIT`` on their figures.
 - *lone-device probes*: decks in a scratch folder (not kept), one ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` of
   0.42 um width with no drain voltage, its ngspice density at 100 Hz against 4kT/gds at tt 27 C.
 
@@ -328,9 +329,9 @@ Found while building
      - Covered by the noise row of both noise sign-off runs and the div_w_quarter fault. The noise row holds at
        every corner after extraction, at most 0.379 mV (fs 85 C) on sky130 and 0.549 mV (ss 85 C) on SG13G2. At
        tt 27 C the hand budget gives 274.1 and 354.6 uV against 256.1 and 385.4 uV from the bench, 1.070 and 0.920
-       of it. Over the corners the ratio lies between 0.992 and 1.101 on sky130 and 0.868 and 0.951 on SG13G2. In
-       the noise sizing run the balance sits at a VREF of 1.1907 to 1.2075 V on sky130 and 1.1962 to 1.2026 V on SG13G2, and under the
-       fault at 0.988 V at tt 27 C.
+       of it. Over the corners the ratio lies between 0.992 and 1.101 on sky130 and 0.868 and 0.951 on SG13G2.
+       In the noise sizing run the balance sits at a VREF of 1.1906 to 1.2075 V on sky130 and 1.1962 to 1.2025 V
+       on SG13G2, and under the fault at 0.988 V at tt 27 C (1 mV steps).
    * - B17
      - The request fixed the low-pass corner, so nothing tied C_lpf to the noise and the pump ripple that the
        hysteresis has to ride out.
@@ -412,6 +413,7 @@ Review of the first sky130 block
        schematic at tt 27 C the resistor gives 6.85 % of vn_in squared in the kit's reading and the added current
        1.52 % more, which moves vn_in from 243.6 to 245.5 uV. The switch fully on at VSS reads negative at 14
        corners on sky130 and 0.055 at fs 85 C, and its share of vn_in squared is under 1e-6 at both balances,
-       so it is left as it is. The output NMOS reads negative too, and at the falling balance its share is
-       negative, which its place after the inverter makes harmless. The hand check of the noise bench is
+       so it is left as it is. The output NMOS reads negative too. At the falling balance its share is
+       negative, and the summary's total less every other device's share is within the rounding of the printed
+       figures, under 1e-18 V2 or 2e-11 of vn_in squared, since it sits after the first inverter. The hand check of the noise bench is
        ``tests/test_noise.py``.

@@ -404,8 +404,13 @@ def read_summary(text, where):
 def summary_runs(kit, corner, netlist, params):
     """read_summary() of both balances of the bench on NETLIST at CORNER."""
     deck = summary_deck(bench_deck(spice.corner_header(kit, corner), netlist, params))
-    files = spice.run_files({corner: (deck, [f"{name}.txt" for name in SUMMARY_RUNS])}, 1)[corner]
-    return {name: read_summary(files[f"{name}.txt"], f"{corner} {name}") for name in SUMMARY_RUNS}
+
+    # ngspice prints the summary at every frequency, so this run takes ten times the bench's
+    def compute():
+        files = spice.run_files({corner: (deck, [f"{name}.txt" for name in SUMMARY_RUNS])}, 1)[corner]
+        return {name: read_summary(files[f"{name}.txt"], f"{corner} {name}") for name in SUMMARY_RUNS}
+
+    return spice.cached(deck, compute)
 
 
 def equivalent_density(vn_v):

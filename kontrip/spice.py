@@ -104,6 +104,23 @@ def run_texts(jobs, workers=2):
             return {key: future.result()[1] for key, future in futures.items()}
 
 
+def cached(deck, compute, cache=CACHE):
+    """COMPUTE() for DECK, or what it gave the last time this deck ran; a JSON-able result."""
+    path = Path(cache) / f"{hashlib.sha256(deck.encode()).hexdigest()}.json"
+    if path.is_file():
+        try:
+            return json.loads(path.read_text())
+        except ValueError:
+            pass
+    result = compute()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, name = tempfile.mkstemp(dir=path.parent, prefix=".run-")
+    with os.fdopen(handle, "w") as stream:
+        json.dump(result, stream)
+    os.replace(name, path)
+    return result
+
+
 def run_all(jobs, workers=2, cache=CACHE):
     """Results of JOBS, a dict of key to (deck, names); decks already run are read from the cache."""
     results, pending = {}, {}

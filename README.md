@@ -83,9 +83,10 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
      both margins positive at every corner, and no less than the request's highest corner at tt 27 C allows.
    - It runs `benches/noise.sp` on the schematic at every corner and prints the bench beside the budget. The
      largest equivalent white density becomes `noise_density` in `bench_params.spice`, for the chatter bench.
-   - It measures the kit's thermal noise of the low-pass device and the hysteresis switch alone, fully on with
-     no drain voltage, against 4kTR, and prints each part's share of the bench's noise from ngspice's
-     per-device summary at tt 27 C.
+   - It measures the kit's thermal noise of the low-pass device, the hysteresis switch and the output NMOS
+     alone, fully on with no drain voltage, against 4kTR. From ngspice's per-device summary at tt 27 C it prints
+     the share of vn_in squared of the low-pass resistor, the bench's added current, the switch and both
+     inverter NMOS.
 6. `kontrip trim KIT` draws and extracts the block, measures the fast ratio on the extracted netlist and writes
    the extracted wiring of the tap network into `cells/KIT/tap_wiring.toml`, which the next sizing reads. It
    stops once the ratio holds within 0.5 % at every corner and 0.15 % where the stack is open, after three passes
