@@ -631,7 +631,7 @@ def thermal_checks(kit, states, target, workers):
     lpf = {"w": kit.nmos.w_min, "l": kit.nmos.l_max}
     switch = {"w": kit.nmos.w_min, "l": kit.nmos.l_min}
     output = {"w": OUTPUT_NMOS_W_UM, "l": kit.nmos.l_min}
-    for corner, (block, rise, fall) in states.items():
+    for corner, (block, rise, _) in states.items():
         tap = block.tap(rise["vstore"])
         jobs[corner] = noise.thermal_deck(kit, corner, lpf, switch, output, target, tap)
     return noise.thermal_runs(jobs, workers)
@@ -819,12 +819,14 @@ def print_noise(report, out):
         out.write(f"{corner:<8} {parts} {row['vn_v'] * 1e6:8.1f} {row['bench_rise_v'] * 1e6:7.1f} "
                   f"{row['bench_kit_v'] * 1e6:7.1f} {row['bench_fall_v'] * 1e6:7.1f} "
                   f"{row['vn_v'] / row['bench_rise_v']:6.3f}\n")
-    margins = "at most" if lpf["margins_at_least"] else ""
+    margins = f"{lpf['c_margins_f'] * 1e12:.3f} pF"
+    if lpf["margins_at_least"]:
+        margins = f"at most {margins}"
     corner_hz = 1 / (2 * math.pi * lpf["r_ohm"] * lpf["c_margins_f"])
     out.write(f"low-pass: C_lpf {lpf['c_f'] * 1e12:.3f} pF drawn for {lpf['c_wanted_f'] * 1e12:.3f} pF, the larger of "
               f"{section['lpf_floor_f'] * 1e12:.3f} pF from the {section['lpf_corner_max_hz'] / 1e3:g} kHz bound and "
-              f"{margins} {lpf['c_margins_f'] * 1e12:.3f} pF from the margins ({corner_hz / 1e3:.0f} kHz at the typical "
-              f"corner); chatter noise density {section['chatter_density'] * 1e6:.3f} uV/sqrt(Hz)\n".replace("  ", " "))
+              f"{margins} from the margins ({corner_hz / 1e3:.0f} kHz at the typical corner); chatter noise density "
+              f"{section['chatter_density'] * 1e6:.3f} uV/sqrt(Hz)\n")
     out.write("hysteresis at the gate of M_div against six sigma of noise, and against the filtered ripple and six "
               "sigma of the chatter noise\n")
     out.write(f"{'corner':<8} {'corner kHz':>10} {'hyst mV':>8} {'sigma uV':>9} {'margin mV':>10} {'ripple mV':>10} "

@@ -104,20 +104,29 @@ def run_texts(jobs, workers=2):
             return {key: future.result()[1] for key, future in futures.items()}
 
 
+def cache_path(deck, cache=CACHE):
+    return Path(cache) / f"{hashlib.sha256(deck.encode()).hexdigest()}.json"
+
+
+def store(path, result):
+    """Write RESULT as JSON to PATH atomically, so a killed run leaves no half file."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, name = tempfile.mkstemp(dir=path.parent, prefix=".run-")
+    with os.fdopen(handle, "w") as stream:
+        json.dump(result, stream)
+    os.replace(name, path)
+
+
 def cached(deck, compute, cache=CACHE):
     """COMPUTE() for DECK, or what it gave the last time this deck ran; a JSON-able result."""
-    path = Path(cache) / f"{hashlib.sha256(deck.encode()).hexdigest()}.json"
+    path = cache_path(deck, cache)
     if path.is_file():
         try:
             return json.loads(path.read_text())
         except ValueError:
             pass
     result = compute()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, name = tempfile.mkstemp(dir=path.parent, prefix=".run-")
-    with os.fdopen(handle, "w") as stream:
-        json.dump(result, stream)
-    os.replace(name, path)
+    store(path, result)
     return result
 
 
@@ -125,17 +134,16 @@ def run_all(jobs, workers=2, cache=CACHE):
     """Results of JOBS, a dict of key to (deck, names); decks already run are read from the cache."""
     results, pending = {}, {}
     for key, (deck, names) in jobs.items():
-        digest = hashlib.sha256(deck.encode()).hexdigest()
-        cached = Path(cache) / f"{digest}.json" if cache else None
-        if cached and cached.is_file():
+        path = cache_path(deck, cache) if cache else None
+        if path and path.is_file():
             try:
-                value = json.loads(cached.read_text())
+                value = json.loads(path.read_text())
                 if set(value) == set(names):
                     results[key] = value
                     continue
             except ValueError:
                 pass
-        pending[key] = (deck, names, cached)
+        pending[key] = (deck, names, path)
     if pending:
         with tempfile.TemporaryDirectory(prefix="kontrip-spice-") as scratch:
             with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
@@ -143,11 +151,7 @@ def run_all(jobs, workers=2, cache=CACHE):
                            for key, (deck, names, _) in pending.items()}
                 for key, future in futures.items():
                     results[key] = future.result()
-        for key, (_, _, cached) in pending.items():
-            if cached:
-                cached.parent.mkdir(parents=True, exist_ok=True)
-                handle, name = tempfile.mkstemp(dir=cached.parent, prefix=".run-")
-                with os.fdopen(handle, "w") as stream:
-                    json.dump(results[key], stream)
-                os.replace(name, cached)
+        for key, (_, _, path) in pending.items():
+            if path:
+                store(path, results[key])
     return results
