@@ -152,7 +152,12 @@ class Block:
 
         most = min(limit_squares * limit.current(vref, half), source_squares * source.current(vstore - pb, half))
         log_current = root(margin, math.log(most * 1e-6), math.log(most), f"{self.where}: first inverter", 1e-9)
-        return nodes(math.exp(log_current))[2]
+        found = nodes(math.exp(log_current))
+        # the sign change can sit on the edge of the tables rather than on a balance
+        if found is None:
+            raise ModelError(f"{self.where}: the first inverter has no threshold inside the tables at "
+                             f"VSTORE = {vstore:.4g} V")
+        return found[2]
 
     def tap(self, vstore):
         """The stack's tap with the leakage of the tap's junctions drawn from it."""

@@ -431,6 +431,12 @@ def size(request, kit, wiring=None, workers=2):
     hysteresis["series"] = chain["hyst_series"]
     units, series, unit_w, unit_l = chain["units"], chain["series"], chain["unit_w"], chain["unit_l"]
     div_w = chain["div_unit_w"]
+    # refused before the noise and tap network runs, which would fail in ngspice on a size without a model
+    for name, width in (("M_div unit", div_w), ("M_ref unit", unit_w)):
+        try:
+            kit.nmos.check(name, width, unit_l)
+        except KitError as error:
+            raise SizingError(f"a target of {target:g} V with the tap at {k}/{stack_count}: {error}") from None
     correction = {"vt_v": fit["vt"], "exponent": fit["exponent"], "eq4_ratio": first,
                   "eq4_unit_w": unit_w * first, "corrected_unit_w": corrected, "div_unit_w": div_w}
 

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import shutil
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +18,10 @@ from .kits import KitError
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 SPICE_INIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 CACHE = Path(__file__).resolve().parents[1] / "build" / "cache" / "spice"
+# the folder of a failed run is moved here, so that its deck and log can be read and run again
+FAILED = Path(__file__).resolve().parents[1] / "build" / "failed"
+# what ngspice prints when it gives up; warnings and notes are left out
+FAILURE = re.compile(r"\b(error|fatal|could not|aborted|too small|singular|no convergence|unknown)\b", re.IGNORECASE)
 # a tool run is short; this bounds a hung ngspice, it is never a figure
 TIMEOUT_S = 900
 
@@ -58,8 +63,37 @@ def parse(log, names, where, finite=True):
     return found
 
 
-def execute(deck, where, scratch):
-    """One ngspice run in a folder of its own: the folder and everything ngspice printed."""
+def failure_line(text):
+    """ngspice's own words on why it stopped: the first error line, with the reason where that line only points at
+    the netlist line below it, else the last line it printed."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        if FAILURE.search(line) and not re.match(r"(Warning|Note)\b", line, re.IGNORECASE):
+            if line.endswith(":"):
+                reason = next((later for later in lines[index + 1:index + 4]
+                               if FAILURE.search(later) and not later.endswith(":")), None)
+                if reason:
+                    return f"{line} {reason}"
+            return line
+    return lines[-1] if lines else "no output"
+
+
+def keep(folder, where, failed):
+    """Move a failed run's folder under FAILED, named after WHERE; the new path."""
+    slug = re.sub(r"[^\w.-]+", "_", where).strip("_") or "run"
+    failed = Path(failed)
+    failed.mkdir(parents=True, exist_ok=True)
+    target = Path(tempfile.mkdtemp(dir=failed, prefix=f"{slug}-"))
+    shutil.rmtree(target)
+    shutil.move(str(folder), target)
+    return target
+
+
+def execute(deck, where, scratch, failed=None):
+    """One ngspice run in a folder of its own: the folder and everything ngspice printed.
+
+    A failed run names its deck by the title line, quotes ngspice's own error and keeps its folder under FAILED.
+    """
     folder = Path(tempfile.mkdtemp(dir=scratch, prefix="run-"))
     (folder / ".spiceinit").write_text(SPICE_INIT)
     netlist = folder / "deck.sp"
@@ -69,11 +103,13 @@ def execute(deck, where, scratch):
         code = NGspiceSimulator.run(netlist, ["-b"], timeout=TIMEOUT_S, stdout=stream, stderr=stream, cwd=folder)
     # spicelib sends ngspice's own output to a .log beside the netlist
     text = stdout.read_text() + "".join(path.read_text() for path in folder.glob("deck*.log"))
-    if code != 0:
-        raise SpiceError(f"{where}: ngspice exited with {code}")
-    if re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
-        line = next(line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line))
-        raise SpiceError(f"{where}: {line.strip()}")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if code != 0 or errors:
+        title = deck.split("\n", 1)[0].lstrip("* ").strip() or "untitled deck"
+        said = failure_line(text[text.index(errors[0]):] if errors else text)
+        status = f"ngspice exited with {code}" if code != 0 else "ngspice reported an error"
+        kept = keep(folder, where, failed or FAILED)
+        raise SpiceError(f"{where}: {status} on the deck '{title}': {said} (deck and log kept in {kept})")
     return folder, text
 
 

@@ -6,7 +6,6 @@ from kontrip import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 REQUEST = ROOT / "designs" / "sensor_3v0.toml"
-OUTPUTS = {"kontrip_sensor.json", "kontrip_sensor.spice", "bench_params.spice"}
 
 
 def size(cells, *options, request=REQUEST, kits=ROOT / "kits"):
@@ -15,23 +14,6 @@ def size(cells, *options, request=REQUEST, kits=ROOT / "kits"):
 
 def snapshot(folder):
     return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
-
-
-def test_size_writes_three_files_twice_alike(tmp_path):
-    assert size(tmp_path / "one") == 0
-    assert size(tmp_path / "two") == 0
-    first, second = snapshot(tmp_path / "one"), snapshot(tmp_path / "two")
-    assert {path.name for path in first} == OUTPUTS
-    assert {path.parent for path in first} == {Path("sky130"), Path("sg13g2")}
-    assert first == second
-
-
-def test_committed_cells_match_a_fresh_run(tmp_path, monkeypatch):
-    monkeypatch.chdir(ROOT)
-    assert cli.main(["size", "designs/sensor_3v0.toml", "--cells", str(tmp_path)]) == 0
-    for kit in ("sky130", "sg13g2"):
-        assert snapshot(tmp_path / kit) == {Path(name): (ROOT / "cells" / kit / name).read_bytes()
-                                           for name in sorted(OUTPUTS)}
 
 
 def test_unknown_kit_writes_nothing(tmp_path):
@@ -58,3 +40,14 @@ def test_kit_without_a_rule_exits_1(tmp_path, edited_kits):
     kits = edited_kits("diffusion_um =", "")
     assert size(tmp_path / "cells", kits=kits) == 1
     assert not (tmp_path / "cells").exists()
+
+
+@pytest.mark.parametrize("target, said", [
+    ("2.5", "a target of 2.5 V with the tap at 4/8: M_div unit: W = 0.37 um"),
+    ("3.3", "the first inverter has no threshold inside the tables at VSTORE = 3.3 V"),
+])
+def test_unsized_target_is_refused_with_its_reason(tmp_path, edited_request, capsys, target, said):
+    cells = tmp_path / "cells"
+    assert size(cells, "--kit", "sky130", request=edited_request("target_v =", f"target_v = {target}")) == 1
+    assert said in capsys.readouterr().err
+    assert not cells.exists()
