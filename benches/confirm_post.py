@@ -1,6 +1,5 @@
-"""Slow-ramp trips against the dc sweep, and the fast-ramp trip and tap ratio, from what benches/confirm.sp writes."""
+"""Slow-ramp trips against the dc trips, and the fast-ramp trip and tap ratio, from the ramps of benches/confirm.sp."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import dc_post  # noqa: E402
 from dc_post import SweepError  # noqa: E402
 
 COLUMNS = ("v(vstore)", "v(pump_en)", "v(xdut.tap)", "v(ratio)")
-# PUMP_EN follows VSTORE from about 1 V, so crossings below the dc bench's start are the start-up
+# PUMP_EN follows VSTORE from about 1 V, so crossings below the dc bench's low range are the start-up
 ENABLED_FROM_V = 1.5
 # a missing crossing reports the ramp's top, which fails every row of this bench
 RAMP_TOP_V = 3.3
@@ -35,13 +34,24 @@ def worst_offset(found, reference):
     return max(abs(vstore - reference) for vstore, _ in found)
 
 
-def figures(rise, fall, slow, fast):
-    dc_rise = dc_post.last_crossing(rise, falling=True)
-    dc_fall = dc_post.last_crossing(fall, falling=False)
+def read_ramps(folder):
+    """The slow and fast ramps, each checked to reach its ends."""
+    folder = Path(folder)
+    slow = dc_post.read_sweep(folder / "confirm_slow.txt", COLUMNS)
+    fast = dc_post.read_sweep(folder / "confirm_fast.txt", COLUMNS)
+    for name, rows in (("confirm_slow.txt", slow), ("confirm_fast.txt", fast)):
+        if max(row["v(vstore)"] for row in rows) < RAMP_TOP_V - 1e-3:
+            raise SweepError(f"{name}: the ramp stops short of {RAMP_TOP_V} V")
+    if slow[-1]["v(vstore)"] > SLOW_END_V + 1e-3:
+        raise SweepError(f"confirm_slow.txt: the ramp ends at {slow[-1]['v(vstore)']:.4g} V, above {SLOW_END_V} V")
+    return slow, fast
 
+
+def figures(dc_rise, dc_fall, slow, fast):
     up, down = split_at_peak(slow)
-    d_rise = worst_offset(crossings(up, falling=True), dc_rise)
-    d_fall = worst_offset(crossings(down, falling=False), dc_fall)
+    rises, falls = crossings(up, falling=True), crossings(down, falling=False)
+    d_rise = worst_offset(rises, dc_rise)
+    d_fall = worst_offset(falls, dc_fall)
 
     # The fast trip is the first drop of PUMP_EN, and the tap ratio is read on the sample before it
     first = crossings(fast, falling=True)
@@ -52,30 +62,8 @@ def figures(rise, fall, slow, fast):
     row = fast[index]
     tap_fast = row["v(xdut.tap)"] / row["v(vstore)"]
     tap_error = abs(tap_fast / row["v(ratio)"] - 1)
-    return {"d_rise": d_rise, "d_fall": d_fall, "trip_fast": trip_fast, "tap_fast": tap_fast,
-            "tap_error": tap_error, "fast_edges": len(first)}
-
-
-def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        rise = dc_post.read_direction(folder, dc_post.RISE)
-        fall = dc_post.read_direction(folder, dc_post.FALL)
-        slow = dc_post.read_sweep(folder / "confirm_slow.txt", COLUMNS)
-        fast = dc_post.read_sweep(folder / "confirm_fast.txt", COLUMNS)
-        for name, rows in (("confirm_slow.txt", slow), ("confirm_fast.txt", fast)):
-            if max(row["v(vstore)"] for row in rows) < RAMP_TOP_V - 1e-3:
-                raise SweepError(f"{name}: the ramp stops short of {RAMP_TOP_V} V")
-        if slow[-1]["v(vstore)"] > SLOW_END_V + 1e-3:
-            raise SweepError(f"confirm_slow.txt: the ramp ends at {slow[-1]['v(vstore)']:.4g} V, above {SLOW_END_V} V")
-        result = figures(rise, fall, slow, fast)
-    except SweepError as error:
-        print(f"confirm_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.7g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    # the slow ramp's first trip each way, or the failing value
+    slow_rise = rises[0][0] if rises else RAMP_TOP_V
+    slow_fall = falls[0][0] if falls else RAMP_TOP_V
+    return {"d_rise": d_rise, "d_fall": d_fall, "slow_rise": slow_rise, "slow_fall": slow_fall,
+            "trip_fast": trip_fast, "tap_fast": tap_fast, "tap_error": tap_error, "fast_edges": len(first)}
