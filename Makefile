@@ -59,7 +59,8 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest cells-unchanged signoff-sky130 signoff-sg13g2 pending
+# The sizing runs first, so that pytest reads the tables and ngspice results it cached
+test: cells-unchanged pytest signoff-sky130 signoff-sg13g2 pending
 
 clean:
 	rm -rf build

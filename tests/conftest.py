@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ KIT = ROOT / "kits" / "sky130.toml"
 # Import kontrip from this work tree even when pytest starts elsewhere
 sys.path.insert(0, str(ROOT))
 
-from kontrip import kits, sizing, tables, tapnet  # noqa: E402
+from kontrip import kits, sizing, tables  # noqa: E402
 
 
 def bench_module(name):
@@ -66,14 +67,14 @@ def device_tables(kit):
     return tables.load(kit, workers=2)
 
 
-def committed_wiring(name):
-    """The extracted wiring that the committed cells were sized with, so the reports here are those cells."""
-    return tapnet.read_feedback(ROOT / "cells" / name / "tap_wiring.toml")
+def committed_report(name):
+    """The committed sizing report. make test sizes each kit once and checks that it writes these cells."""
+    return json.loads((ROOT / "cells" / name / "kontrip_sensor.json").read_text())
 
 
 @pytest.fixture(scope="session")
-def report(design, kit):
-    return sizing.size(design, kit, committed_wiring("sky130"))
+def report():
+    return committed_report("sky130")
 
 
 @pytest.fixture(scope="session")
@@ -82,5 +83,5 @@ def sg13g2_kit():
 
 
 @pytest.fixture(scope="session")
-def sg13g2_report(design, sg13g2_kit):
-    return sizing.size(design, sg13g2_kit, committed_wiring("sg13g2"), workers=2)
+def sg13g2_report():
+    return committed_report("sg13g2")
