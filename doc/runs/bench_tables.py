@@ -1,0 +1,95 @@
+"""Tables of the design review from signoff run folders.
+
+    python3 doc/runs/bench_tables.py figures BEFORE AFTER   dc and confirm figures of two runs, corner by corner
+    python3 doc/runs/bench_tables.py seconds RUN            runs and seconds a run of every bench of one run
+
+BEFORE and AFTER are folders that hold spec/ as signoff run or signoff sim --out leaves it. The seconds of a run are
+the span of its folder's file times, so they are wall seconds of runs that shared the machine.
+"""
+
+import re
+import statistics
+import sys
+from pathlib import Path
+
+CORNERS = ("tt_27", "tt_m40", "tt_85", "ss_m40", "ss_27", "ss_85", "ff_m40", "ff_27", "ff_85",
+           "sf_m40", "sf_27", "sf_85", "fs_m40", "fs_27", "fs_85")
+VALUE = re.compile(r"^(\w+) = (\S+)$")
+FIGURES = (("dc", "trip_rise"), ("dc", "trip_fall"), ("confirm", "d_rise"), ("confirm", "d_fall"),
+           ("confirm", "trip_fast"))
+SHORT = {"trip_rise": "rise", "trip_fall": "fall", "d_rise": "d_rise", "d_fall": "d_fall", "trip_fast": "fast"}
+FAILING = {"trip_rise": 3.3, "trip_fall": 2.8}
+
+
+def values(folder):
+    """The figures a run printed, from its post script's or command's log."""
+    found = {}
+    for name in ("post.log", "command.log"):
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text().splitlines():
+                match = VALUE.match(line.strip())
+                if match:
+                    found[match[1]] = float(match[2])
+    if not found:
+        raise SystemExit(f"{folder}: no figures")
+    return found
+
+
+def cell(value, name):
+    if value is None:
+        return ""
+    if FAILING.get(name) == value:
+        return f"{value:.4f} (failing)"
+    if name.startswith("d_"):
+        return f"{value * 1e3:.2f} mV"
+    return f"{value:.5f}"
+
+
+def simple_table(head, rows):
+    """An RST simple table."""
+    widths = [max(len(text) for text in column) for column in zip(head, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(head, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def figures(before, after):
+    head = ["corner"] + [f"{SHORT[name]} {side}" for _, name in FIGURES for side in ("before", "after")]
+    rows = []
+    for corner in CORNERS:
+        runs = {side: {bench: values(root / "spec" / bench / corner) for bench in ("dc", "confirm")}
+                for side, root in (("before", before), ("after", after))}
+        rows.append([corner] + [cell(runs[side][bench].get(name), name)
+                                for bench, name in FIGURES for side in ("before", "after")])
+    print(simple_table(head, rows))
+
+
+def seconds(root):
+    print("| bench | runs | sum (s) | median (s) | slowest (s) |")
+    print("|---|---|---|---|---|")
+    for bench in sorted(path for path in (root / "spec").iterdir() if path.is_dir()):
+        spans = []
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            times = [path.stat().st_mtime for path in run.rglob("*") if path.is_file()]
+            starts = [path.stat().st_mtime for path in run.iterdir() if path.name in ("run.sp", "header.spice")]
+            if not starts:
+                raise SystemExit(f"{run}: no run.sp or header.spice")
+            spans.append((max(times) - min(starts), run.name))
+        slowest = max(spans)
+        print(f"| {bench.name} | {len(spans)} | {sum(s for s, _ in spans):.0f} | "
+              f"{statistics.median(s for s, _ in spans):.1f} | {slowest[0]:.0f} at {slowest[1]} |")
+
+
+def main(argv):
+    if len(argv) == 4 and argv[1] == "figures":
+        figures(Path(argv[2]), Path(argv[3]))
+    elif len(argv) == 3 and argv[1] == "seconds":
+        seconds(Path(argv[2]))
+    else:
+        raise SystemExit(__doc__)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -13,7 +13,7 @@ views are listed in `signoff/pending`.
 
 ```
 make        # sizes, draws and signs off the block on both kits
-make test   # what CI runs: pytest, the sizing against the committed cells, then the whole sign-off of both kits
+make test   # what CI runs: the sizing against the committed cells, pytest, then the whole sign-off of both kits
 ```
 
 `make` creates `.venv` with the packages of `pyproject.toml` and writes everything it builds into `build/`. The
@@ -33,7 +33,10 @@ KIT is `sky130` or `sg13g2`.
 | `make layout-sky130` | draws `build/sky130/kontrip_sensor.gds` with Magic |
 | `make layout-sg13g2` | draws `build/sg13g2/kontrip_sensor.gds` with KLayout and the kit's SG13_dev PCells |
 | `make signoff-KIT` | `signoff run signoff/kontrip_KIT.toml` |
-| `make test` | pytest, a check that the committed cells are what the tool writes, and both sign-offs |
+| `make test` | a check that the committed cells are what the tool writes, pytest, and both sign-offs |
+
+An ngspice run of the tool that fails names its deck by the title line, quotes ngspice's own error and keeps the
+deck and its log under `build/failed/`.
 
 ## Ports
 
@@ -94,9 +97,8 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 7. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the sky130 block with Magic's device generators.
    `layout/sg13g2/kontrip_sensor.py` reads the same JSON and draws the SG13G2 block in KLayout with the kit's
    SG13_dev PCells (nmosHV, pmosHV, cmim, ntap1, ptap1), each stack PMOS in its own NWell with its tie.
-8. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then `benches/dc.sp`, `benches/confirm.sp` and
-   `benches/noise.sp` at every corner on the extracted netlist, the Monte Carlo run and the planted faults of
-   `tests/faults/`.
+8. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then the dc, confirm and noise benches at every corner
+   on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
 9. `kontrip compare KIT` reads the last run's `build/signoff/kontrip_KIT/spec/values.csv` and prints the
    predicted rising trip, falling trip, hysteresis and noise beside the measured ones at each corner, with the
    error of each. The quiescent and stack currents are printed alone until their benches exist.
@@ -105,11 +107,30 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 
 | bench | stimulus | prints |
 |---|---|---|
-| dc | VSTORE swept up from 1.5 V to 3.3 V and back, 0.5 mV steps from 2.85 V to 3.15 V | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err |
-| confirm | the dc sweep, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | d_rise, d_fall, trip_fast, tap_fast, tap_error |
+| dc | coarse passes up and down between 2.8 V and 3.3 V, then 0.5 mV and 0.35 mV passes through each jump, judged by continuation, and 1.5 V to 2.8 V in 50 mV steps | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, rise_gap, fall_gap, rise_notes, fall_notes |
+| confirm | the dc passes in a run of their own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
 | noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
 
-Every bench loads PUMP_EN with 2 pF. confirm's d_rise and d_fall are the largest distance of a slow-ramp trip from
+Every bench loads PUMP_EN with 2 pF.
+
+The dc bench (`benches/dc.sp`, figures by `benches/dc_post.py`) judges each trip by continuation, since a DC point
+inside the bistable band can land on either branch and ngspice's fallback notes name no sweep value.
+
+- Coarse passes in 10 mV steps find both jumps, from 2.8 V up and from 3.3 V down.
+- Each fine pass starts where only one branch exists: the falling passes 5 mV above the coarse rising jump, the
+  rising passes 5 mV below the falling jump. A 0.5 mV pass runs through the jump and a 0.35 mV pass confirms it.
+- The 0.5 mV pass runs again up to its last point before the jump. Its fallback notes in the log, less those of its
+  start point run alone after a reset, must be none.
+- A trip whose two jumps lie more than 1 mV apart, whose rerun fell back, or that has no jump prints the end of
+  its coarse pass, 3.3 V rising or 2.8 V falling, which fails its rows. rise_gap and rise_notes (and the falling
+  pair) show why.
+- The low range from 1.5 V gives en_below with 200 Newton iterations a point, because points there fall back to
+  gmin stepping at ten times the cost with the default 50 and give the same solution.
+
+The confirm bench is a signoff command bench, `benches/confirm.py`. ngspice carries state between analyses of one
+run, so it runs the dc bench's passes alone in `dc/`, which gives the dc bench's trips, and then the ramps of
+`benches/confirm.sp` in `ramps/`. The slow ramp has a breakpoint every 0.5 mV within 20 mV of each dc trip (of the
+coarse jump where the trip failed) and 10 ms steps elsewhere. confirm's d_rise and d_fall are the largest distance of a slow-ramp trip from
 the dc trip, and a missing crossing prints 3.3 V, which fails its row. tap_fast is the tap over VSTORE on the fast
 ramp just before the trip, and tap_error its distance from k/N, which the project's own row `tap_ratio` holds
 within 0.5 %.
@@ -121,7 +142,7 @@ balances, and a balance on the wrong side of the inverter prints 1 V. The kit re
 `nfet_g5v0d10v5` below 4kTR, so the bench measures a lone copy of the low-pass resistor at the tap's bias
 (`kontrip_lpf_replica` from `bench_params.spice`) and adds the missing part as a noise-only current across the
 cell's resistor. vn_kit is the rising figure without it, lpf_ratio the kit's density over 4kTR, and en_10 to
-en_100k the density at each decade. `signoff/kontrip_sky130_crossings.toml` runs both benches by hand at the corners that the
+en_100k the density at each decade. `signoff/kontrip_sky130_crossings.toml` runs the dc and confirm benches by hand at the corners that the
 specification does not pair (slow transistors with low MIM, fast with high).
 
 ## Python packages
