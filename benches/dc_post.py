@@ -120,7 +120,7 @@ def sections(log):
 def judge(sense, a, b, rerun, notes):
     """The trip of one direction and its checks; the trip is None where a check fails."""
     found_a, found_b = every_crossing(a), every_crossing(b)
-    result = {"jumps_a": len(found_a), "jumps_b": len(found_b), "gap": None, "notes": None, "trip": None}
+    result = {"gap": None, "notes": None, "trip": None}
     # a pass that starts on the far branch, or ends on the branch it started from, has no jump
     high = sense == "rise"
     if any((rows[0]["v(pump_en)"] > rows[0]["v(vstore)"] / 2) != high for rows in (a, b)):
@@ -162,7 +162,7 @@ def figures(folder):
         for sense in ("fall", "rise"):
             a = read_sweep(folder / f"dc_{sense}_a.txt")
             if not every_crossing(a):
-                checks[sense] = {"jumps_a": 0, "jumps_b": 0, "gap": None, "notes": None, "trip": None}
+                checks[sense] = {"gap": None, "notes": None, "trip": None}
                 continue
             b = read_sweep(folder / f"dc_{sense}_b.txt")
             rerun = read_sweep(folder / f"dc_{sense}_rerun.txt")

@@ -2,9 +2,10 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the blocks (B1 to B17) and the review of that block (F1 to F4). Each row names the
-failing case, its severity, the fix or the reason for none, the test or run that covers it, and its status today. A
-figure names the run that made it.
+found while building the blocks (B1 to B18), the review of the first block (F1 to F4), the review of the tap
+network, tables, SG13G2 and noise landings (F5 and F7 so far) and the third review of the plan (T3 and T4 so far).
+Each row names the failing case, its severity, the fix or the reason for none, the test or run that covers it,
+and its status today. A figure names the run that made it.
 
 Runs named below:
 
@@ -44,6 +45,18 @@ Runs named below:
   schematic), extracted netlist, all 15 corners, and ``kontrip compare KIT`` on their figures.
 - *lone-device probes*: decks in a scratch folder (not kept), one ``nfet_g5v0d10v5`` or ``pfet_g5v0d10v5`` of
   0.42 um width with no drain voltage, its ngspice density at 100 Hz against 4kT/gds at tt 27 C.
+- *old-bench runs*: ``signoff sim signoff/kontrip_KIT.toml dc confirm --samples 0 -j 4`` with the dc and confirm
+  benches of commit c41352c, on the extracted netlists of the committed cells, all 15 corners, both kits at once
+  on 8 cores.
+- *continuation sign-off runs*: ``signoff run signoff/kontrip_KIT.toml -j 4`` in the work tree that became commit
+  4e16f81, with its benches and cells, both kits at once on 8 cores. The hyst_swap patch of that tree did not
+  apply. ``signoff run signoff/kontrip_sky130.toml --only faults -j 6`` with the refreshed patch of the commit is
+  the *faults run*.
+- *grid-offset probe*: scripts in a scratch folder (not kept) that ran ngspice through libngspice on the decks of
+  the old-bench runs at sky130 tt 27 C, ss -40 C and sf -40 C, SG13G2 tt 27 C, ss -40 C and fs -40 C and one
+  sky130 Monte Carlo sample. They ran fine passes from ten start points 0.05 mV apart in each direction and took
+  the fallback notes that ngspice printed before each point through its output callback, so each note has its
+  sweep value.
 
 Findings of the plan's review
 -----------------------------
@@ -107,17 +120,19 @@ Findings of the plan's review
      - Budget of 100 core-minutes, printed with the wall time at the end of ``.ci/run``.
      - Covered here: ``.ci/run`` prints both. A clean clone of commit c48c31d took 5.5 minutes and 28.5
        core-minutes on an 8-core machine. With the confirm bench, a clean clone of commit 470c795 took 14.1
-       minutes and 72.0 core-minutes there, while other simulations shared the machine. The 2-core timing was
-       not run.
+       minutes and 72.0 core-minutes there, while other simulations shared the machine. A clean clone of
+       commit 4e16f81 with an empty HOME, ``.ci/run`` pinned to 2 cores with taskset, took 33.2 minutes and 62.6
+       core-minutes (T3).
    * - R7
      - The dc bench costs most of the budget.
      - medium
-     - 10 mV steps outside 2.85 to 3.15 V and 0.5 mV inside, 100 Monte Carlo samples at tt 27 C, ``minutes`` on
-       the bench.
-     - Run here, unmet: ``signoff sim signoff/kontrip_sky130.toml dc --corner tt_27 --samples 100 -j 2`` on the
-       extracted netlist took 28.2 core-minutes (user and system) for 101 runs, against 10. Between VSTORE = 1.5
-       and 1.8 V about six of every ten DC points fail Newton and fall back to gmin stepping, which triples the
-       iterations. Listed as ``kontrip:dc-budget``.
+     - Coarse passes and fine passes through each jump only (T4), 100 Monte Carlo samples at tt 27 C,
+       ``minutes`` on the bench. The low range from 1.5 V takes 50 mV steps with 200 Newton iterations a point.
+     - Run here, unmet: the first figure was 28.2 core-minutes for 101 runs (``signoff sim
+       signoff/kontrip_sky130.toml dc --corner tt_27 --samples 100 -j 2`` on the bench of the first block),
+       against 10, most of it in points under 1.8 V that fell back to gmin stepping. In the continuation sign-off
+       runs the 101 tt 27 C runs took about 15.2 wall minutes on sky130 and 12.9 on SG13G2, eight runs at once on
+       8 cores. Listed as ``kontrip:dc-budget``.
    * - R8
      - The chatter deck took 300 s a run at ss -40 C.
      - high
@@ -344,6 +359,21 @@ Found while building
      - Covered by ``tests/test_noise.py``. In the noise sizing run the bound sets C_lpf on both kits (2.53 pF on
        sky130, 2.21 pF on SG13G2), and the margins alone would allow 1.30 and 1.13 pF. The least chatter margin
        is 6.14 mV at fs -40 C on sky130 and 6.79 mV at ss -40 C on SG13G2.
+   * - B18
+     - Near both jumps the DC transfer has a steep stretch. On the way up x slides through the first inverter's
+       input range while PUMP_EN is still high, and the inverter's output lifts the hysteresis switch's gate to
+       about 0.2 V. In the grid-offset probe a 0.5 mV step there lets Newton land on the other branch without any
+       fallback note (SG13G2 ff 85 C, 5.5 mV before the real jump, the cause of F5), points 1 to 4 mV before the
+       rising jump need gmin stepping (sky130 sf -40 C, in 9 of 10 offsets, with jumps from 3.0009 to 3.0023 V),
+       and the last point before the jump often converges only through the transient operating point (SG13G2).
+       On the way down the sky130 passes flip between the branches over 1 to 3 mV without a note.
+     - high
+     - None in the bench, whose continuation rule now prints the failing value for each such trip (F5, T4). The
+       stretch belongs to the comparator, and the clamp of x and the steered hysteresis current (T1) change it.
+     - Open. In the continuation sign-off runs the rule fails trip_rise at sf -40 C and trip_fall at six more
+       corners on sky130, and trip_rise at tt -40 C, ff 85 C and fs 85 C and in 20 of 100 Monte Carlo samples on
+       SG13G2. The slow ramp trips at 3.0048 V at SG13G2 ff 85 C, on the real jump. Listed with the rows it fails
+       and as ``kontrip:dc-op-fallback``.
 
 Review of the first sky130 block
 --------------------------------
@@ -417,3 +447,180 @@ Review of the first sky130 block
        negative, and the summary's total less every other device's share is within the rounding of the printed
        figures, under 1e-18 V2 or 2e-11 of vn_in squared, since it sits after the first inverter. The hand check of the noise bench is
        ``tests/test_noise.py``.
+
+Review of the tap network, tables, SG13G2 and noise landings
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - F5
+     - The SG13G2 confirm bench's own DC sweep tripped at 2.9990 V at ff 85 C, where its slow ramp and the dc
+       bench tripped at 3.0047 and 3.0048 V, so confirm_rise missed by 0.5 mV and no bench noticed.
+     - high
+     - The dc bench judges each trip by continuation (T4). The confirm bench is a command bench that runs the dc
+       bench's deck alone, then its ramps in a second run, so its dc trips are the dc bench's. Its slow ramp has
+       a breakpoint every 0.5 mV within 20 mV of each dc trip and 10 ms steps elsewhere.
+     - Caught. In the continuation sign-off runs the confirm bench's dc trips equal the dc bench's at all 30
+       corner runs. At SG13G2 ff 85 C the 0.5 mV pass still jumps at 2.9992 V, by Newton alone (B18). The 0.35 mV
+       pass stays on the high branch to its end 1 mV further, so the rule prints the failing value. In the
+       grid-offset probe a 0.35 mV pass run on to 3.0063 V jumped at 3.0048 V. The table under
+       *Continuation and bench cost* holds every dc and confirm figure before and after. Tests:
+       ``tests/test_dc_post.py`` (agreeing jumps, jumps 5 mV apart, gaps just under and over 1 mV, a fallback
+       note before the jump, a missing or cut file) and ``tests/test_confirm_post.py``.
+   * - F7
+     - CI took 87.3 core-minutes on 8 cores (22.2 minutes) with only the dc, confirm and noise benches.
+     - high
+     - Budget by runs times seconds (T3). The confirm bench's slow ramp dropped from about 19,500 time points to
+       about 1,200. pytest reads the committed sizing reports and no longer sizes both kits twice, and ``make
+       test`` sizes each kit once, before pytest.
+     - See T3.
+
+Third review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - T3
+     - The chatter rows need 90 runs a kit at about 8 s, so CI would pass 100 core-minutes before iq, delay and
+       the closed loop.
+     - high
+     - The budget below, as runs times measured seconds for every bench of both kits, with the existing benches
+       cut first.
+     - Unmet, listed as ``kontrip:dc-budget`` and ``kontrip:ci-budget``. A clean clone of commit 4e16f81 with an
+       empty HOME, pinned to 2 cores, took 33.2 minutes and 62.6 core-minutes, against 45 and 30 for this step.
+       Its two sign-offs took about 55 core-minutes (spec 679 and 621 s, faults 149 and 214 s of wall time on 2
+       cores), pytest 26 s and the rest about 7. The table under *Continuation and bench cost* gives each bench.
+   * - T4
+     - A fine pass that starts inside the bistable band falls back at its start, and the point past every jump
+       needs a fallback, so a rule that fails on any fallback note fails every trip.
+     - high
+     - Coarse passes of 10 mV find both jumps. Each fine pass starts 5 mV outside the band, runs 0.5 mV steps
+       through its jump and a 0.35 mV pass confirms it. The 0.5 mV pass runs again up to its last point before
+       the jump, and its fallback notes less those of its start point alone (a fresh operating point after a
+       reset, which needs gmin stepping at most SG13G2 corners) must be none. Two jumps more than 1 mV apart or
+       a fallback before the jump print the failing value. The first crossing of a pass is its jump, and later
+       flips count only if the pass ends on its first branch.
+     - Built, with the outcome of B18. The grid-offset probe found no fallback before the jump at sky130 tt 27 C
+       and in the Monte Carlo sample, and found them at the cold corners and on SG13G2. ``tests/test_dc_post.py``
+       holds the cases of F5.
+
+Continuation and bench cost
+---------------------------
+
+Every dc and confirm figure of both kits at every corner, before (old-bench runs) and after (continuation
+sign-off runs), on the same extracted netlists. The tables were written by ``python3 doc/runs/bench_tables.py
+figures BEFORE AFTER`` from the two runs' folders. rise and fall are the dc trips in V, d_rise and d_fall the
+slow-ramp distances from them and fast the trip of the 1 V/ms ramp in V. A failing value reads 3.3 V rising and
+2.8 V falling.
+
+sky130:
+
+======  ===========  ================  ===========  ================  =============  ============  =============  ============  ===========  ==========
+corner  rise before  rise after        fall before  fall after        d_rise before  d_rise after  d_fall before  d_fall after  fast before  fast after
+======  ===========  ================  ===========  ================  =============  ============  =============  ============  ===========  ==========
+tt_27   3.00025      3.00025           2.94275      2.94275           0.28 mV        0.32 mV       0.47 mV        0.69 mV       3.01937      3.01939
+tt_m40  3.00075      3.00075           2.95523      2.8000 (failing)  0.37 mV        0.32 mV       3.45 mV        152.44 mV     3.01630      3.01631
+tt_85   2.99925      2.99925           2.93174      2.93174           0.16 mV        0.18 mV       0.87 mV        0.80 mV       3.01465      3.01464
+ss_m40  3.00275      3.00175           2.95975      2.95975           1.50 mV        1.56 mV       6.67 mV        6.54 mV       3.01489      3.01487
+ss_27   3.00175      3.00175           2.94725      2.94825           0.12 mV        0.13 mV       1.57 mV        1.54 mV       3.02588      3.02587
+ss_85   3.00125      3.00125           2.93575      2.8000 (failing)  0.12 mV        0.21 mV       0.67 mV        135.47 mV     3.01875      3.01875
+ff_m40  2.99975      2.99975           2.95075      2.95075           0.03 mV        0.06 mV       0.65 mV        0.74 mV       3.01677      3.01677
+ff_27   2.99925      2.99925           2.93775      2.8000 (failing)  0.32 mV        0.12 mV       0.07 mV        137.74 mV     3.01080      3.01226
+ff_85   2.99725      2.99725           2.92725      2.92725           0.12 mV        0.21 mV       0.97 mV        1.02 mV       3.00880      3.01062
+sf_m40  3.00175      3.3000 (failing)  2.94725      2.8000 (failing)  3.73 mV        294.41 mV     9.97 mV        143.84 mV     3.01520      3.01520
+sf_27   3.00075      3.00075           2.93375      2.93375           0.02 mV        0.04 mV       0.41 mV        0.46 mV       3.02529      3.02529
+sf_85   2.99825      2.99825           2.92275      2.92275           0.07 mV        0.04 mV       0.02 mV        0.30 mV       3.01279      3.01279
+fs_m40  2.99925      2.99925           2.96625      2.8000 (failing)  0.27 mV        0.32 mV       3.34 mV        162.89 mV     3.01862      3.01862
+fs_27   2.99975      2.99975           2.95225      2.8000 (failing)  0.03 mV        0.13 mV       2.13 mV        150.21 mV     3.01510      3.01511
+fs_85   2.99925      2.99925           2.93975      2.8000 (failing)  0.08 mV        0.08 mV       0.87 mV        138.89 mV     3.01549      3.01550
+======  ===========  ================  ===========  ================  =============  ============  =============  ============  ===========  ==========
+
+SG13G2:
+
+======  ===========  ================  ===========  ==========  =============  ============  =============  ============  ===========  ==========
+corner  rise before  rise after        fall before  fall after  d_rise before  d_rise after  d_fall before  d_fall after  fast before  fast after
+======  ===========  ================  ===========  ==========  =============  ============  =============  ============  ===========  ==========
+tt_27   3.00475      3.00475           2.95475      2.95475     0.03 mV        0.08 mV       0.10 mV        0.29 mV       3.02773      3.02773
+tt_m40  3.00425      3.3000 (failing)  2.96125      2.96125     0.06 mV        295.79 mV     0.03 mV        0.15 mV       3.02344      3.02344
+tt_85   3.00525      3.00525           2.94925      2.94925     0.15 mV        0.21 mV       0.23 mV        0.23 mV       3.03048      3.03050
+ss_m40  3.00375      3.00375           2.96375      2.96375     0.35 mV        0.54 mV       0.29 mV        0.44 mV       3.02349      3.02350
+ss_27   3.00425      3.00425           2.95725      2.95725     0.04 mV        0.08 mV       0.22 mV        0.14 mV       3.03030      3.03029
+ss_85   3.00475      3.00475           2.95175      2.95175     0.53 mV        0.02 mV       0.25 mV        0.26 mV       3.03123      3.03123
+ff_m40  3.00475      3.00475           2.95875      2.95875     0.14 mV        0.09 mV       0.13 mV        0.20 mV       3.02305      3.02305
+ff_27   3.00525      3.00525           2.95225      2.95225     0.05 mV        0.10 mV       0.10 mV        0.23 mV       3.02535      3.02665
+ff_85   3.00475      3.3000 (failing)  2.94675      2.94675     5.47 mV        295.18 mV     0.11 mV        0.11 mV       3.02798      3.02793
+sf_m40  3.00425      3.00425           2.96275      2.96275     0.13 mV        0.31 mV       0.10 mV        0.14 mV       3.02469      3.02469
+sf_27   3.00475      3.00475           2.95625      2.95625     0.04 mV        0.21 mV       0.03 mV        0.05 mV       3.02833      3.02833
+sf_85   3.00525      3.00525           2.95075      2.95075     0.01 mV        0.21 mV       0.33 mV        0.33 mV       3.03138      3.03091
+fs_m40  3.00425      3.00425           2.95975      2.95975     0.27 mV        0.33 mV       0.02 mV        0.04 mV       3.02403      3.02558
+fs_27   3.00525      3.00475           2.95326      2.95326     0.17 mV        0.21 mV       0.24 mV        0.17 mV       3.02732      3.02732
+fs_85   3.00475      3.3000 (failing)  2.94775      2.94775     0.23 mV        295.14 mV     0.03 mV        0.16 mV       3.02948      3.02948
+======  ===========  ================  ===========  ==========  =============  ============  =============  ============  ===========  ==========
+
+- Where the new bench gives a trip, it agrees with the old one within 0.5 mV but for the sky130 rising trip at
+  ss -40 C (3.00275 to 3.00175 V) and the falling trip at ss 27 C (2.94725 to 2.94825 V), 1.0 mV each. There the
+  slow ramp trips at 3.0033 and 2.9467 V, 0.6 mV from the old trips and 1.6 mV from the new ones. Both sit in the
+  steep stretch of B18, where the jump moves with the grid by about 1 mV and both passes still agree.
+- The failing values are B18's. The slow ramp, resolved near the coarse jump where the dc trip fails, trips at
+  3.0056 V at sky130 sf -40 C and at 3.0042, 3.0048 and 3.0049 V at SG13G2 tt -40 C, ff 85 C and fs 85 C, where
+  the old bench gave 3.00425, 3.00475 and 3.00475 V.
+- At sky130 ss -40 C confirm_fall stays at 6.5 mV (F1, T1).
+- trip_sigma with CI's seed is 10.9 mV on sky130 before and after. On SG13G2 it was 7.1 mV and now fails, as 20
+  of the 100 samples print the failing value. The other 80 give 7.1 mV.
+
+Runs and seconds of every bench in the continuation sign-off runs (eight runs at once on 8 cores, so a second
+is about a core-second), written by ``python3 doc/runs/bench_tables.py seconds``:
+
+======  =======  ====  =====================  ==================  ======
+kit     bench    runs  seconds a run, median  sum (core-minutes)  before
+======  =======  ====  =====================  ==================  ======
+sky130  dc       115   8.6                    17.4                29
+sky130  confirm  15    11.8                   3.0                 7.4
+sky130  noise    15    3.3                    0.9                 0.9
+SG13G2  dc       115   6.9                    15.1                14.4
+SG13G2  confirm  15    17.4                   4.7                 16.3
+SG13G2  noise    15    4.9                    1.3                 0.9
+======  =======  ====  =====================  ==================  ======
+
+The before column is the review's breakdown of the clean-clone CI of c41352c (F7). The dc bench now costs three
+passes of about the hysteresis plus 10 mV in each direction, where the old one swept 300 mV once each way, and on
+sky130 its cold corners no longer spend most of a minute in the low range. On SG13G2 the old fine sweeps rarely
+fell back, and the fallbacks next to the jumps (B18) cost as much as the passes save.
+
+The plan's estimates for the benches not built yet (chatter, chatter_corners and no_lpf 24 core-minutes, iq and
+delay 4, the closed loop and the Verilog-A comparison 10) on top of the 62.6 core-minutes of the pinned CI run
+come to about 101 core-minutes, just over R6's 100.
+
+pytest before and after (warm caches, 8 cores, ``pytest --durations``):
+
+=================================================================  ======  =====
+test                                                               before  after
+=================================================================  ======  =====
+``test_cli.py::test_size_writes_three_files_twice_alike``          65.7 s  cut
+``test_cli.py::test_committed_cells_match_a_fresh_run``            32.6 s  cut
+sizing report fixture of ``test_sg13g2.py``                        25.7 s  0 s
+sizing report fixture of ``test_render.py`` (sky130)               11.5 s  0 s
+``test_cli.py::test_error_leaves_outputs_untouched`` (nokit)       9.7 s   12.4 s
+whole suite                                                        157 s   28 s
+=================================================================  ======  =====
+
+- The two cut tests sized both kits three times more. ``make test`` now sizes both kits first and fails on any
+  difference from the committed cells, which is what the second test did, and two identical sizings show the
+  first's point.
+- The report fixtures read the committed ``cells/KIT/kontrip_sensor.json`` instead of sizing again.
+- The before suite left out the dc and confirm post-script tests, which were being rewritten. The after suite
+  holds all 443 tests.
