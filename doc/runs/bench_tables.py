@@ -2,11 +2,13 @@
 
     python3 doc/runs/bench_tables.py figures BEFORE AFTER   dc and confirm figures of two runs, corner by corner
     python3 doc/runs/bench_tables.py seconds RUN            runs and seconds a run of every bench of one run
+    python3 doc/runs/bench_tables.py chatter RUN REPORT     chatter figures of one run beside the sizing report
 
 BEFORE and AFTER are folders that hold spec/ as signoff run or signoff sim --out leaves it. The seconds of a run are
 the span of its folder's file times, so they are wall seconds of runs that shared the machine.
 """
 
+import json
 import re
 import statistics
 import sys
@@ -82,11 +84,49 @@ def seconds(root):
               f"{statistics.median(s for s, _ in spans):.1f} | {slowest[0]:.0f} at {slowest[1]} |")
 
 
+def chatter_runs(root, corner):
+    """The chatter bench's figures at CORNER, the run without mismatch first and then the samples."""
+    runs = sorted(path for path in (root / "spec" / "chatter").iterdir()
+                  if path.is_dir() and path.name.startswith(corner + "_") and "_noise_bw_hz_" in path.name
+                  and path.name.split("_noise_bw_hz_")[0] == corner)
+    nominal = [run for run in runs if "_sample_" not in run.name]
+    samples = [run for run in runs if "_sample_" in run.name]
+    if len(nominal) != 1:
+        raise SystemExit(f"{root}: {len(nominal)} chatter runs without mismatch at {corner}")
+    return values(nominal[0]), [values(run) for run in samples]
+
+
+def chatter(root, report):
+    corners = json.loads(report.read_text())["noise"]["corners"]
+    head = ["corner", "edges", "v_trip", "dc trip_rise", "lag", "v_trip_fall", "ripple", "by hand",
+            "chatter margin"]
+    rows, spreads = [], []
+    for corner in CORNERS:
+        found, samples = chatter_runs(root, corner)
+        trip = values(root / "spec" / "dc" / corner)["trip_rise"]
+        edges = f"{found['edges_rise']:.0f}, {found['edges_fall']:.0f}"
+        lag = "" if trip == FAILING["trip_rise"] else f"{(found['v_trip'] - trip) * 1e3:.1f} mV"
+        hand = corners[corner]["ripple_gate_vpp"]
+        rows.append([corner, edges, f"{found['v_trip']:.4f}", cell(trip, "trip_rise"), lag,
+                     f"{found['v_trip_fall']:.4f}", f"{found['ripple_gate'] * 1e3:.2f} mV", f"{hand * 1e3:.2f} mV",
+                     f"{corners[corner]['chatter_margin_v'] * 1e3:.2f} mV"])
+        if samples:
+            counts = sorted({(run["edges_rise"], run["edges_fall"]) for run in samples})
+            trips = [run["v_trip"] for run in samples]
+            spreads.append([corner, str(len(samples)), "; ".join(f"{a:.0f}, {b:.0f}" for a, b in counts),
+                            f"{min(trips):.4f}", f"{max(trips):.4f}", f"{statistics.stdev(trips) * 1e3:.1f} mV"])
+    print(simple_table(head, rows))
+    print()
+    print(simple_table(["corner", "samples", "edges", "least v_trip", "greatest v_trip", "sigma"], spreads))
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "figures":
         figures(Path(argv[2]), Path(argv[3]))
     elif len(argv) == 3 and argv[1] == "seconds":
         seconds(Path(argv[2]))
+    elif len(argv) == 4 and argv[1] == "chatter":
+        chatter(Path(argv[2]), Path(argv[3]))
     else:
         raise SystemExit(__doc__)
 

@@ -97,7 +97,7 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 7. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the sky130 block with Magic's device generators.
    `layout/sg13g2/kontrip_sensor.py` reads the same JSON and draws the SG13G2 block in KLayout with the kit's
    SG13_dev PCells (nmosHV, pmosHV, cmim, ntap1, ptap1), each stack PMOS in its own NWell with its tie.
-8. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then the dc, confirm and noise benches at every corner
+8. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then the dc, confirm, noise and chatter benches at every corner
    on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
 9. `kontrip compare KIT` reads the last run's `build/signoff/kontrip_KIT/spec/values.csv` and prints the
    predicted rising trip, falling trip, hysteresis and noise beside the measured ones at each corner, with the
@@ -110,6 +110,7 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 | dc | coarse passes up and down between 2.8 V and 3.3 V, then 0.5 mV and 0.35 mV passes through each jump, judged by continuation, and 1.5 V to 2.8 V in 50 mV steps | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, rise_gap, fall_gap, rise_notes, fall_notes |
 | confirm | the dc passes in a run of their own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
 | noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
+| chatter | VSTORE at 1 V/ms from 100 mV under the predicted rising trip to 100 mV over it and down to 100 mV under the predicted falling trip, with pump ripple and noise on VSTORE and noise on VREF | edges twice (rising, then falling crossing), edges_rise, edges_fall, v_trip, v_trip_fall, ripple_gate, source_density, ref_density |
 
 Every bench loads PUMP_EN with 2 pF.
 
@@ -142,7 +143,25 @@ balances, and a balance on the wrong side of the inverter prints 1 V. The kit re
 `nfet_g5v0d10v5` below 4kTR, so the bench measures a lone copy of the low-pass resistor at the tap's bias
 (`kontrip_lpf_replica` from `bench_params.spice`) and adds the missing part as a noise-only current across the
 cell's resistor. vn_kit is the rising figure without it, lpf_ratio the kit's density over 4kTR, and en_10 to
-en_100k the density at each decade. `signoff/kontrip_sky130_crossings.toml` runs the dc and confirm benches by hand at the corners that the
+en_100k the density at each decade.
+
+The chatter bench (`benches/chatter.sp`, figures by `benches/chatter_post.py`) takes the ramp rate, the ripple,
+the noise band and VREF's noise from the chatter rows' conditions, and VSTORE's noise density from
+`bench_params.spice`.
+
+- The ripple is 100 mV peak to peak at 500 kHz. Each noise source is a `trrandom` Gaussian held for 0.5 us, which
+  gives its density below 1 MHz and repeats with the run's seed (`trnoise` does not).
+- An edge is any change of PUMP_EN across half of VSTORE between two time points, so a glitch of one step counts
+  twice. A crossing passes with one edge. A crossing without an edge never tripped, and a lone edge that leaves
+  PUMP_EN on the wrong level counts as none.
+- v_trip and v_trip_fall are the ramp's own level (without ripple and noise) at the first edge of each crossing.
+- ripple_gate is the 500 kHz amplitude on gate_div before the trip, fitted by least squares, and source_density and
+  ref_density the white densities that the sources gave, read from means over 4 us blocks of their own traces.
+  `tests/test_chatter_hand.py` runs the bench on the schematic at tt 27 C and holds all three within 20 % of the
+  hand figures (the sizing report's ripple after the low-pass, `noise_density` and VREF's 2 uV/sqrt(Hz)).
+- The transient uses KLU, reltol 1e-3 and 200 ns steps, ten a ripple period.
+
+`signoff/kontrip_sky130_crossings.toml` runs the dc and confirm benches by hand at the corners that the
 specification does not pair (slow transistors with low MIM, fast with high).
 
 ## Python packages
