@@ -3,7 +3,8 @@ Design review of kontrip_sensor
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
 found while building the blocks (B1 to B18), the review of the first block (F1 to F4), the review of the tap
-network, tables, SG13G2 and noise landings (F5 and F7 so far) and the third review of the plan (T3 and T4 so far).
+network, tables, SG13G2 and noise landings (F5 and F7 so far) and the third review of the plan (T2, T3 and T4
+so far).
 Each row names the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its status today. A figure names the run that made it.
 
@@ -57,6 +58,15 @@ Runs named below:
   sky130 Monte Carlo sample. They ran fine passes from ten start points 0.05 mV apart in each direction and took
   the fallback notes that ngspice printed before each point through its output callback, so each note has its
   sweep value.
+- *chatter timing runs*: ``signoff sim signoff/kontrip_KIT.toml chatter --corner C --samples 0`` at tt 27 C and
+  ss -40 C on both extracted netlists, one or two runs at once on 8 cores, and ngspice run by hand on copies of the
+  SG13G2 tt 27 C run's deck in a scratch folder (not kept), four at once, with one setting changed in each.
+- *chatter runs*: ``signoff sim signoff/kontrip_KIT.toml chatter -j 8`` with the committed bench, all 75 runs of
+  each kit, one kit after the other on 8 cores.
+- *chatter sign-off runs*: ``make signoff-KIT SIGNOFF_JOBS=4`` in the work tree that became commit e460e3a, both
+  kits at once on 8 cores. sky130 took 10.0 minutes and 31 core-minutes, SG13G2 11.8 minutes and 39.
+- *no_lpf faults run*: ``signoff run signoff/kontrip_sky130.toml --only faults -j 8`` with the committed patch. We
+  stopped it after the fault runs, while it ran the whole specification again on the clean tree with one job.
 
 Findings of the plan's review
 -----------------------------
@@ -136,8 +146,10 @@ Findings of the plan's review
    * - R8
      - The chatter deck took 300 s a run at ss -40 C.
      - high
-     - Time the chatter bench on the extracted netlist at every corner before adopting it.
-     - Not built (``kontrip:benches``).
+     - Time the chatter bench on the extracted netlist at every corner before adopting it. The bench runs KLU,
+       reltol 1e-3 and 200 ns steps, which leave its figures unchanged (*Chatter bench*).
+     - Met. In the chatter sign-off runs the 21 runs at ss -40 C took at most 5.4 s on sky130 and 9.0 s on
+       SG13G2, none voided, and no run of the 75 a kit took over 9 s.
 
 Second review of the plan
 -------------------------
@@ -494,6 +506,17 @@ Third review of the plan
      - severity
      - fix
      - covering test or run, status
+   * - T2
+     - Without C_lpf, gate_div sees 16 to 22 mV peak to peak of the 500 kHz ripple against 14.8 to 32.2 mV of
+       hysteresis there, and the locked disturbance gave one edge a crossing on the faulted schematic.
+     - high
+     - No design change. no_lpf stays on spec:chatter_corners as a listed miss, and no_lpf_ratio, the same patch,
+       fails spec:tap_ratio.
+     - As expected. In the chatter sign-off runs no_lpf leaves one edge in each crossing at all 15 corners of both
+       kits, with 13.0 to 23.2 mV of ripple on gate_div on sky130 and 19.1 to 28.1 mV on SG13G2. At the -40 C
+       corners that is up to 3.2 mV (sky130) and 9.5 mV (SG13G2) over the hysteresis at the gate, so only the
+       comparator's bandwidth keeps the edge single. no_lpf_ratio fails tap_ratio at 10 corners on sky130 and 4
+       on SG13G2, by up to 21.7 %. Listed as ``kontrip_KIT:faults:no_lpf``.
    * - T3
      - The chatter rows need 90 runs a kit at about 8 s, so CI would pass 100 core-minutes before iq, delay and
        the closed loop.
@@ -624,3 +647,130 @@ whole suite                                                        157 s   28 s
 - The report fixtures read the committed ``cells/KIT/kontrip_sensor.json`` instead of sizing again.
 - The before suite left out the dc and confirm post-script tests, which were being rewritten. The after suite
   holds all 443 tests.
+
+Chatter bench
+-------------
+
+The chatter bench ramps VSTORE at 1 V/ms from 100 mV under the predicted rising trip to 100 mV over it and down to
+100 mV under the predicted falling trip, with 100 mV peak to peak of ripple at 500 kHz and white noise on VSTORE
+and VREF, PUMP_EN loaded with 2 pF. It counts the edges of each crossing.
+
+Cost, from the chatter timing runs. The first deck, with 20 ns steps, took 13 s a run on sky130 at tt 27 C (21
+runs). On copies of the SG13G2 tt 27 C deck, four at once:
+
+==========================================================  =========  ===========
+setting                                                     seconds    time points
+==========================================================  =========  ===========
+100 ns steps, Sparse, reltol 1e-4                           21.3       8,415
+the same without the ripple and the noise                   9.5        4,551
+the same without the noise                                  12.0       4,554
+the same without the ripple                                 19.1       8,408
+KLU                                                         12.0       8,415
+reltol 1e-3                                                 17.3       7,249
+200 ns steps                                                17.9       6,479
+Gear                                                        25.4       9,054
+KLU, reltol 1e-3 and 200 ns steps (kept)                    7.2        4,991
+==========================================================  =========  ===========
+
+- Each noise source holds a draw for 0.5 us, and every new draw is a breakpoint after which ngspice takes a few
+  short steps, which nearly doubles the time points. KLU takes 44 % off the time a point on the extracted SG13G2
+  netlist.
+- Against the same deck at 20 ns steps with Sparse and reltol 1e-4, the kept settings move v_trip by 0.03 mV,
+  v_trip_fall by under 0.01 mV and the ripple on gate_div by 1.8 %. The edges are the same.
+- Through ``signoff sim`` (with its own setup), the kept deck took 6.9 and 6.5 s at sky130 tt 27 C and ss -40 C,
+  and 7.4 and 8.6 s on SG13G2.
+
+Figures of the chatter sign-off runs, written by ``python3 doc/runs/bench_tables.py chatter RUN REPORT``. edges
+are those of the rising and the falling crossing, lag is v_trip less the dc bench's trip_rise of the same run,
+ripple is the 500 kHz amplitude on gate_div, and by hand and chatter margin come from the noise sizing run (the
+ripple after the low-pass, and the hysteresis at the gate less that ripple and six sigma of the chatter noise).
+
+sky130:
+
+======  =====  ======  ================  =======  ===========  =======  =======  ==============
+corner  edges  v_trip  dc trip_rise      lag      v_trip_fall  ripple   by hand  chatter margin
+======  =====  ======  ================  =======  ===========  =======  =======  ==============
+tt_27   1, 1   3.0151  3.00025           14.9 mV  2.9264       5.34 mV  6.32 mV  15.70 mV
+tt_m40  1, 1   3.0124  3.00075           11.7 mV  2.9426       6.65 mV  7.98 mV  8.84 mV
+tt_85   1, 1   3.0160  2.99925           16.7 mV  2.9176       4.58 mV  5.37 mV  21.13 mV
+ss_m40  1, 1   3.0158  3.00175           14.0 mV  2.9454       5.11 mV  6.73 mV  8.48 mV
+ss_27   1, 1   3.0173  3.00175           15.6 mV  2.9308       4.16 mV  5.40 mV  14.90 mV
+ss_85   1, 1   3.0186  3.00125           17.4 mV  2.9183       3.61 mV  4.63 mV  20.33 mV
+ff_m40  1, 1   3.0096  2.99975           9.8 mV   2.9389       8.53 mV  9.32 mV  9.01 mV
+ff_27   1, 1   3.0124  2.99925           13.2 mV  2.9239       6.78 mV  7.31 mV  16.17 mV
+ff_85   1, 1   3.0116  2.99725           14.4 mV  2.9151       5.76 mV  6.16 mV  21.79 mV
+sf_m40  1, 1   3.0129  3.3000 (failing)           2.9366       7.62 mV  9.07 mV  11.35 mV
+sf_27   1, 1   3.0135  3.00075           12.7 mV  2.9222       6.02 mV  7.09 mV  18.70 mV
+sf_85   1, 1   3.0134  2.99825           15.1 mV  2.9061       5.11 mV  5.96 mV  24.29 mV
+fs_m40  1, 1   3.0131  2.99925           13.9 mV  2.9475       5.69 mV  6.89 mV  6.14 mV
+fs_27   1, 1   3.0161  2.99975           16.4 mV  2.9336       4.67 mV  5.56 mV  12.66 mV
+fs_85   1, 1   3.0164  2.99925           17.2 mV  2.9240       4.06 mV  4.78 mV  17.88 mV
+======  =====  ======  ================  =======  ===========  =======  =======  ==============
+
+======  =======  =====  ============  ===============  ======
+corner  samples  edges  least v_trip  greatest v_trip  sigma
+======  =======  =====  ============  ===============  ======
+tt_27   20       1, 1   2.9933        3.0216           6.9 mV
+ss_m40  20       1, 1   2.9950        3.0225           6.6 mV
+ff_85   20       1, 1   2.9909        3.0195           6.9 mV
+======  =======  =====  ============  ===============  ======
+
+SG13G2:
+
+======  =====  ======  ================  =======  ===========  =======  =======  ==============
+corner  edges  v_trip  dc trip_rise      lag      v_trip_fall  ripple   by hand  chatter margin
+======  =====  ======  ================  =======  ===========  =======  =======  ==============
+tt_27   1, 1   3.0286  3.00475           23.9 mV  2.9391       6.27 mV  6.32 mV  11.18 mV
+tt_m40  1, 1   3.0251  3.3000 (failing)           2.9468       7.50 mV  7.73 mV  7.18 mV
+tt_85   1, 1   3.0298  3.00525           24.6 mV  2.9326       5.43 mV  5.35 mV  14.53 mV
+ss_m40  1, 1   3.0267  3.00375           23.0 mV  2.9468       6.15 mV  6.75 mV  6.79 mV
+ss_27   1, 1   3.0302  3.00425           26.0 mV  2.9388       5.21 mV  5.59 mV  10.57 mV
+ss_85   1, 1   3.0323  3.00475           27.6 mV  2.9326       4.56 mV  4.77 mV  13.72 mV
+ff_m40  1, 1   3.0249  3.00475           20.1 mV  2.9472       9.22 mV  8.88 mV  7.37 mV
+ff_27   1, 1   3.0267  3.00525           21.4 mV  2.9389       7.61 mV  7.18 mV  11.73 mV
+ff_85   1, 1   3.0273  3.3000 (failing)           2.9315       6.52 mV  6.04 mV  15.33 mV
+sf_m40  1, 1   3.0269  3.00425           22.7 mV  2.9481       7.07 mV  7.23 mV  7.02 mV
+sf_27   1, 1   3.0290  3.00475           24.2 mV  2.9401       5.95 mV  5.95 mV  10.92 mV
+sf_85   1, 1   3.0307  3.00525           25.5 mV  2.9329       5.18 mV  5.06 mV  14.06 mV
+fs_m40  1, 1   3.0243  3.00425           20.0 mV  2.9450       7.98 mV  8.29 mV  7.36 mV
+fs_27   1, 1   3.0283  3.00475           23.5 mV  2.9386       6.63 mV  6.74 mV  11.44 mV
+fs_85   1, 1   3.0288  3.3000 (failing)           2.9312       5.71 mV  5.69 mV  14.88 mV
+======  =====  ======  ================  =======  ===========  =======  =======  ==============
+
+======  =======  =====  ============  ===============  ======
+corner  samples  edges  least v_trip  greatest v_trip  sigma
+======  =======  =====  ============  ===============  ======
+tt_27   20       1, 1   3.0153        3.0411           7.5 mV
+ss_m40  20       1, 1   3.0133        3.0393           7.5 mV
+ff_85   20       1, 1   3.0142        3.0398           7.7 mV
+======  =======  =====  ============  ===============  ======
+
+- Every crossing has one edge, at every corner and in all 60 samples of each kit, where the noise sizing run
+  leaves a chatter margin of 6.1 mV or more.
+- On a 1 V/ms ramp the rising trip lies 9.8 to 17.4 mV over the DC trip on sky130 and 20.0 to 27.6 mV on SG13G2
+  (F6).
+- The ripple on gate_div lies 6 to 24 % under the hand figure on sky130 and within 9 % of it on SG13G2. The extra
+  is the wiring on gate_div, which the hand figure leaves out. At tt 27 C the schematic gives 6.12 mV on sky130 and
+  6.45 mV on SG13G2, within 3.1 % of the hand figures (``tests/test_chatter_hand.py``).
+- The sources' densities, read from their own traces, are 1.24 uV/sqrt(Hz) on sky130 against 1.18, 1.57 on SG13G2
+  against 1.72, and 2.13 uV/sqrt(Hz) on VREF against 2.00. The schematic runs of the test, with the same seed,
+  give the same draws on SG13G2 and other ones on sky130 (1.14 and 2.13 uV/sqrt(Hz)).
+
+Runs and seconds of every bench in the chatter sign-off runs (four runs at once a kit, both kits at once on 8
+cores), written by ``python3 doc/runs/bench_tables.py seconds RUN``:
+
+======  =======  ====  =====================  ==================
+kit     bench    runs  seconds a run, median  sum (core-minutes)
+======  =======  ====  =====================  ==================
+sky130  dc       115   7.3                    14.3
+sky130  confirm  15    10.2                   2.6
+sky130  noise    15    2.3                    0.6
+sky130  chatter  75    3.5                    4.7
+SG13G2  dc       115   5.4                    12.7
+SG13G2  confirm  15    16.6                   4.4
+SG13G2  noise    15    3.3                    0.8
+SG13G2  chatter  75    6.4                    8.3
+======  =======  ====  =====================  ==================
+
+The 150 chatter runs cost 13 core-minutes, against the plan's 24 for them and the no_lpf runs. The faults took
+248 s of wall time on sky130 and 283 s on SG13G2, with the two no_lpf builds each.
