@@ -20,7 +20,7 @@ BAND_HZ = 1e6
 HOLD = 0.5 / BAND_HZ
 DENSITY = 1.2e-6
 REF_DENSITY = 2e-6
-# The ramp passes PRED at 100 us and FALL at 350 us. Edges sit halfway between grid points.
+# The ramp passes PRED at 100 us, tops at 200 us and passes FALL at 350 us. Edges sit halfway between grid points.
 RISE_EDGE = 100.1e-6
 FALL_EDGE = 350.1e-6
 
@@ -130,8 +130,10 @@ def test_deck_writes_what_post_reads(chatter_post):
     ((RISE_EDGE, FALL_EDGE, 400.1e-6, 400.3e-6), True, (1, 3)),
     ((RISE_EDGE,), False, (0, 0)),
     ((FALL_EDGE,), True, (0, 0)),
+    ((199.9e-6, FALL_EDGE), True, (1, 1)),
+    ((200.1e-6, FALL_EDGE), True, (0, 2)),
 ], ids=["never_trips_flat_at_vstore", "flat_at_0_V", "normal", "two_in_rise", "two_in_fall", "glitch_in_rise",
-        "glitch_in_fall", "wrong_way_in_rise", "wrong_way_in_fall"])
+        "glitch_in_fall", "wrong_way_in_rise", "wrong_way_in_fall", "last_step_of_rise", "first_step_of_fall"])
 def test_edges_per_crossing(chatter_post, tmp_path, toggles, high, edges):
     result = figures(chatter_post, tmp_path, bench(toggles=toggles, high=high))
     assert (result["edges_rise"], result["edges_fall"]) == edges
