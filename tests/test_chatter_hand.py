@@ -1,10 +1,9 @@
-import json
 import tempfile
 import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import bench_module
+from conftest import bench_module, committed_report
 
 from kontrip import kits, spice
 
@@ -19,10 +18,6 @@ SEED = 1
 def chatter_conditions(name):
     rows = tomllib.loads((ROOT / "signoff" / f"kontrip_{name}.limits.toml").read_text())["spec"]
     return next(row["at"] for row in rows if row["name"] == "chatter_corners")
-
-
-def report(name):
-    return json.loads((ROOT / "cells" / name / "kontrip_sensor.json").read_text())
 
 
 def chatter_deck(name, at):
@@ -60,7 +55,7 @@ def test_one_edge_each_crossing(typical_run):
 
 def test_source_density_from_its_own_trace(typical_run):
     name, _, found = typical_run
-    wanted = report(name)["bench"]["noise_density"]
+    wanted = committed_report(name)["bench"]["noise_density"]
     assert found["source_density"] == pytest.approx(wanted, rel=HAND_SHARE)
 
 
@@ -72,5 +67,5 @@ def test_reference_density_from_its_own_trace(typical_run):
 def test_gate_ripple_meets_the_lowpass_by_hand(typical_run):
     # ripple times the fast tap ratio times the low-pass's gain at the ripple, from the sizing report
     name, _, found = typical_run
-    hand = report(name)["noise"]["corners"][TYPICAL]["ripple_gate_vpp"]
+    hand = committed_report(name)["noise"]["corners"][TYPICAL]["ripple_gate_vpp"]
     assert found["ripple_gate"] == pytest.approx(hand, rel=HAND_SHARE)
