@@ -20,10 +20,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 set columns = "v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)"
+* drain and source of the top M_div device, on the coarse passes only
+set div_top = "v(xdut.x) v(xdut.mdiv1_1)"
 
 * COARSE PASSES, 10 mV, to find both jumps
 dc vs 2.8 3.3 0.01
-wrdata dc_coarse_rise.txt $columns
+wrdata dc_coarse_rise.txt $columns $div_top
 set rise_past = 0
 let i = 0
 while i < length(v(vstore))
@@ -38,7 +40,7 @@ end
 alterparam x_start=0
 reset
 dc vs 3.3 2.8 -0.01
-wrdata dc_coarse_fall.txt $columns
+wrdata dc_coarse_fall.txt $columns $div_top
 set fall_past = 0
 let i = 0
 while i < length(v(vstore))

@@ -4,7 +4,8 @@ Each direction has a 0.5 mV pass through its jump (a), a 0.35 mV pass that confi
 up to its last point before the jump. A pass's jump is its first crossing, and the pass must end on the other
 branch. The two jumps must lie within CONFIRM_V, and the rerun's fallback notes in the log beyond those of its start
 point alone must be none. A trip that fails either test, or has no jump, reads as the failing value of its
-direction, the end of the coarse sweep.
+direction, the end of the coarse sweep. div_vds_min is the least V_DS of the top M_div device, x less mdiv1_1, over
+every row of both coarse passes, which must carry both nodes.
 """
 
 import math
@@ -15,6 +16,8 @@ from pathlib import Path
 
 COLUMNS = ("v(vstore)", "v(pump_en)", "v(xdut.tap)", "v(pred)", "v(ratio)")
 COARSE = {"rise": "dc_coarse_rise.txt", "fall": "dc_coarse_fall.txt"}
+# drain and source of the top M_div device
+DIV_TOP = ("v(xdut.x)", "v(xdut.mdiv1_1)")
 LOW = "dc_low.txt"
 SPANS = {"dc_coarse_rise.txt": (2.8, 3.3), "dc_coarse_fall.txt": (3.3, 2.8), "dc_low.txt": (1.5, 2.8)}
 SPAN_TOLERANCE_V = 1e-6
@@ -58,9 +61,9 @@ def read_sweep(path, columns=COLUMNS):
     return rows
 
 
-def read_span(folder, name):
+def read_span(folder, name, columns=COLUMNS):
     """A sweep of fixed span, which must run from its own start to its own end."""
-    rows = read_sweep(Path(folder) / name)
+    rows = read_sweep(Path(folder) / name, columns)
     start, end = SPANS[name]
     first, last = rows[0]["v(vstore)"], rows[-1]["v(vstore)"]
     if abs(first - start) > SPAN_TOLERANCE_V or abs(last - end) > SPAN_TOLERANCE_V:
@@ -149,7 +152,7 @@ def judge(sense, a, b, rerun, notes):
 def figures(folder):
     """The bench's figures from the files in FOLDER."""
     folder = Path(folder)
-    coarse = {sense: read_span(folder, name) for sense, name in COARSE.items()}
+    coarse = {sense: read_span(folder, name, COLUMNS + DIV_TOP) for sense, name in COARSE.items()}
     low = read_span(folder, LOW)
     found = {sense: crossings(coarse[sense], sense == "rise") for sense in coarse}
 
@@ -190,6 +193,9 @@ def figures(folder):
             result[f"{sense}_gap"] = check["gap"]
         if check["notes"] is not None:
             result[f"{sense}_notes"] = check["notes"]
+
+    drain, source = DIV_TOP
+    result["div_vds_min"] = min(row[drain] - row[source] for rows in coarse.values() for row in rows)
     return result
 
 

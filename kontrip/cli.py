@@ -56,6 +56,7 @@ def size_command(args, out):
         out.write(f"{kits_name}: ")
         sizing.print_taps(report["taps"], chosen, out)
         sizing.print_correction(report, out)
+        sizing.print_clamp(report, out)
         sizing.print_network(report, out)
         sizing.print_prediction(report, out)
         sizing.print_noise(report, out)

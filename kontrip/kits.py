@@ -7,7 +7,7 @@ from pathlib import Path
 
 RULES = ("diffusion_um", "grid_um", "stack_finger_w_um", "stack_l_um", "mirror_side_um", "lpf_devices",
          "chain_devices_max", "junction_leakage_a", "junction_f_per_um2", "nwell_f_per_um2", "nwell_margin_um",
-         "wiring_f")
+         "wiring_f", "clamp_finger_w_um")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 CORNERS = tuple(f"{process}_{temp}" for process in PROCESSES for temp in ("m40", "27", "85"))
 

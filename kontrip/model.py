@@ -52,6 +52,8 @@ class Block:
         self.inv_p = curve("pmos", c["inverter_p"])
         self.inv_n = curve("nmos", c["inverter_n"])
         self.inv_limit = curve("nmos", c["inverter_limit"])
+        if "clamp" in c:
+            self.clamp_finger = curve("nmos", {"w": c["clamp"]["finger_w"], "l": c["clamp"]["l"]})
         self.where = f"model at {corner}"
 
     # CHAINS
@@ -92,9 +94,14 @@ class Block:
 
     def hyst_links(self, gate, vstore):
         part = self.circuit["hyst"]
-        curve, squares = self.div
+        curve = self.div[0]
+        squares = part["w"] / self.circuit["div"]["l"]
         switch, switch_squares = self.switch
         return [(curve, squares, gate)] * part["series"] + [(switch, switch_squares, vstore)]
+
+    def hyst_current(self, gate, vstore, x):
+        """The hysteresis chains' current into X through the switch."""
+        return self.circuit["hyst"]["chains"] * self.chain_current(self.hyst_links(gate, vstore), x)
 
     # BRANCHES
 
@@ -201,7 +208,7 @@ class Block:
         else:
             def margin(gate):
                 pulled = units * self.chain_current(self.div_links(gate), x)
-                return pulled + self.chain_current(self.hyst_links(gate, vstore), x) - wanted
+                return pulled + self.hyst_current(gate, vstore, x) - wanted
         return root(margin, 0.05, vstore, f"{self.where}: balance at X")
 
     def vstore_for_tap(self, tap, start):
@@ -222,6 +229,59 @@ class Block:
             raise ModelError(f"{self.where}: the trip does not settle")
         return dict(self.state(vstore), vstore=vstore, gate=gate)
 
+    # CLAMP
+
+    def short_diode(self, squares, current, vsb):
+        """V_GS of a diode-connected short NMOS carrying CURRENT with its source at VSB."""
+        curve = self.clamp_finger[0]
+        top = min(curve.vgs[-1], curve.vds[-1])
+        return root(lambda v: squares * curve.current(v, v, vsb) - current, 1e-3, top,
+                    f"{self.where}: clamp bias diode")
+
+    def clamp(self, vstore, current):
+        """The clamp's bias branch at VSTORE and the X that the clamp holds while it sources CURRENT."""
+        part = self.circuit["clamp"]
+        curve, mirror = self.clamp_finger[0], self.mirror[0]
+        _, pb = self.reference(vstore)
+        bias = vstore - 1.0
+        for _ in range(FIXED_POINT_STEPS):
+            i_bias = part["bias_w"] / part["bias_l"] * mirror.current(vstore - pb, max(vstore - bias, 0.0))
+            nb = self.short_diode(part["lower_w"] / part["l"], i_bias, 0.0)
+            bias = nb + self.short_diode(part["upper_w"] / part["l"], i_bias, min(nb, curve.vsb[-1]))
+        squares = part["clamp_w"] / part["l"]
+
+        def margin(x):
+            return squares * curve.current(bias - x, vstore - x, min(x, curve.vsb[-1])) - current
+
+        x = root(margin, 1e-3, bias - 1e-3, f"{self.where}: clamp")
+        return {"i_bias": i_bias, "nb": nb, "bias": bias, "x": x}
+
+    def clamp_current(self, vstore, x):
+        """Current that the clamp sources into X above the trip: the pull-down past the mirror."""
+        _, pb = self.reference(vstore)
+        gate = self.tap(vstore)
+        pulled = self.circuit["div"]["units"] * self.chain_current(self.div_links(gate), x)
+        pulled += self.hyst_current(gate, vstore, x)
+        return max(pulled - self.mirror_out(vstore, pb, x), 0.0)
+
+    def clamped(self, vstore):
+        """X held by the clamp above the trip, the clamp's current solved with it."""
+        x = self.clamp(vstore, self.clamp_current(vstore, vstore / 2))["x"]
+        for _ in range(FIXED_POINT_STEPS):
+            found = self.clamp(vstore, max(self.clamp_current(vstore, x), 1e-15))
+            if abs(found["x"] - x) < 1e-5:
+                break
+            x = found["x"]
+        return dict(found, current=self.clamp_current(vstore, found["x"]))
+
+    def top_vds(self, links, v_drain):
+        """V_DS of the top device of a series chain whose drain sits at V_DRAIN."""
+        current = self.chain_current(links, v_drain)
+        node = 0.0
+        for curve, squares, gate in links[:-1]:
+            node += curve.drain_for(current / squares, gate - node, node)
+        return v_drain - node
+
     # CURRENTS
 
     def quiescent(self, vstore):
@@ -229,8 +289,19 @@ class Block:
         i_ref, pb = self.reference(vstore)
         gate = self.tap(vstore)
         base = self.stack_current(vstore) + i_ref
-        # PUMP_EN high: M_div falls short of the mirror and X sits near VSTORE
-        below = base + self.circuit["div"]["units"] * self.chain_current(self.div_links(gate), vstore - X_RAIL_V)
-        # PUMP_EN low: the mirror drives M_div and the hysteresis unit, and X sits near VSS
-        above = base + self.mirror_out(vstore, pb, X_RAIL_V)
+        if "clamp" not in self.circuit:
+            # PUMP_EN high: M_div falls short of the mirror and X sits near VSTORE
+            below = base + self.circuit["div"]["units"] * self.chain_current(self.div_links(gate), vstore - X_RAIL_V)
+            # PUMP_EN low: the mirror drives M_div and the hysteresis unit, and X sits near VSS
+            above = base + self.mirror_out(vstore, pb, X_RAIL_V)
+            return {"below": below, "above": above}
+
+        # PUMP_EN high: the follower on the hysteresis chain feeds it from VSTORE
+        held = self.clamped(vstore)
+        base += held["i_bias"]
+        hyst = self.circuit["hyst"]["chains"] * self.chain_current(self.hyst_links(gate, vstore)[:-1], held["x"])
+        below = base + hyst + self.circuit["div"]["units"] * self.chain_current(self.div_links(gate),
+                                                                              vstore - X_RAIL_V)
+        # PUMP_EN low: the mirror and the clamp feed M_div and the hysteresis unit at the clamped X
+        above = base + self.mirror_out(vstore, pb, held["x"]) + held["current"]
         return {"below": below, "above": above}

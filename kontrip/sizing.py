@@ -21,6 +21,9 @@ FIT_SPAN_V = 0.05
 # least distance of a usable tap above the transconductor's V_T
 TAP_ABOVE_VT_V = 0.1
 MAX_SERIES = 40
+# parallel hysteresis chains tried, and the gain in the log of the share that a second chain must bring
+HYST_PARALLEL_MAX = 2
+HYST_SHARE_TOLERANCE = 0.01
 # hysteresis shares of I_div scanned for the window
 SHARES = (1e-4, 1e-3, 1e-2, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0)
 # width of the compensation MOS in the first parts run, scaled afterwards
@@ -37,9 +40,23 @@ class SizingError(Exception):
 
 REQUEST_NUMBERS = ("target_v", "vref_v", "hysteresis_min_v", "hysteresis_max_v", "iref_a", "load_f",
                    "stack_current_max_a", "stack_leakage_ratio", "lpf_corner_max_hz", "tap_ratio_tolerance",
-                   "tap_ratio_cold_tolerance", "chatter_ripple_vpp", "chatter_ripple_hz", "chatter_noise_band_hz")
+                   "tap_ratio_cold_tolerance", "chatter_ripple_vpp", "chatter_ripple_hz", "chatter_noise_band_hz",
+                   "clamp_v")
 # output inverter's NMOS
 OUTPUT_NMOS_W_UM = 1.0
+# top of the dc sweeps, the rating of the SG13G2 high-voltage devices, where the clamp carries the most
+SWEEP_TOP_V = 3.3
+# CLAMP: the bias leg's share of the mirror's width, and the fingers of the upper bias diode and of the followers on X
+# and on the hysteresis chain. At CLAMP_RATIO times the bias current the followers sit at the upper diode's V_GS, so
+# X sits near the lower diode's node. Every finger has the kit's clamp finger width, which the tables hold, since a
+# narrow finger's threshold differs from a wide one's by tens of mV.
+CLAMP_BIAS_SHARE = 0.25
+CLAMP_UPPER_FINGERS = 2
+CLAMP_RATIO = 4
+CLAMP_LOWER_FINGERS_MAX = 200
+# the clamp's current at the first inverter's threshold, at most this share of I_ref (0.1 % moves the trip by
+# about 0.5 mV)
+CLAMP_LEAK_MAX = 1e-3
 # C_lpf searched up to this multiple of the request's bound
 LPF_CEILING = 30.0
 
@@ -106,17 +123,20 @@ def on_grid(kit, width):
     return round(round(width / grid) * grid, 6)
 
 
-def circuit(kit, request, stack, chain):
-    """The block as the table model reads it."""
+def circuit(kit, request, stack, chain, clamp=None):
+    """The block as the table model reads it; CLAMP holds the widths of the clamp and its bias branch."""
     nmos, pmos = kit.nmos, kit.pmos
     mirror = {"w": kit.rules["mirror_side_um"], "l": kit.rules["mirror_side_um"]}
+    extra = {} if clamp is None else {"clamp": clamp}
     return {
+        **extra,
         "vref": request["vref_v"],
         "leakage_a": stack["leakage_a"],
         "stack": {"count": stack["n"], "k": stack["k"], "w": stack["finger_w"] * stack["fingers"], "l": stack["l"]},
         "ref": {"units": chain["units"], "series": chain["series"], "w": chain["unit_w"], "l": chain["unit_l"]},
         "div": {"units": chain["units"], "series": chain["series"], "w": chain["div_unit_w"], "l": chain["unit_l"]},
-        "hyst": {"series": chain.get("hyst_series", chain["series"])},
+        "hyst": {"series": chain.get("hyst_series", chain["series"]), "chains": chain.get("hyst_chains", 1),
+                 "w": chain.get("hyst_w", chain["div_unit_w"])},
         "switch": {"w": nmos.w_min, "l": nmos.l_min},
         "mirror": mirror,
         "inverter_source": mirror,
@@ -345,27 +365,110 @@ def fewest_units(kit, tables, request, n):
 
 
 def hysteresis_chain(kit, tables, request, stack, chain, hysteresis):
-    """Series count and share of I_div of the hysteresis unit: one unit of M_div where the units give its share,
-    else a longer chain.
+    """Parallel chains, series count, unit width and share of I_div of the hysteresis unit, whose share lies nearest
+    the wanted one.
 
-    A longer chain of the same devices carries less than a unit, so the share holds with fewer units.
+    The candidates are one unit of M_div narrowed towards the share, down to the kit's least width, and chains of the
+    M_div device. A longer chain carries less than a unit, so the share holds with fewer units, and two chains in
+    parallel reach the shares between two lengths.
     """
-    if chain["units"] == 4 * hysteresis["n"]:
-        return chain["series"], 1 / chain["units"]
     block = model.Block(tables, kit.typical, circuit(kit, request, stack, chain))
     state = block.state(hysteresis["falling_trip_v"])
     gate = block.tap(hysteresis["falling_trip_v"])
     pulled = chain["units"] * block.chain_current(block.div_links(gate), state["x"])
+    wanted, width = hysteresis["share_wanted"], chain["div_unit_w"]
+
+    def share_of(count):
+        return block.chain_current(block.div_links(gate)[:1] * count, state["x"]) / pulled
+
+    unit = share_of(chain["series"])
+    narrow = max(on_grid(kit, width * wanted / unit), kit.nmos.w_min)
+    candidates = []
+    if narrow < width:
+        candidates.append((1, chain["series"], narrow, unit * narrow / width))
+    for parallel in range(1, HYST_PARALLEL_MAX + 1):
+        for count in range(chain["series"], 4 * MAX_SERIES + 1):
+            share = parallel * share_of(count)
+            candidates.append((parallel, count, width, share))
+            if share < wanted:
+                break
+    # the first of nearly equal candidates, so fewer devices win a tie
     best = None
-    for count in range(chain["series"], 4 * MAX_SERIES + 1):
-        links = block.div_links(gate)[:1] * count
-        share = block.chain_current(links, state["x"]) / pulled
-        error = abs(math.log(share / hysteresis["share_wanted"]))
-        if best is None or error < best[0]:
-            best = (error, count, share)
-        if share < hysteresis["share_wanted"]:
-            break
-    return best[1], best[2]
+    for candidate in candidates:
+        error = abs(math.log(candidate[3] / wanted))
+        if best is None or error < best[0] - HYST_SHARE_TOLERANCE:
+            best = (error, candidate)
+    return best[1]
+
+
+def check_hysteresis(request, corners):
+    """Refuse a hysteresis unit whose predicted hysteresis leaves the window at a corner."""
+    low, high = request["hysteresis_min_v"], request["hysteresis_max_v"]
+    for corner, row in corners.items():
+        if not low <= row["hysteresis_v"] <= high:
+            raise SizingError(f"the predicted hysteresis at {corner} is {row['hysteresis_v'] * 1e3:.1f} mV, outside "
+                              f"{low * 1e3:g} to {high * 1e3:g} mV")
+
+
+# CLAMP
+
+def clamp_widths(kit, lower_fingers):
+    side, finger = kit.rules["mirror_side_um"], kit.rules["clamp_finger_w_um"]
+    return {"bias_w": on_grid(kit, side * CLAMP_BIAS_SHARE), "bias_l": side, "l": kit.nmos.l_min, "finger_w": finger,
+            "upper_w": round(CLAMP_UPPER_FINGERS * finger, 6),
+            "clamp_w": round(CLAMP_RATIO * CLAMP_UPPER_FINGERS * finger, 6),
+            "lower_w": round(lower_fingers * finger, 6)}
+
+
+def size_clamp(kit, tables, request, stack, chain):
+    """Fingers of the lower bias diode that put the clamped X nearest clamp_v at the typical corner, and the clamp at
+    every corner.
+
+    X follows the NMOS threshold over the corners, as the first inverter's threshold does.
+    """
+    target, wanted = request["target_v"], request["clamp_v"]
+
+    def level(fingers, corner=kit.typical):
+        block = model.Block(tables, corner, circuit(kit, request, stack, chain, clamp_widths(kit, fingers)))
+        i_bias = block.clamp(target, 1e-12)["i_bias"]
+        return block.clamp(target, CLAMP_RATIO * i_bias)["x"]
+
+    # more fingers lower the level
+    low, high = 1, CLAMP_LOWER_FINGERS_MAX
+    try:
+        if not level(high) <= wanted <= level(low):
+            raise SizingError(f"no lower clamp diode of 1 to {CLAMP_LOWER_FINGERS_MAX} fingers holds X at "
+                              f"{wanted:g} V")
+        while high - low > 1:
+            middle = (low + high) // 2
+            if level(middle) > wanted:
+                low = middle
+            else:
+                high = middle
+        fingers = min((low, high), key=lambda n: abs(level(n) - wanted))
+    except model.ModelError as error:
+        raise SizingError(f"clamp: {error}") from None
+    widths = clamp_widths(kit, fingers)
+
+    corners = {}
+    for corner in CORNERS:
+        block = model.Block(tables, corner, circuit(kit, request, stack, chain, widths))
+        state = block.state(target)
+        held = block.clamped(SWEEP_TOP_V)
+        gate = block.tap(SWEEP_TOP_V)
+        # a threshold above the bias leaves the clamp off, where V_GS = 0 gives an upper bound
+        finger = block.clamp_finger[0]
+        leak = widths["clamp_w"] / widths["l"] * finger.current(
+            max(held["bias"] - state["x"], 0.0), target - state["x"], min(state["x"], finger.vsb[-1]))
+        corners[corner] = {"bias_v": held["bias"], "i_bias_a": held["i_bias"], "x_v": held["x"],
+                           "clamp_a": held["current"], "threshold_v": state["x"],
+                           "leak_share": leak / state["i_ref"],
+                           "div_vds_v": block.top_vds(block.div_links(gate), held["x"])}
+        if corners[corner]["leak_share"] > CLAMP_LEAK_MAX:
+            raise SizingError(f"clamp: at {corner} the clamp sources {corners[corner]['leak_share']:.2%} of I_ref "
+                              f"at the first inverter's threshold ({state['x']:.3f} V), more than "
+                              f"{CLAMP_LEAK_MAX:.1%}")
+    return dict(widths, clamp_v=wanted, corners=corners)
 
 
 # CAPACITORS
@@ -427,8 +530,9 @@ def size(request, kit, wiring=None, workers=2):
         chain = wanted
     else:
         raise SizingError("the hysteresis unit and the transconductor units do not settle")
-    chain["hyst_series"], hysteresis["share"] = hysteresis_chain(kit, tables, request, stack, chain, hysteresis)
-    hysteresis["series"] = chain["hyst_series"]
+    found = hysteresis_chain(kit, tables, request, stack, chain, hysteresis)
+    chain["hyst_chains"], chain["hyst_series"], chain["hyst_w"], hysteresis["share"] = found
+    hysteresis.update(chains=chain["hyst_chains"], series=chain["hyst_series"], w=chain["hyst_w"])
     units, series, unit_w, unit_l = chain["units"], chain["series"], chain["unit_w"], chain["unit_l"]
     div_w = chain["div_unit_w"]
     # refused before the noise and tap network runs, which would fail in ngspice on a size without a model
@@ -443,8 +547,12 @@ def size(request, kit, wiring=None, workers=2):
     # stack
     finger_w, stack_l = stack["finger_w"], stack["l"]
 
+    # clamp on X and its bias branch
+    clamp = size_clamp(kit, tables, request, stack, chain)
+    widths = {key: clamp[key] for key in clamp_widths(kit, 0)}
+
     # predictions at every corner from the tables
-    model_circuit = circuit(kit, request, stack, chain)
+    model_circuit = circuit(kit, request, stack, chain, widths)
     corners, states = {}, {}
     for corner in CORNERS:
         block = model.Block(tables, corner, model_circuit)
@@ -459,6 +567,7 @@ def size(request, kit, wiring=None, workers=2):
             "iref_a": rise["i_ref"], "x_v": rise["x"], "pb_v": rise["pb"],
             "tap_v": block.tap(target),
         }
+    check_hysteresis(request, corners)
 
     # low-pass resistor, its devices in triode between the tap and the gate of M_div, at every corner
     def lpf_resistance(corner):
@@ -532,8 +641,12 @@ def size(request, kit, wiring=None, workers=2):
         series_chain(f"MREF{unit}", "ref", unit_w, "pb", "VREF")
     for unit in range(1, units + 1):
         series_chain(f"MDIV{unit}", "div", div_w, "x", "gate_div")
-    series_chain("MH", "hyst", div_w, "hs", "gate_div", chain["hyst_series"])
+    for index in range(1, chain["hyst_chains"] + 1):
+        series_chain(f"MH{index}", "hyst", chain["hyst_w"], "hs", "gate_div", chain["hyst_series"])
+    # A transmission gate, since an NMOS alone loses its drive as x rises towards VSTORE less V_T and cuts the
+    # hysteresis current gradually, which leaves a steep stretch before the falling jump
     mos("MSW", "hyst_switch", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "x", "en_b", "hs", "VSS")
+    mos("MSWP", "hyst_switch", "pmos", kit.pmos.w_min, kit.pmos.l_min, 1, "x", "PUMP_EN", "hs", "VSTORE")
     side = kit.rules["mirror_side_um"]
     mos("MPD", "mirror", "pmos", side, side, 1, "pb", "pb", "VSTORE", "VSTORE")
     mos("MPM", "mirror", "pmos", side, side, 1, "x", "pb", "VSTORE", "VSTORE")
@@ -541,6 +654,20 @@ def size(request, kit, wiring=None, workers=2):
     mos("MP1", "inv1", "pmos", kit.pmos.w_min, kit.pmos.l_min, 1, "en_b", "x", "a1", "VSTORE")
     mos("MN1", "inv1", "nmos", kit.nmos.w_min, kit.nmos.l_min, 1, "en_b", "x", "b1", "VSS")
     mos("MNL", "inv1_source", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, "b1", "VREF", "VSS", "VSS")
+    # Followers on X and on the hysteresis chain, both on the clamp's own bias branch. Above the trip the switch
+    # joins the chain to X; below it the follower holds the chain's drain, so neither M_div nor the chain leaves
+    # saturation. A switch pair from VSTORE would push current into X while both switches conduct.
+    def fingers(width):
+        return round(width / clamp["finger_w"])
+
+    mos("MBP", "clamp_bias", "pmos", clamp["bias_w"], clamp["bias_l"], 1, "vclamp", "pb", "VSTORE", "VSTORE")
+    mos("MBU", "clamp_bias", "nmos", clamp["upper_w"], clamp["l"], fingers(clamp["upper_w"]), "vclamp", "vclamp",
+        "nb", "VSS")
+    mos("MBL", "clamp_bias", "nmos", clamp["lower_w"], clamp["l"], fingers(clamp["lower_w"]), "nb", "nb", "VSS",
+        "VSS")
+    for name, drain in (("MCX", "x"), ("MCH", "hs")):
+        mos(name, "clamp", "nmos", clamp["clamp_w"], clamp["l"], fingers(clamp["clamp_w"]), "VSTORE", "vclamp",
+            drain, "VSS")
     mos("MP2", "inv2", "pmos", 2.0, kit.pmos.l_min, 1, "PUMP_EN", "en_b", "VSTORE", "VSTORE")
     mos("MN2", "inv2", "nmos", OUTPUT_NMOS_W_UM, kit.nmos.l_min, 1, "PUMP_EN", "en_b", "VSS", "VSS")
 
@@ -568,14 +695,16 @@ def size(request, kit, wiring=None, workers=2):
 
     report = {
         "cell": "kontrip_sensor", "kit": kit.name, "request": request["name"],
-        "ports": ["VSTORE", "VREF", "PUMP_EN", "VSS"], "labels": ["tap", "gate_div", "x"],
+        "ports": ["VSTORE", "VREF", "PUMP_EN", "VSS"], "labels": ["tap", "gate_div", "x", "mdiv1_1"],
         "tap": {"n": stack_count, "k": k, "ratio": ratio_tap, "tap_v": tap},
         "taps": [{key: value for key, value in row.items() if key != "stack"} for row in rows],
         "stack": stack,
         "transconductor": {"units": units, "n": hysteresis["n"], "series": series,
-                           "hyst_series": chain["hyst_series"], "unit_w": unit_w,
+                           "hyst_series": chain["hyst_series"], "hyst_chains": chain["hyst_chains"],
+                           "hyst_w": chain["hyst_w"], "unit_w": unit_w,
                            "div_unit_w": div_w, "unit_l": unit_l, "correction": correction},
         "hysteresis": hysteresis,
+        "clamp": clamp,
         "lpf": {"devices": lpf_devices, "r_ohm": r_lpf, "c_f": lpf_caps["total_f"], "c_wanted_f": c_lpf,
                 "c_margins_f": c_margins, "margins_at_least": c_margins <= floor_f / LPF_CEILING * (1 + 1e-9)},
         "tap_network": network,
@@ -774,8 +903,9 @@ def print_correction(report, out):
               f"(M_ref unit {chain['unit_w']:g} um, {chain['units']} units of {chain['series']} in series)\n")
     out.write(f"hysteresis unit: equation 4 at the falling trip ({hysteresis['falling_trip_v']:.4f} V) gives "
               f"{hysteresis['share_eq4']:.4f} of M_div, the tables centre the window at "
-              f"{hysteresis['share_wanted']:.4f}, drawn as a chain of {hysteresis['series']} beside "
-              f"{chain['units']} units of {chain['series']}\n")
+              f"{hysteresis['share_wanted']:.4f}, drawn as {hysteresis['chains']} chain(s) of {hysteresis['series']} "
+              f"of {hysteresis['w']:g} um ({hysteresis['share']:.4f}) beside {chain['units']} units of "
+              f"{chain['series']}\n")
 
 
 def print_prediction(report, out):
@@ -786,6 +916,21 @@ def print_prediction(report, out):
         out.write(f"{corner:<8} {row['trip_rise_v']:8.4f} {row['trip_fall_v']:8.4f} {row['hysteresis_v'] * 1e3:8.1f} "
                   f"{row['iq_a'] * 1e6:7.3f} {row['stack_a'] * 1e9:9.4g} {row['iref_a'] * 1e9:9.1f} "
                   f"{row['x_v']:6.3f}\n")
+
+
+def print_clamp(report, out):
+    clamp = report["clamp"]
+    out.write(f"clamp: followers {clamp['clamp_w']:g}/{clamp['l']:g} um on X and on the hysteresis chain, bias leg "
+              f"{clamp['bias_w']:g}/{clamp['bias_l']:g} um into diodes of {clamp['upper_w']:g} and "
+              f"{clamp['lower_w']:g} um, fingers of {clamp['finger_w']:g} um, X at {clamp['clamp_v']:g} V at the "
+              f"typical corner; at {SWEEP_TOP_V:g} V "
+              f"above the trip, and the first inverter's threshold at the target\n")
+    out.write(f"{'corner':<8} {'bias V':>7} {'I_b nA':>7} {'X V':>6} {'clamp nA':>9} {'M_div V_DS':>10} "
+              f"{'thresh V':>9} {'leak %':>7}\n")
+    for corner, row in clamp["corners"].items():
+        out.write(f"{corner:<8} {row['bias_v']:7.3f} {row['i_bias_a'] * 1e9:7.1f} {row['x_v']:6.3f} "
+                  f"{row['clamp_a'] * 1e9:9.1f} {row['div_vds_v']:10.3f} {row['threshold_v']:9.3f} "
+                  f"{row['leak_share'] * 100:7.3f}\n")
 
 
 def print_network(report, out):

@@ -28,6 +28,8 @@ bx vss x i = 1u * (v(vstore) * 0.5 * (1 + tanh({GAIN:g} * v(diff))) - v(x))
 cx x vss 1p
 bpump drive vss v = v(x)
 rpump drive pump_en 100k
+* the dc bench's probe under the top M_div device
+bdiv mdiv1_1 vss v = v(x) / 2
 .ends
 """
 PARAMS = f"""* bench parameters of the behavioural sensor

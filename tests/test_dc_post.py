@@ -8,6 +8,7 @@ from conftest import bench_module
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ("v-sweep", "v(vstore)", "v(pump_en)", "v(xdut.tap)", "v(pred)", "v(ratio)")
+DIV_TOP = ("v(xdut.x)", "v(xdut.mdiv1_1)")
 SPANS = {"dc_coarse_rise.txt": (2.8, 3.3, 0.01), "dc_coarse_fall.txt": (3.3, 2.8, -0.01),
          "dc_low.txt": (1.5, 2.8, 0.05)}
 FINE = ("dc_fall_a.txt", "dc_fall_b.txt", "dc_fall_rerun.txt", "dc_rise_a.txt", "dc_rise_b.txt", "dc_rise_rerun.txt")
@@ -18,6 +19,9 @@ RATIO = 0.4
 PREDICTED = 3.0
 TRIP_RISE = 3.00025
 TRIP_FALL = 2.94275
+# x follows VSTORE/2 over mdiv1_1, which gives V_DS = 0.9 V at the 2.8 V ends
+DIV_SOURCE = 0.5
+DIV_VDS_MIN = 0.9
 FALLBACK = ("Note: Starting dynamic gmin stepping", "Note: Starting true gmin stepping",
             "Note: Starting source stepping", "Note: Transient op started")
 
@@ -62,22 +66,25 @@ def row_line(values):
     return "".join(f"{value: .10e} " for value in values)
 
 
-def write_pass(path, points, jumps=(), pred=PREDICTED, dips=None):
+def write_pass(path, points, jumps=(), pred=PREDICTED, dips=None, div_top=False):
     """One wrdata file along POINTS, as (VSTORE, PUMP_EN) rows.
 
     PUMP_EN starts on the high branch (PUMP_EN = VSTORE) when VSTORE rises and on the low one when it falls, and
     changes branch at each of JUMPS. The low branch sits at half the step rather than at 0 V, which puts every
     crossing at the middle of the grid cell that holds its jump. DIPS sets PUMP_EN/VSTORE at some high points.
+    DIV_TOP adds x and mdiv1_1, as the coarse passes write them.
     """
     rising = points[-1] > points[0]
     low = abs(points[1] - points[0]) / 2
-    lines, rows = ["".join(f" {name:<17}" for name in HEADER)], []
+    header = HEADER + DIV_TOP if div_top else HEADER
+    lines, rows = ["".join(f" {name:<17}" for name in header)], []
     for vstore in points:
         passed = sum(vstore > jump if rising else vstore < jump for jump in jumps)
         high = (passed % 2 == 0) == rising
         pump_en = (dips or {}).get(round(vstore, 6), 1.0) * vstore if high else low
         rows.append((vstore, pump_en))
-        lines.append(row_line((vstore, vstore, pump_en, RATIO * vstore, pred, RATIO)))
+        values = (vstore, vstore, pump_en, RATIO * vstore, pred, RATIO)
+        lines.append(row_line(values + (vstore / 2, DIV_SOURCE) if div_top else values))
     path.write_text("\n".join(lines) + "\n")
     return rows
 
@@ -125,9 +132,9 @@ def write_bench(folder, rise=TRIP_RISE, fall=TRIP_FALL, jumps=None, notes=None, 
 
     # COARSE PASSES AND LOW RANGE
     coarse_rise = write_pass(folder / "dc_coarse_rise.txt", grid(*SPANS["dc_coarse_rise.txt"]),
-                             jumps["coarse_rise"], pred, dips)
+                             jumps["coarse_rise"], pred, dips, div_top=True)
     coarse_fall = write_pass(folder / "dc_coarse_fall.txt", grid(*SPANS["dc_coarse_fall.txt"]),
-                             jumps["coarse_fall"], pred)
+                             jumps["coarse_fall"], pred, div_top=True)
     write_pass(folder / "dc_low.txt", grid(*SPANS["dc_low.txt"]), (), pred, dips)
     rise_index, fall_index = first_past(coarse_rise, True), first_past(coarse_fall, False)
 
@@ -144,10 +151,11 @@ def write_bench(folder, rise=TRIP_RISE, fall=TRIP_FALL, jumps=None, notes=None, 
 def edit_row(path, vstore, column, value):
     """Set COLUMN to VALUE in the row of PATH at VSTORE."""
     lines = path.read_text().splitlines()
+    index = lines[0].split().index(column)
     for number, line in enumerate(lines[1:], start=1):
         values = [float(word) for word in line.split()]
         if abs(values[1] - vstore) < 1e-9:
-            values[HEADER.index(column)] = value
+            values[index] = value
             lines[number] = row_line(values)
     path.write_text("\n".join(lines) + "\n")
 
@@ -161,11 +169,14 @@ def without(text, start):
 def test_deck_writes_what_post_reads(dc_post):
     deck = (ROOT / "benches" / "dc.sp").read_text()
     sweeps = {name: numbers for *numbers, name in
-              re.findall(r"^\s*dc vs (\S+) (\S+) (\S+)\n\s*wrdata (\S+) \$columns$", deck, re.M)}
-    written = re.findall(r"^\s*wrdata (\S+) \$columns$", deck, re.M)
+              re.findall(r"^\s*dc vs (\S+) (\S+) (\S+)\n\s*wrdata (\S+) \$columns(?: \$div_top)?$", deck, re.M)}
+    written = dict(re.findall(r"^\s*wrdata (\S+) \$columns( \$div_top)?$", deck, re.M))
     assert sorted(written) == sorted([*SPANS, *FINE])
+    assert sorted(name for name, extra in written.items() if extra) == sorted(dc_post.COARSE.values())
     assert re.search(r'^set columns = "(.*)"$', deck, re.M).group(1).split() == list(dc_post.COLUMNS)
     assert list(dc_post.COLUMNS) == list(HEADER[1:])
+    assert re.search(r'^set div_top = "(.*)"$', deck, re.M).group(1).split() == list(dc_post.DIV_TOP)
+    assert dc_post.DIV_TOP == DIV_TOP
 
     # spans and steps
     assert all(tuple(map(float, sweeps[name])) == span for name, span in SPANS.items())
@@ -185,7 +196,8 @@ def test_agreeing_jumps_give_pass_a_crossings(dc_post, capsys, tmp_path):
     assert code == 0
     assert err == ""
     assert list(figures) == ["trip_rise", "trip_fall", "hyst", "en_below", "pred_err", "tap_err",
-                             "coarse_rise", "coarse_fall", "fall_gap", "fall_notes", "rise_gap", "rise_notes"]
+                             "coarse_rise", "coarse_fall", "fall_gap", "fall_notes", "rise_gap", "rise_notes",
+                             "div_vds_min"]
     assert figures["trip_rise"] == near(TRIP_RISE)
     assert figures["trip_fall"] == near(TRIP_FALL)
     assert figures["hyst"] == near(TRIP_RISE - TRIP_FALL)
@@ -200,6 +212,7 @@ def test_agreeing_jumps_give_pass_a_crossings(dc_post, capsys, tmp_path):
     assert figures["rise_gap"] == pytest.approx(0.000075, abs=1e-9)
     assert figures["fall_gap"] == pytest.approx(0.000025, abs=1e-9)
     assert figures["rise_notes"] == figures["fall_notes"] == 0
+    assert figures["div_vds_min"] == near(DIV_VDS_MIN)
 
 
 def test_agreeing_jumps_meet_every_row(dc_post, limits, capsys, tmp_path):
@@ -447,6 +460,74 @@ def test_tap_err_is_read_on_the_coarse_pass_at_2_8_V(dc_post, capsys, tmp_path, 
 def test_pred_err_is_the_distance_to_the_prediction(dc_post, capsys, tmp_path, pred, pred_err):
     _, figures, _ = run(dc_post, write_bench(tmp_path, pred=pred), capsys)
     assert figures["pred_err"] == near(pred_err)
+
+
+# TOP M_DIV DEVICE
+
+def set_vds(folder, name, vstore, vds):
+    edit_row(folder / name, vstore, "v(xdut.x)", DIV_SOURCE + vds)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.62, 0.65), (0.65, 0.62)], ids=["rising_pass", "falling_pass"])
+def test_div_vds_min_is_the_least_of_both_passes(dc_post, capsys, tmp_path, rise, fall):
+    folder = write_bench(tmp_path)
+    set_vds(folder, "dc_coarse_rise.txt", 3.0, rise)
+    set_vds(folder, "dc_coarse_fall.txt", 2.95, fall)
+    code, figures, _ = run(dc_post, folder, capsys)
+    assert code == 0
+    assert figures["div_vds_min"] == near(0.62)
+
+
+@pytest.mark.parametrize("name, vstore", [("dc_coarse_rise.txt", 2.8), ("dc_coarse_rise.txt", 3.3),
+                                          ("dc_coarse_fall.txt", 3.3), ("dc_coarse_fall.txt", 2.8)],
+                         ids=["rise_first", "rise_last", "fall_first", "fall_last"])
+def test_div_vds_min_at_a_single_row(dc_post, capsys, tmp_path, name, vstore):
+    folder = write_bench(tmp_path)
+    set_vds(folder, name, vstore, 0.4)
+    _, figures, _ = run(dc_post, folder, capsys)
+    assert figures["div_vds_min"] == near(0.4)
+
+
+def test_div_vds_min_against_the_written_rows(dc_post, capsys, tmp_path):
+    folder = write_bench(tmp_path)
+    set_vds(folder, "dc_coarse_rise.txt", 3.1, 0.75)
+    set_vds(folder, "dc_coarse_fall.txt", 2.9, 0.7)
+    # the rows by hand, x less mdiv1_1 from the text of both files
+    least = math.inf
+    for name in dc_post.COARSE.values():
+        header, *lines = (folder / name).read_text().splitlines()
+        drain, source = (header.split().index(column) for column in DIV_TOP)
+        for line in lines:
+            words = line.split()
+            least = min(least, float(words[drain]) - float(words[source]))
+    assert least == pytest.approx(0.7, abs=1e-9)
+    _, figures, _ = run(dc_post, folder, capsys)
+    assert figures["div_vds_min"] == near(least)
+
+
+@pytest.mark.parametrize("name", list(SPANS)[:2])
+@pytest.mark.parametrize("column", DIV_TOP)
+def test_coarse_pass_without_a_div_column_is_an_error(dc_post, capsys, tmp_path, name, column):
+    path = write_bench(tmp_path) / name
+    lines = [line.split() for line in path.read_text().splitlines()]
+    index = lines[0].index(column)
+    path.write_text("\n".join(" ".join(words[:index] + words[index + 1:]) for words in lines) + "\n")
+    code, figures, err = run(dc_post, tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert f"dc_post: {tmp_path / name}: no column {column}" in err
+
+
+def test_non_numeric_div_value_is_an_error(dc_post, capsys, tmp_path):
+    path = write_bench(tmp_path) / "dc_coarse_fall.txt"
+    lines = path.read_text().splitlines()
+    # line 32 holds VSTORE = 3.0 V
+    lines[31] = " ".join(lines[31].split()[:-1] + ["0.5V"])
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, err = run(dc_post, tmp_path, capsys)
+    assert code == 1
+    assert figures == {}
+    assert "dc_coarse_fall.txt:32: not a number" in err
 
 
 # ROWS AT THEIR LIMITS

@@ -20,8 +20,10 @@ def committed():
 
 def committed_circuit(kit, request, committed, **chain):
     """The committed block as the model reads it, with CHAIN overriding the transconductor's numbers."""
-    numbers = {key: committed["transconductor"][key] for key in ("units", "series", "unit_w", "div_unit_w", "unit_l")}
-    return sizing.circuit(kit, request, committed["stack"], dict(numbers, **chain))
+    numbers = {key: committed["transconductor"][key] for key in ("units", "series", "unit_w", "div_unit_w", "unit_l",
+                                                                   "hyst_series", "hyst_chains", "hyst_w")}
+    clamp = {key: committed["clamp"][key] for key in sizing.clamp_widths(kit, 0)}
+    return sizing.circuit(kit, request, committed["stack"], dict(numbers, **chain), clamp)
 
 
 @pytest.fixture(scope="module")

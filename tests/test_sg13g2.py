@@ -35,7 +35,7 @@ def test_units_stay_inside_the_device_budget(sg13g2_report, sg13g2_kit):
     assert chain["units"] == 4
     assert chain["hyst_series"] > chain["series"]
     hysteresis = [d for d in sg13g2_report["devices"] if d["role"] == "hyst"]
-    assert len(hysteresis) == chain["hyst_series"]
+    assert len(hysteresis) == chain["hyst_chains"] * chain["hyst_series"]
 
 
 @pytest.mark.parametrize("budget, units", [(32, 8), (31, 4)])

@@ -66,16 +66,42 @@ def test_stack_bounds_come_from_the_extreme_corners(report):
     assert report["stack"]["fast_a"] == pytest.approx(max(currents), rel=1e-9)
 
 
-def test_divider_is_4n_units_and_hysteresis_one_more(report):
+def test_divider_is_4n_units_and_hysteresis_one_narrower(report, kit):
     chain = report["transconductor"]
     divider = [device for device in report["devices"] if device["role"] == "div"]
     hysteresis = [device for device in report["devices"] if device["role"] == "hyst"]
     assert chain["units"] == 4 * report["hysteresis"]["n"]
     assert len({device["name"].split("_")[0] for device in divider}) == chain["units"]
     assert len(divider) == chain["units"] * chain["series"]
-    assert len(hysteresis) == chain["hyst_series"] == chain["series"]
-    sizes = {(device["w"], device["l"], device["nf"]) for device in divider + hysteresis}
-    assert sizes == {(chain["div_unit_w"], chain["unit_l"], 1)}
+    assert len(hysteresis) == chain["hyst_series"] == chain["series"] and chain["hyst_chains"] == 1
+    def sizes(devices):
+        return {(device["w"], device["l"], device["nf"]) for device in devices}
+
+    assert sizes(divider) == {(chain["div_unit_w"], chain["unit_l"], 1)}
+    assert sizes(hysteresis) == {(chain["hyst_w"], chain["unit_l"], 1)}
+    assert kit.nmos.w_min <= chain["hyst_w"] < chain["div_unit_w"]
+
+
+def test_hysteresis_share_lies_nearest_the_wanted_one(report):
+    hysteresis = report["hysteresis"]
+    # the unit of M_div and the narrowed unit, against the wanted share
+    whole = hysteresis["share"] * report["transconductor"]["div_unit_w"] / hysteresis["w"]
+    assert abs(hysteresis["share"] / hysteresis["share_wanted"] - 1) < abs(whole / hysteresis["share_wanted"] - 1)
+
+
+@pytest.mark.parametrize("edge, value, refused", [
+    ("hysteresis_min_v", -0.0001, True), ("hysteresis_min_v", 0.0001, False),
+    ("hysteresis_max_v", 0.0001, True), ("hysteresis_max_v", -0.0001, False),
+])
+def test_predicted_hysteresis_just_past_the_window_is_refused(design, edge, value, refused):
+    # one corner at the window's edge moved by VALUE, the other inside
+    inside = (design["hysteresis_min_v"] + design["hysteresis_max_v"]) / 2
+    corners = {"tt_27": {"hysteresis_v": inside}, "fs_m40": {"hysteresis_v": design[edge] + value}}
+    if refused:
+        with pytest.raises(sizing.SizingError, match="predicted hysteresis at fs_m40"):
+            sizing.check_hysteresis(design, corners)
+    else:
+        sizing.check_hysteresis(design, corners)
 
 
 def test_every_mos_inside_the_kit_range(report, kit):

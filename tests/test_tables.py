@@ -1,10 +1,11 @@
+import math
 import shutil
 from pathlib import Path
 
 import pandas
 import pytest
 
-from kontrip import kits, render, spice, tables
+from kontrip import kits, model, render, sizing, spice, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = Path(__file__).resolve().parent / "cases" / "tables" / "sweep.txt"
@@ -241,7 +242,7 @@ def test_damaged_sweep_file_is_refused(edit):
 def test_unedited_kit_copy_loads(edited_kits):
     folder = edited_kits("kit =", 'kit = "sky130"')
     assert [device["name"] for device in kits.load("sky130", folder).tables["devices"]] == [
-        "nmos_l20", "nmos_l05", "pmos_l05", "pmos_l05_narrow", "pmos_l20"]
+        "nmos_l20", "nmos_l05", "nmos_l05_wide", "pmos_l05", "pmos_l05_narrow", "pmos_l20"]
 
 
 @pytest.mark.parametrize("start, line, message", [
@@ -292,3 +293,48 @@ def test_key_follows_the_pdk(kit, monkeypatch, tmp_path):
     before = tables.key(kit)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     assert tables.key(kit) != before
+
+
+# WEAK INVERSION OUT OF REACH
+# With the tap on V_ref the transconductor sits at V_GS = 1.2 V, in moderate inversion at every corner, and its
+# width does not move it: only a lower gate would
+
+GATE_V = 1.2
+GATE_STEP_V = 0.005
+CHAIN_DRAIN_V = 2.0
+
+
+def chain_gm_over_id(kit, device_tables, report, corner):
+    chain = report["transconductor"]
+    circuit = sizing.circuit(kit, sizing.load_request(ROOT / "designs" / "sensor_3v0.toml"), report["stack"],
+                             dict(chain, div_unit_w=chain["div_unit_w"]))
+    block = model.Block(device_tables, corner, circuit)
+    low, high = (block.chain_current(block.div_links(GATE_V + sign * GATE_STEP_V), CHAIN_DRAIN_V) for sign in (-1, 1))
+    return math.log(high / low) / (2 * GATE_STEP_V)
+
+
+def test_unit_chain_stays_in_moderate_inversion_at_every_corner(kit, device_tables, report):
+    values = [chain_gm_over_id(kit, device_tables, report, corner) for corner in kit.corners]
+    assert 3.5 < min(values) and max(values) < 8.0
+
+
+def chain_deck(kit, corner, width, series, length):
+    """One unit chain at GATE_V and CHAIN_DRAIN_V, printing gm/ID from two operating points."""
+    model_name = kit.nmos.model
+    nets = ["d"] + [f"n{index}" for index in range(1, series)] + ["0"]
+    devices = [f"xm{index} {nets[index]} g {nets[index + 1]} 0 {model_name} w={width} l={length}"
+               for index in range(series)]
+    return "\n".join([
+        f"* unit chain of {series} at {corner}, W = {width} um", spice.corner_header(kit, corner),
+        f"vg g 0 {GATE_V - GATE_STEP_V}", f"vd d 0 {CHAIN_DRAIN_V}", *devices,
+        ".control", f"dc vg {GATE_V - GATE_STEP_V} {GATE_V + GATE_STEP_V} {2 * GATE_STEP_V}",
+        f"let gm_over_id = ln(i(vd)[1] / i(vd)[0]) / {2 * GATE_STEP_V}", "print gm_over_id", ".endc", ".end", ""])
+
+
+def test_four_times_the_width_leaves_gm_over_id(kit, report):
+    chain = report["transconductor"]
+    decks = {f"w{scale}": (chain_deck(kit, "tt_27", chain["div_unit_w"] * scale, chain["series"], chain["unit_l"]),
+                           ["gm_over_id"]) for scale in (1, 4)}
+    found = spice.run_all(decks, workers=1, cache=None)
+    assert 3.5 < found["w1"]["gm_over_id"] < 8.0
+    assert found["w4"]["gm_over_id"] == pytest.approx(found["w1"]["gm_over_id"], rel=0.08)

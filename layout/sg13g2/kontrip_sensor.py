@@ -82,7 +82,7 @@ def read_sizing(path):
 # CIRCUIT ANALYSIS
 
 def chains(devices, everything, ground, keep):
-    """Series chains of one role, each ordered from the end away from ground."""
+    """Series chains of one role, each ordered from the end away from ground, with the nets between its devices."""
     names = {d["name"] for d in devices}
     outside = set()
     for d in everything:
@@ -103,16 +103,18 @@ def chains(devices, everything, ground, keep):
         if not ends:
             continue
         start = ends[1] if len(ends) == 2 and ends[0] == ground else ends[0]
-        chain = [d]
+        chain, links = [d], []
         used.add(d["name"])
         net = d["pins"]["s"] if d["pins"]["d"] == start else d["pins"]["d"]
         while net in inner:
+            links.append(net)
             following = next(n for n in inner[net] if n is not chain[-1])
             chain.append(following)
             used.add(following["name"])
             net = following["pins"]["s"] if following["pins"]["d"] == net else following["pins"]["d"]
         if start == ground:
             chain.reverse()
+            links.reverse()
             start, net = net, start
         first = chain[0]
         for member in chain:
@@ -124,7 +126,8 @@ def chains(devices, everything, ground, keep):
                 raise LayoutError(f"chain {[m['name'] for m in chain]} has fingered devices")
         if net != ground:
             raise LayoutError(f"chain {[m['name'] for m in chain]} must end on {ground}")
-        result.append({"devices": chain, "left": start, "gate": first["pins"]["g"], "role": first["role"]})
+        result.append({"devices": chain, "links": links, "left": start, "gate": first["pins"]["g"],
+                       "role": first["role"]})
     if len(used) != len(devices):
         raise LayoutError(f"devices of role {devices[0]['role']} do not form open chains")
     return result
@@ -424,8 +427,10 @@ def build(json_path, gds_path):
         if d["kind"] != "pmos" or not p["d"] == p["s"] == p["b"]:
             raise LayoutError(f"{d['name']} must be a pmos with drain, source and body on one net")
 
-    keep = set(data["ports"]) | set(labels)
-    units = {role: chains(found, devices, ground, keep) for role, found in matched.items()}
+    # A labelled net inside a chain stays there and is labelled on its contact column
+    units = {role: chains(found, devices, ground, set(data["ports"])) for role, found in matched.items()}
+    links = {net for found in units.values() for unit in found for net in unit["links"]}
+    keep = set(data["ports"]) | (set(labels) - links)
     stack = stack_order(stack, supply)
 
     # ARRAY ROWS
@@ -524,11 +529,13 @@ def build(json_path, gds_path):
     tie_x = x_dev + 0.6 + array_length + 0.35
     array_bottom = y
     bus_spans = {}
+    link_spots = {}
     xd = x_dev + 0.6
     since = TAP_SPAN
     for unit in rows:
         gate_net = unit["gate"]
         previous = None
+        start = 0
         for i, mos in enumerate(unit["segments"]):
             # Substrate tie strips across the array keep every Activ within the latch-up distance of a tie
             if since + mos.finger > TAP_SPAN:
@@ -547,6 +554,16 @@ def build(json_path, gds_path):
             half = max(0.08, snap(0.1 / mos.finger / 2 + GRID))
             for column in mos.columns:
                 canvas.rect("Metal1", xd + column - half, yd, xd + column + half, yd + mos.finger)
+
+            # Link p lies between devices p - 1 and p. A segment carries its entry link and the links between its
+            # gates, counted from its entry end.
+            fingers = len(mos.gates)
+            for p in range(max(start, 1), start + fingers):
+                net = unit["links"][p - 1]
+                column = p - start if i % 2 == 0 else start + fingers - p
+                if net in labels:
+                    link_spots.setdefault(net, (xd + mos.columns[column], yd + mos.finger / 2))
+            start += fingers
 
             # Segments run left to right, then back, joined at their ends on Metal2
             ends = [xd + mos.columns[0], xd + mos.columns[-1]]
@@ -659,9 +676,12 @@ def build(json_path, gds_path):
 
     # LABELS
     for net in list(data["ports"]) + list(labels):
-        if net not in trunks.x or not trunks.spans[net]:
+        if net in link_spots:
+            canvas.label("Metal1", net, *link_spots[net])
+        elif net in trunks.x and trunks.spans[net]:
+            canvas.label("Metal4", net, trunks.x[net], min(trunks.spans[net]))
+        else:
             raise LayoutError(f"no place to label {net}")
-        canvas.label("Metal4", net, trunks.x[net], min(trunks.spans[net]))
 
     # OUTPUT
     box = top.dbbox()

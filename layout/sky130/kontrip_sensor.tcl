@@ -101,9 +101,11 @@ proc kontrip::stack {x y from to} {
     }
 }
 
-proc kontrip::label_net {name layer x y} {
+# A sticky label keeps its layer over paint that lies in a placed cell, where Magic would
+# otherwise move it to space
+proc kontrip::label_net {name layer x y {sticky 0}} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    label $name FreeSans 0.4um 0 0 0 c $layer
+    label $name FreeSans 0.4um 0 0 0 c [expr {$sticky ? "-$layer" : $layer}]
 }
 
 # INPUT
@@ -367,7 +369,8 @@ proc kontrip::net_users {devices} {
     return $users
 }
 
-# Series chains of one role, each ordered from the end away from ground
+# Series chains of one role, each ordered from the end away from ground. Each chain keeps its device
+# names and, in the same order, the nets between them.
 proc kontrip::chains {devices all ground keep} {
     set by_name [dict create]
     foreach d $devices {dict set by_name [dict get $d name] $d}
@@ -395,11 +398,13 @@ proc kontrip::chains {devices all ground keep} {
         }
         if {[llength $ends] == 0} continue
         set chain [list $name]
+        set links {}
         dict set used $name 1
         set start_net [lindex $ends 0]
         if {[llength $ends] == 2 && $start_net eq $ground} {set start_net [lindex $ends 1]}
         set net [expr {[pin $d d] eq $start_net ? [pin $d s] : [pin $d d]}]
         while {[dict exists $inner $net]} {
+            lappend links $net
             set next [lsearch -inline -not [dict get $inner $net] [lindex $chain end]]
             lappend chain $next
             dict set used $next 1
@@ -409,6 +414,7 @@ proc kontrip::chains {devices all ground keep} {
         set ends [list $start_net $net]
         if {[lindex $ends 0] eq $ground} {
             set chain [lreverse $chain]
+            set links [lreverse $links]
             set ends [lreverse $ends]
         }
         set members [lmap n $chain {dict get $by_name $n}]
@@ -426,8 +432,8 @@ proc kontrip::chains {devices all ground keep} {
         if {[dict get $first nf] != 1} {
             error "unit $chain has fingered devices; its devices must have nf 1"
         }
-        lappend result [dict create names $chain device $first left [lindex $ends 0] right [lindex $ends 1] \
-            gate [pin $first g] role [dict get $first role]]
+        lappend result [dict create names $chain links $links device $first left [lindex $ends 0] \
+            right [lindex $ends 1] gate [pin $first g] role [dict get $first role]]
     }
     if {[dict size $used] != [llength $devices]} {
         error "devices of role [dict get [lindex $devices 0] role] do not form open chains"
@@ -522,7 +528,8 @@ proc kontrip::build {json_path gds_path} {
         if {[pin $d b] ne $ground} {error "[dict get $d name] must have its body on $ground"}
     }
 
-    set keep [concat [dict get $data ports] $labels]
+    # A labelled net inside a chain stays there and is labelled on its contact column
+    set keep [dict get $data ports]
     set units(ref) [chains [dict get $matched ref] $devices $ground $keep]
     set units(div) [chains [dict get $matched div] $devices $ground $keep]
     set units(hyst) [chains [dict get $matched hyst] $devices $ground $keep]
@@ -917,6 +924,7 @@ proc kontrip::build {json_path gds_path} {
     set y [expr {$array_bottom + $ring_diff + $ring_clear}]
     set left_span [dict create]
     foreach net $bus_nets {dict set left_span $net {}}
+    set link_spot [dict create]
     set h [expr {2 * [dict get $lpf_shape half_y]}]
     set cy [expr {$y + $h / 2.0}]
     set cx [expr {$device_left + $array_width - [dict get $lpf_shape half_x]}]
@@ -962,6 +970,15 @@ proc kontrip::build {json_path gds_path} {
         set first [expr {$cx + [lindex $columns 0]}]
         set last [expr {$cx + [lindex $columns end]}]
         set gate_y [expr {$cy + [dict get $shape gate_y]}]
+
+        # The columns between the gates carry the unit's links in order
+        set j 1
+        foreach net [dict get $unit links] {
+            if {$net in $labels && ![dict exists $link_spot $net]} {
+                dict set link_spot $net [list [expr {$cx + [lindex $columns $j]}] $cy]
+            }
+            incr j
+        }
 
         set net [dict get $unit left]
         hwire m1 [dict get $bus_x $net] $first $cy $m1_width
@@ -1229,6 +1246,8 @@ proc kontrip::build {json_path gds_path} {
             label_net $net m2 [dict get $right_bus $net] [expr {[tcl::mathfunc::min {*}[dict get $right_span $net]] - 0.145}]
         } elseif {[dict exists $bus_x $net]} {
             label_net $net m2 [dict get $bus_x $net] [expr {[tcl::mathfunc::min {*}[dict get $left_span $net]] - 0.145}]
+        } elseif {[dict exists $link_spot $net]} {
+            label_net $net m1 {*}[dict get $link_spot $net] 1
         } else {
             error "no place to label $net"
         }

@@ -66,7 +66,13 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
    corrects it at the typical corner and predicts the rising trip at every corner. It takes the tap with the least
    worst error whose stack meets its bounds. The hysteresis unit follows from equation 4 at the falling trip and
    is then centred in the window over the corners by the tables. It is one more unit of M_div, or, where the kit's
-   device budget leaves fewer units, a longer chain of the same device. The report prints each step, the
+   device budget leaves fewer units, a longer chain of the same device. Above the trip a follower from VSTORE
+   clamps x at about `clamp_v` and sources the pull-down current beyond I_ref, so M_div stays saturated through
+   the trip. A second follower feeds the hysteresis chain below the trip, where its transmission gate to x is
+   open, so that chain never changes region either. Both followers take their gate from a bias branch of their
+   own, a quarter of the mirror into two diode-connected NMOS. The tool sets the lower diode's fingers from the
+   tables so that x sits at `clamp_v` at the typical corner, and refuses a clamp that sources more than 0.1 % of
+   I_ref at the first inverter's threshold at any corner. The report prints each step, the
    corrected width and the prediction of rising and falling trip, hysteresis, quiescent current and stack
    current at every corner, and writes `cells/KIT/kontrip_sensor.json`, `kontrip_sensor.spice` and
    `bench_params.spice`. These are generated and committed. Edit the request or the kit, never the cells.
@@ -107,7 +113,7 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 
 | bench | stimulus | prints |
 |---|---|---|
-| dc | coarse passes up and down between 2.8 V and 3.3 V, then 0.5 mV and 0.35 mV passes through each jump, judged by continuation, and 1.5 V to 2.8 V in 50 mV steps | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, rise_gap, fall_gap, rise_notes, fall_notes |
+| dc | coarse passes up and down between 2.8 V and 3.3 V, then 0.5 mV and 0.35 mV passes through each jump, judged by continuation, and 1.5 V to 2.8 V in 50 mV steps | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, rise_gap, fall_gap, rise_notes, fall_notes, div_vds_min |
 | confirm | the dc passes in a run of their own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
 | noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
 | chatter | VSTORE at 1 V/ms from 100 mV under the predicted rising trip to 100 mV over it and down to 100 mV under the predicted falling trip, with pump ripple and noise on VSTORE and noise on VREF | edges twice (rising, then falling crossing), edges_rise, edges_fall, v_trip, v_trip_fall, ripple_gate, source_density, ref_density |
@@ -125,6 +131,8 @@ inside the bistable band can land on either branch and ngspice's fallback notes 
 - A trip whose two jumps lie more than 1 mV apart, whose rerun fell back, or that has no jump prints the end of
   its coarse pass, 3.3 V rising or 2.8 V falling, which fails its rows. rise_gap and rise_notes (and the falling
   pair) show why.
+- div_vds_min is the least V_DS of the top device of the first M_div chain (x less `mdiv1_1`, a net that both
+  layouts label) over both coarse passes, which shows at every corner that the clamp keeps M_div saturated.
 - The low range from 1.5 V gives en_below with 200 Newton iterations a point, because points there fall back to
   gmin stepping at ten times the cost with the default 50 and give the same solution.
 
