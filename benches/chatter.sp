@@ -9,8 +9,9 @@ cl pump_en 0 {cload}
 .param rate={ramp_vps} ripple_pp={ripple_vpp} ripple_f={ripple_hz} band={noise_bw_hz} ref_density={ref_noise}
 
 * RAMP
-* Each crossing spans its predicted trip by 100 mV on either side. vlevel repeats the ramp alone for the edge times.
-.param v_start={trip_pred - 0.1} v_top={max(trip_pred, fall_pred) + 0.1} v_end={fall_pred - 0.1}
+* From 100 mV under the lower predicted trip, where PUMP_EN can only start high, up to 100 mV over the higher and
+* down to 100 mV under the falling one. vlevel repeats the ramp alone for the edge times.
+.param v_start={min(trip_pred, fall_pred) - 0.1} v_top={max(trip_pred, fall_pred) + 0.1} v_end={fall_pred - 0.1}
 .param t_top={(v_top - v_start) / rate} t_end={t_top + (v_top - v_end) / rate}
 vramp vstore ripple pwl(0 {v_start} {t_top} {v_top} {t_end} {v_end})
 vlevel level 0 pwl(0 {v_start} {t_top} {v_top} {t_end} {v_end})

@@ -17,7 +17,8 @@ from dc_post import SweepError, read_sweep  # noqa: E402
 TRACE = "chatter.txt"
 COLUMNS = ("time", "v(vstore)", "v(pump_en)", "v(level)", "v(xdut.gate_div)", "v(noise)", "v(ref_noise)",
            "v(pred)", "v(fall)")
-# each crossing spans its predicted trip by this much on either side
+# the ramp starts this far under the lower predicted trip, tops this far over the higher and ends this far under
+# the falling one
 SPAN_V = 0.1
 SPAN_TOLERANCE_V = 1e-6
 # the ripple is fitted from this time until the ramp is this far under the predicted rising trip
@@ -41,7 +42,7 @@ def check_span(rows, path):
     """The ramp must start, top and end where the deck puts it, so a cut run fails."""
     pred, fall = rows[0]["v(pred)"], rows[0]["v(fall)"]
     levels = [row["v(level)"] for row in rows]
-    wanted = {"start": (levels[0], pred - SPAN_V, 1), "top": (max(levels), max(pred, fall) + SPAN_V, -1),
+    wanted = {"start": (levels[0], min(pred, fall) - SPAN_V, 1), "top": (max(levels), max(pred, fall) + SPAN_V, -1),
               "end": (levels[-1], fall - SPAN_V, 1)}
     for name, (value, limit, sense) in wanted.items():
         if sense * (value - limit) > SPAN_TOLERANCE_V:

@@ -85,6 +85,11 @@ Runs named below:
   sky130, not kept) and of commit c816014, at ss -40 C, tt 27 C and ff 85 C on both kits. Each point comes from a
   continuation sweep into its state. The delays step VSTORE from 50 mV before each predicted trip to 50 mV past
   it in 1 us.
+- *adversarial runs*: a helper with only the requirements, the change and a copy of the first clamp sizing (NMOS
+  hysteresis switch, 1/8 hysteresis unit) ran the project's benches on the schematics of both kits at all 15
+  corners, alone and with the extracted wiring of ``tap_wiring.toml`` as lumped capacitors, Monte Carlo dc runs
+  at tt 27 C and tt -40 C, and its own decks for start-up, low VSTORE, VREF late or absent, fast steps and
+  ratings, each also on the cell without the clamp.
 - *gate sign-off runs*: as the first clamp sign-off runs, with the transmission gate.
 - *clamp sign-off runs*: ``make signoff-KIT SIGNOFF_JOBS=4`` on the work tree that became the commit of the
   clamp, after ``kontrip trim`` on both kits (one pass each), both kits at once on 8 cores. sky130 took 13.1
@@ -1010,6 +1015,45 @@ Clamp operating points, first clamp sizing. The rows hold at 3.0 V in both state
   all 2.1 to 5.4 us, against the delay row's 20 us.
 - Against commit c816014 the trips move by at most 4.5 mV (sky130 sf 85 C rising), and the hysteresis follows
   the narrowed unit.
+
+The adversarial runs, most severe first. The first three concern the first clamp sizing and were mended before the
+clamp sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - figure
+     - status
+   * - The rising dc passes fall back before the jump.
+     - trip_rise fails at sky130 sf -40 C and SG13G2 sf -40 C, with wiring also at SG13G2 tt -40 C and ss 27 C, and
+       in 11 of 100 SG13G2 samples at tt 27 C. x slides from 2.43 to 0.95 V over 5 mV of VSTORE on SG13G2 while
+       the NMOS switch stays open.
+     - Open (B18). The transmission gate closes the switch from PUMP_EN, a full swing, which left sky130 sf -40 C,
+       SG13G2 ff -40 C and 4 of 100 samples.
+   * - The falling dc passes leave a real low branch early at the sky130 fs corners.
+     - fs 85 C dc fall 2.9442 V against 2.9387 to 2.9389 V for ramps of 1, 0.2 and 0.05 V/s, confirm_fall 5.55 mV.
+     - Mended by the transmission gate (B19).
+   * - The hysteresis reaches its limit at sky130 sf 85 C.
+     - 79.99995 mV on the schematic against 80 mV, predicted at 80.6 mV.
+     - Mended by the narrowed unit and the tool's refusal (B19), 74.5 mV in the clamp sign-off runs.
+   * - The SG13G2 first inverter conducts above the trip.
+     - The clamp holds x 0.1 to 0.19 V under MN1's turn-on, the inverter draws 118 to 206 nA in the low state and
+       en_b sits 32 to 55 mV under VSTORE. The low state draws 1.40 uA at 3.0 V at ff 85 C.
+     - Accepted, inside the quiescent row's 2 uA, and named in its pending row until the iq bench measures it.
+   * - A chatter ramp can start inside the hysteresis band.
+     - sky130 ff 85 C, seed 11, schematic: the sample's falling trip is 2.897 V and the ramp starts at 2.9016 V,
+       so the bench counts no edge. The cell without the clamp does the same.
+     - The ramp now starts 100 mV under the lower predicted trip.
+   * - VSTORE falls from 3.3 V to 1.0 V in 1 us.
+     - PUMP_EN stays low for 19 to 25 ms at tt, sf and fs -40 C, because MR1 leaves gate_div high, against 25 to
+       66 ms without the clamp. At ss -40 C 1.0 V lies under the block's dc floor of 1.15 V.
+     - Not a row. It belongs to the closed loop's dip to 1.0 V (``kontrip:closed-loop``).
+
+What held there: enable_below is 1.0 at every corner, PUMP_EN comes high from 0.57 to 1.53 V on start-up ramps of
+1 V/ms and 1 V/us, the kick onto vclamp at the 1 V/ms trip stays within -6.6 and +24 mV, PUMP_EN answers a step
+from 3.3 to 2.5 V within 2 to 5 us, no node rises above VSTORE, and with VREF absent PUMP_EN stays low up to 3.3 V
+(the cell without the clamp floats high between 1.40 and 2.00 V at fs -40 C).
 
 dc and confirm figures of commit c816014 (before, its clean-clone CI) and of the clamp sign-off runs (after), written
 by ``python3 doc/runs/bench_tables.py figures BEFORE AFTER``, in the layout of *Continuation and bench cost*.

@@ -20,9 +20,10 @@ BAND_HZ = 1e6
 HOLD = 0.5 / BAND_HZ
 DENSITY = 1.2e-6
 REF_DENSITY = 2e-6
-# The ramp passes PRED at 100 us, tops at 200 us and passes FALL at 350 us. Edges sit halfway between grid points.
-RISE_EDGE = 100.1e-6
-FALL_EDGE = 350.1e-6
+# The ramp starts at 2.85 V, passes PRED at 150 us, tops at 250 us and passes FALL at 400 us. Edges sit halfway
+# between grid points.
+RISE_EDGE = 150.1e-6
+FALL_EDGE = 400.1e-6
 
 
 @pytest.fixture(scope="module")
@@ -44,9 +45,9 @@ def run(chatter_post, folder, capsys):
 # SYNTHETIC TRACE
 
 def ramp(pred=PRED, fall=FALL):
-    """The deck's ramp as (time, level) corners, from 100 mV under PRED up to 100 mV over the higher trip and down
-    to 100 mV under FALL."""
-    start, top, end = pred - 0.1, max(pred, fall) + 0.1, fall - 0.1
+    """The deck's ramp as (time, level) corners, from 100 mV under the lower trip up to 100 mV over the higher and
+    down to 100 mV under FALL."""
+    start, top, end = min(pred, fall) - 0.1, max(pred, fall) + 0.1, fall - 0.1
     t_top = (top - start) / RATE
     return ((0.0, start), (t_top, top), (t_top + (top - end) / RATE, end))
 
@@ -124,14 +125,14 @@ def test_deck_writes_what_post_reads(chatter_post):
     ((), True, (0, 0)),
     ((), False, (0, 0)),
     ((RISE_EDGE, FALL_EDGE), True, (1, 1)),
-    ((RISE_EDGE, 150.1e-6), True, (2, 0)),
-    ((RISE_EDGE, 330.1e-6, FALL_EDGE), True, (1, 2)),
-    ((60.1e-6, 60.3e-6, RISE_EDGE, FALL_EDGE), True, (3, 1)),
-    ((RISE_EDGE, FALL_EDGE, 400.1e-6, 400.3e-6), True, (1, 3)),
+    ((RISE_EDGE, 200.1e-6), True, (2, 0)),
+    ((RISE_EDGE, 380.1e-6, FALL_EDGE), True, (1, 2)),
+    ((110.1e-6, 110.3e-6, RISE_EDGE, FALL_EDGE), True, (3, 1)),
+    ((RISE_EDGE, FALL_EDGE, 450.1e-6, 450.3e-6), True, (1, 3)),
     ((RISE_EDGE,), False, (0, 0)),
     ((FALL_EDGE,), True, (0, 0)),
-    ((199.9e-6, FALL_EDGE), True, (1, 1)),
-    ((200.1e-6, FALL_EDGE), True, (0, 2)),
+    ((249.9e-6, FALL_EDGE), True, (1, 1)),
+    ((250.1e-6, FALL_EDGE), True, (0, 2)),
 ], ids=["never_trips_flat_at_vstore", "flat_at_0_V", "normal", "two_in_rise", "two_in_fall", "glitch_in_rise",
         "glitch_in_fall", "wrong_way_in_rise", "wrong_way_in_fall", "last_step_of_rise", "first_step_of_fall"])
 def test_edges_per_crossing(chatter_post, tmp_path, toggles, high, edges):
@@ -141,10 +142,10 @@ def test_edges_per_crossing(chatter_post, tmp_path, toggles, high, edges):
 
 # TRIP LEVEL
 
-# The two points either side of each edge lie at 100.0 and 100.2 us rising, 350.0 and 350.2 us falling.
+# The two points either side of each edge lie at 150.0 and 150.2 us rising, 400.0 and 400.2 us falling.
 @pytest.mark.parametrize("figure, before, pump_en, level", [
-    ("v_trip", 500, (2.1, 0.3), 3.0 + 0.0002 / 3),
-    ("v_trip_fall", 1750, (0.3, 2.1), 2.95 - 0.0002 * 2 / 3),
+    ("v_trip", 750, (2.1, 0.3), 3.0 + 0.0002 / 3),
+    ("v_trip_fall", 2000, (0.3, 2.1), 2.95 - 0.0002 * 2 / 3),
 ], ids=["rise", "fall"])
 def test_trip_level_is_interpolated_between_two_points(chatter_post, tmp_path, figure, before, pump_en, level):
     columns = bench()
@@ -155,10 +156,10 @@ def test_trip_level_is_interpolated_between_two_points(chatter_post, tmp_path, f
 
 
 @pytest.mark.parametrize("figure, toggles, level", [
-    ("v_trip", (60.1e-6, 60.3e-6, RISE_EDGE, FALL_EDGE), 2.9601),
-    ("v_trip", (RISE_EDGE, 120.1e-6, 120.3e-6, FALL_EDGE), 3.0001),
-    ("v_trip_fall", (RISE_EDGE, 300.1e-6, 300.3e-6, FALL_EDGE), 2.9999),
-    ("v_trip_fall", (RISE_EDGE, FALL_EDGE, 400.1e-6, 400.3e-6), 2.9499),
+    ("v_trip", (110.1e-6, 110.3e-6, RISE_EDGE, FALL_EDGE), 2.9601),
+    ("v_trip", (RISE_EDGE, 170.1e-6, 170.3e-6, FALL_EDGE), 3.0001),
+    ("v_trip_fall", (RISE_EDGE, 350.1e-6, 350.3e-6, FALL_EDGE), 2.9999),
+    ("v_trip_fall", (RISE_EDGE, FALL_EDGE, 450.1e-6, 450.3e-6), 2.9499),
 ], ids=["rise_glitch_first", "rise_edge_first", "fall_glitch_first", "fall_edge_first"])
 def test_trip_level_is_the_first_edge(chatter_post, tmp_path, figure, toggles, level):
     # the ripple moves VSTORE between the two points, which shifts the crossing by under a microvolt
@@ -181,7 +182,15 @@ def test_ramp_span_against_its_tolerance(chatter_post, capsys, tmp_path, corner,
     assert (f"the ramp's {name} is" in err) if name else err == ""
 
 
-@pytest.mark.parametrize("end, name", [(400e-6, "end"), (150e-6, "top")], ids=["after_top", "before_top"])
+def test_start_under_the_rising_trip_alone_fails(chatter_post, capsys, tmp_path):
+    # 100 mV under PRED is only 50 mV under FALL, where a sample's falling trip and the ripple can start PUMP_EN low
+    corners = ((0.0, PRED - 0.1), (200e-6, PRED + 0.1), (450e-6, FALL - 0.1))
+    code, _, err = run(chatter_post, write_trace(tmp_path, bench(corners, toggles=(100.1e-6, 350.1e-6))), capsys)
+    assert code == 1
+    assert "the ramp's start is 2.9000 V, not 2.8500 V" in err
+
+
+@pytest.mark.parametrize("end, name", [(450e-6, "end"), (200e-6, "top")], ids=["after_top", "before_top"])
 def test_cut_run_fails(chatter_post, capsys, tmp_path, end, name):
     code, _, err = run(chatter_post, write_trace(tmp_path, cut(bench(), end)), capsys)
     assert code == 1
@@ -191,14 +200,14 @@ def test_cut_run_fails(chatter_post, capsys, tmp_path, end, name):
 # The ramp reaches 30 mV under PRED at 40 us, which leaves 20 us of ripple after the settling time.
 @pytest.mark.parametrize("end, blocks", [(79.8e-6, 19), (80.2e-6, 20)])
 def test_twenty_noise_blocks_are_needed(chatter_post, capsys, tmp_path, end, blocks):
-    corners = ((0.0, 2.9), (40e-6, 2.97), (60e-6, 3.1), (end, 2.85))
+    corners = ((0.0, 2.85), (40e-6, 2.97), (60e-6, 3.1), (end, 2.85))
     code, _, err = run(chatter_post, write_trace(tmp_path, bench(corners, toggles=())), capsys)
     assert code == (1 if blocks < 20 else 0)
     assert ("19 noise blocks, fewer than 20" in err) if blocks < 20 else err == ""
 
 
-# The ripple window runs from 20 us to 70 us.
-@pytest.mark.parametrize("hertz, periods", [(90e3, 4.5), (110e3, 5.5)])
+# The ripple window runs from 20 us to 120 us.
+@pytest.mark.parametrize("hertz, periods", [(45e3, 4.5), (55e3, 5.5)])
 def test_five_ripple_periods_are_needed(chatter_post, capsys, monkeypatch, tmp_path, hertz, periods):
     monkeypatch.setenv("SIGNOFF_RIPPLE_HZ", f"{hertz:g}")
     code, _, err = run(chatter_post, write_trace(tmp_path, bench()), capsys)
@@ -247,7 +256,7 @@ def test_missing_trace_fails(chatter_post, capsys, tmp_path):
     (lambda text: "", "chatter.txt: empty"),
     (lambda text: without_column(text, 6), "chatter.txt: no column v(ref_noise)"),
     (lambda text: with_word(text, 40, 3, "2.9O78e+00"), "chatter.txt:41: not a number"),
-    (lambda text: text[:-40], "chatter.txt:2252: 7 values for 9 columns"),
+    (lambda text: text[:-40], "chatter.txt:2502: 7 values for 9 columns"),
     (lambda text: with_word(text, 11, 0, text.splitlines()[9].split()[0]), "chatter.txt: time goes back"),
 ], ids=["empty", "missing_column", "not_a_number", "cut_last_line", "time_goes_back"])
 def test_damaged_trace_fails(chatter_post, capsys, tmp_path, edit, message):
@@ -284,7 +293,7 @@ def test_ripple_frequency_must_be_finite_and_positive(chatter_post, capsys, monk
 # OUTPUT
 
 def test_main_prints_edges_then_figures(chatter_post, capsys, tmp_path):
-    columns = bench(toggles=(RISE_EDGE, FALL_EDGE, 400.1e-6, 400.3e-6))
+    columns = bench(toggles=(RISE_EDGE, FALL_EDGE, 450.1e-6, 450.3e-6))
     code, out, err = run(chatter_post, write_trace(tmp_path, columns), capsys)
     assert code == 0
     assert err == ""

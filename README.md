@@ -116,7 +116,7 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 | dc | coarse passes up and down between 2.8 V and 3.3 V, then 0.5 mV and 0.35 mV passes through each jump, judged by continuation, and 1.5 V to 2.8 V in 50 mV steps | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, rise_gap, fall_gap, rise_notes, fall_notes, div_vds_min |
 | confirm | the dc passes in a run of their own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
 | noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
-| chatter | VSTORE at 1 V/ms from 100 mV under the predicted rising trip to 100 mV over it and down to 100 mV under the predicted falling trip, with pump ripple and noise on VSTORE and noise on VREF | edges twice (rising, then falling crossing), edges_rise, edges_fall, v_trip, v_trip_fall, ripple_gate, source_density, ref_density |
+| chatter | VSTORE at 1 V/ms from 100 mV under the lower predicted trip to 100 mV over the higher and down to 100 mV under the predicted falling trip, with pump ripple and noise on VSTORE and noise on VREF | edges twice (rising, then falling crossing), edges_rise, edges_fall, v_trip, v_trip_fall, ripple_gate, source_density, ref_density |
 
 Every bench loads PUMP_EN with 2 pF.
 
