@@ -131,7 +131,7 @@ Findings of the plan's review
        compensation MOS and the bottom MIM from them (B8), and trims after extraction.
      - Covered here. The ``tap_ratio`` row holds the extracted fast ratio within 0.5 % of k/N at every corner, and
        ``tests/test_tapnet.py`` holds the hand sum within 0.1 % of the simulated schematic where the stack is open.
-       confirm_fall misses at ss and sf -40 C (F1), and the chatter bench is not built (``kontrip:benches``).
+       confirm_fall holds at every corner since the clamp (F1, T1).
    * - R3
      - At k/N = 2/5 equation 4 is 1, so a swap of its terms cannot move the rising trip.
      - high
@@ -162,7 +162,7 @@ Findings of the plan's review
        minutes and 72.0 core-minutes there, while other simulations shared the machine. A clean clone of
        commit 4e16f81 with an empty HOME, ``.ci/run`` pinned to 2 cores with taskset, took 33.2 minutes and 62.6
        core-minutes (T3). With the chatter bench and the no_lpf faults, the same for commit e460e3a took 39.1
-       minutes and 72.0 core-minutes.
+       minutes and 72.0 core-minutes, and with the clamp, commit 585c5e8 took 45.3 minutes and 82.7.
    * - R7
      - The dc bench costs most of the budget.
      - medium
@@ -606,8 +606,10 @@ Third review of the plan
        2 cores, took 33.2 minutes and 62.6 core-minutes. Its two sign-offs took about 55 core-minutes (spec 679
        and 621 s, faults 149 and 214 s of wall time on 2 cores), pytest 26 s and the rest about 7. The same for
        commit e460e3a, with the chatter bench and the no_lpf faults, took 39.1 minutes and 72.0 core-minutes
-       (spec 639 and 751 s, faults 316 and 390 s, pytest 33 s). With the plan's 4 core-minutes for iq and delay
-       and 10 for the closed loop and the Verilog-A comparison, that comes to about 86. The dc bench still costs
+       (spec 639 and 751 s, faults 316 and 390 s, pytest 33 s). With the clamp, commit 585c5e8 took 45.3 minutes
+       and 82.7 core-minutes (spec 742 and 816 s, faults 390 and 494 s, pytest 41 s). With the plan's 4
+       core-minutes for iq and delay and 10 for the closed loop and the Verilog-A comparison, that comes to about
+       97, so the next benches need the dc bench cut first. The dc bench still costs
        more a run than planned (``kontrip:dc-budget``). The tables under *Continuation and bench cost* and
        *Chatter bench* give each bench.
    * - T4
