@@ -94,6 +94,8 @@ Runs named below:
 - *clamp sign-off runs*: ``make signoff-KIT SIGNOFF_JOBS=4`` on the work tree that became the commit of the
   clamp, after ``kontrip trim`` on both kits (one pass each), both kits at once on 8 cores. sky130 took 13.1
   minutes and 42 core-minutes, SG13G2 11.4 minutes and 35.
+- *clamp CI run*: ``.ci/run`` on a clean clone of commit e288e1b with an empty HOME on 8 cores, the chatter ramp
+  starting under the lower trip. It took 20.1 minutes and 90.6 core-minutes.
 - *clamp crossings run*: ``signoff sim signoff/kontrip_sky130_crossings.toml confirm dc --samples 0`` on the
   netlist of the clamp sign-off runs.
 
@@ -1111,7 +1113,9 @@ fs_85   3.3000 (failing)  3.00575           2.94775      2.94775     295.14 mV  
 - The chatter rows hold with one edge a crossing in all 75 runs of each kit. The least chatter margin of the sizing
   falls to 4.80 mV on sky130 (fs -40 C) with the smaller hysteresis.
 - The no_lpf fault on the clamped comparator leaves 13.3 to 23.8 mV (sky130) and 19.2 to 28.1 mV (SG13G2) of
-  ripple on gate_div and still one edge in each crossing at all 15 corners, a miss as T2 expected.
+  ripple on gate_div and still one edge in each crossing at all 15 corners, a miss as T2 expected. With the ramp
+  from 100 mV under the lower trip (clamp CI run) the fit gives 13.0 to 23.2 and 19.1 to 27.9 mV, and every
+  crossing of the clean and the faulted runs still has one edge.
 - The clamp crossings run holds confirm_fall at ss and sf -40 C with low MIM (1.17 and 1.61 mV) and at ff 85 C
   with high MIM (0.11 mV). trip_rise fails at sf -40 C with low MIM, as at sf -40 C.
 - The sky130 block is 141.19 by 84.46 um (11,925 um2) and the SG13G2 block 20,521 um2.
