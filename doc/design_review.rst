@@ -1118,7 +1118,8 @@ fs_85   3.3000 (failing)  3.00575           2.94775      2.94775     295.14 mV  
   crossing of the clean and the faulted runs still has one edge.
 - The clamp crossings run holds confirm_fall at ss and sf -40 C with low MIM (1.17 and 1.61 mV) and at ff 85 C
   with high MIM (0.11 mV). trip_rise fails at sf -40 C with low MIM, as at sf -40 C.
-- The sky130 block is 141.19 by 84.46 um (11,925 um2) and the SG13G2 block 20,521 um2.
+- The sky130 block is 141.19 by 84.46 um (11,925 um2, against 10,335 um2 at commit c816014) and the SG13G2 block
+  20,521 um2 (19,106 um2).
 
 Runs and seconds of every bench in the clamp sign-off runs (four runs at once a kit, both kits at once on 8 cores),
 from ``python3 doc/runs/bench_tables.py seconds RUN``:
