@@ -609,9 +609,10 @@ Third review of the plan
        and 621 s, faults 149 and 214 s of wall time on 2 cores), pytest 26 s and the rest about 7. The same for
        commit e460e3a, with the chatter bench and the no_lpf faults, took 39.1 minutes and 72.0 core-minutes
        (spec 639 and 751 s, faults 316 and 390 s, pytest 33 s). With the clamp, commit 585c5e8 took 45.3 minutes
-       and 82.7 core-minutes (spec 742 and 816 s, faults 390 and 494 s, pytest 41 s). With the plan's 4
-       core-minutes for iq and delay and 10 for the closed loop and the Verilog-A comparison, that comes to about
-       97, so the next benches need the dc bench cut first. The dc bench still costs
+       and 82.7 core-minutes (spec 742 and 816 s, faults 390 and 494 s, pytest 41 s), and commit ffb2f93, with
+       the chatter ramp from under the lower trip, 50.4 minutes and 92.9 core-minutes (spec 799 and 994 s, faults
+       433 and 512 s, pytest 45 s). The plan's 4 core-minutes for iq and delay and 10 for the closed loop and the
+       Verilog-A comparison would pass 100, so the dc bench has to be cut before they land. The dc bench still costs
        more a run than planned (``kontrip:dc-budget``). The tables under *Continuation and bench cost* and
        *Chatter bench* give each bench.
    * - T4
