@@ -6,7 +6,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 REQUEST := designs/sensor_3v0.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all venv cells-sky130 cells-sg13g2 layout-sky130 layout-sg13g2 signoff-sky130 signoff-sg13g2 test pytest \
+.PHONY: all venv pins cells-sky130 cells-sg13g2 layout-sky130 layout-sg13g2 signoff-sky130 signoff-sg13g2 test pytest \
         cells-unchanged pending clean
 
 all: signoff-sky130 signoff-sg13g2
@@ -14,11 +14,22 @@ all: signoff-sky130 signoff-sg13g2
 # ENVIRONMENT
 venv: .venv/done
 
-.venv/done: pyproject.toml
+# Every package comes from the pins, and pip check fails where one of them needs a package that is not pinned
+.venv/done: requirements.txt pyproject.toml
+	rm -rf .venv
 	python3 -m venv .venv
-	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m pip install --quiet --no-deps -r requirements.txt
+	$(PYTHON) -m pip check
+	$(PYTHON) -m pip install --quiet --no-deps --no-build-isolation -e .
 	touch $@
+
+# Newest releases of the packages and their dependencies, written over the pins
+pins:
+	rm -rf build/pins
+	python3 -m venv build/pins
+	build/pins/bin/python -m pip install --quiet --upgrade pip setuptools ".[test]"
+	{ echo "# written by make pins from the packages of pyproject.toml, for Python 3.11"; \
+	  build/pins/bin/python -m pip freeze --all --exclude kontrip; } > requirements.txt
 
 # SIZING
 cells-sky130: venv
@@ -53,7 +64,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 cells-unchanged: cells-sky130 cells-sg13g2
-	git diff --exit-code --stat -- cells
+	$(PYTHON) -m kontrip unchanged cells
 
 pending:
 	@echo "== signoff/pending"

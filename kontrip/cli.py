@@ -1,5 +1,3 @@
-"""kontrip tables KIT, size REQUEST, compare KIT, trim KIT and ratio KIT NETLIST"""
-
 import argparse
 import hashlib
 import json
@@ -8,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import compare, kits, render, sizing, tables, tapnet, trim
+from . import compare, kits, render, sizing, tables, tapnet, trim, unchanged
 
 
 WIRING = "cells/{kit}/tap_wiring.toml"
@@ -88,6 +86,10 @@ def ratio_command(args, out):
     trim.ratio_command(args.kit, args.netlist, out, args.kits, args.request, args.workers, args.passive)
 
 
+def unchanged_command(args, out):
+    unchanged.check(args.folder, out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kontrip")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -118,10 +120,12 @@ def main(argv=None):
     ratio.add_argument("--kits", default="kits", help="folder of kit files")
     ratio.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
     ratio.add_argument("--passive", help="passives at every corner, one of the kit's pairing (sky130: nom, low or high)")
+    checking = commands.add_parser("unchanged", help="compare the cells with their committed copies")
+    checking.add_argument("folder", nargs="?", default="cells")
     args = parser.parse_args(argv)
     try:
         {"size": size_command, "tables": tables_command, "compare": compare_command, "trim": trim_command,
-         "ratio": ratio_command}[args.command](args, sys.stdout)
+         "ratio": ratio_command, "unchanged": unchanged_command}[args.command](args, sys.stdout)
     except (sizing.SizingError, kits.KitError, OSError) as error:
         print(f"kontrip: {error}", file=sys.stderr)
         return 1

@@ -16,7 +16,7 @@ make        # sizes, draws and signs off the block on both kits
 make test   # what CI runs: the sizing against the committed cells, pytest, then the whole sign-off of both kits
 ```
 
-`make` creates `.venv` with the packages of `pyproject.toml` and writes everything it builds into `build/`. The
+`make` creates `.venv` with the pinned packages of `requirements.txt` and writes everything it builds into `build/`. The
 needed tools are ngspice 45, Magic, Netgen, KLayout, the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
@@ -33,7 +33,15 @@ KIT is `sky130` or `sg13g2`.
 | `make layout-sky130` | draws `build/sky130/kontrip_sensor.gds` with Magic |
 | `make layout-sg13g2` | draws `build/sg13g2/kontrip_sensor.gds` with KLayout and the kit's SG13_dev PCells |
 | `make signoff-KIT` | `signoff run signoff/kontrip_KIT.toml` |
+| `kontrip unchanged cells` | compares every file under `cells/` with its copy in git's index (below) |
 | `make test` | a check that the committed cells are what the tool writes, pytest, and both sign-offs |
+| `make pins` | rewrites `requirements.txt` with the newest release of every package (see Python packages) |
+
+`make test` sizes both kits and then checks that the cells are as committed with `kontrip unchanged`. The netlists
+and bench parameters must match line for line. The sizing report's numbers may move by a relative 1e-6, or by
+1e-18 in absolute terms near zero, because the device fits and the vector maths follow the host's CPU in their last
+bits. The check prints every number that moved with its relative change, and fails on a larger move, a missing or
+added key or file, a changed string or netlist line and a file that does not parse.
 
 An ngspice run of the tool that fails names its deck by the title line, quotes ngspice's own error and keeps the
 deck and its log under `build/failed/`.
@@ -175,4 +183,15 @@ specification does not pair (slow transistors with low MIM, fast with high).
 ## Python packages
 
 The project imports numpy, scipy, pandas, jinja2 and spicelib, with pytest for its tests. All are served by PyPI
-under these names.
+under these names. `requirements.txt` pins each of them, pip and setuptools and everything they pull in to one
+version for Python 3.11. `make venv` installs exactly that file without resolving further dependencies, runs `pip
+check`, which fails where a pinned package needs one that is not pinned, and then installs kontrip itself in
+editable mode with the pinned setuptools.
+
+To move the pins, run `make pins`, which installs the newest releases in `build/pins/` and writes them over
+`requirements.txt`, then `make test`. A new numpy or scipy can move the report's last bits, which the check above
+allows, or its netlists, which it does not. In that case commit the cells that `make cells-KIT` writes with the pins.
+
+During the editable install setuptools prints a note, "Please be careful with folders in your working directory
+with the same name as your package". It prints this at every editable install of a package that sits at the top of
+its repository. Here that folder is the package itself, which the install is meant to import, so the note stays.
