@@ -3,7 +3,8 @@ Design review of kontrip_sensor
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
 found while building the blocks (B1 to B19), the review of the first block (F1 to F4), the review of the tap
-network, tables, SG13G2 and noise landings (F5 and F7 so far) and the third review of the plan (T1 to T5).
+network, tables, SG13G2 and noise landings (F5 and F7 so far), the third review of the plan (T1 to T5) and the
+review of the continuation, chatter and clamp landings (F8 so far).
 Each row names the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its status today. A figure names the run that made it.
 
@@ -98,6 +99,14 @@ Runs named below:
   starting under the lower trip. It took 20.1 minutes and 90.6 core-minutes.
 - *clamp crossings run*: ``signoff sim signoff/kontrip_sky130_crossings.toml confirm dc --samples 0`` on the
   netlist of the clamp sign-off runs.
+- *kernel runs*: ``kontrip size designs/sensor_3v0.toml --kit KIT`` for both kits on commit b735d89, on an AMD
+  EPYC host without AVX-512, where numpy's OpenBLAS takes its Haswell kernels. One run as usual and one each with
+  ``OPENBLAS_CORETYPE=Sandybridge`` and ``OPENBLAS_CORETYPE=Nehalem``, each into a folder of its own. The cells of
+  each run were copied over the committed ones and checked with ``kontrip unchanged cells``.
+- *last-bit probe*: a scratch script (not kept) that sized both kits on commit b735d89 with every geometric
+  interpolation of the device tables multiplied at random by 1 - 2.2e-16, 1 or 1 + 2.2e-16, as another host's
+  vector maths may round, with seeds 1, 2 and 3, and compared each output with the committed cells by the
+  comparison of ``kontrip unchanged``.
 
 Findings of the plan's review
 -----------------------------
@@ -1137,3 +1146,39 @@ SG13G2  confirm  15    16.0                   52
 SG13G2  noise    15    4.5                    8
 SG13G2  chatter  75    7.1                    10
 ======  =======  ====  =====================  ==================
+
+Review of the continuation, chatter and clamp landings
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - F8
+     - On another host of the pool (AMD EPYC), ``.ci/run`` on a clean clone of commit 7eaaad6 with an empty HOME
+       stopped after 3.3 minutes at ``make cells-unchanged``. Both netlists and bench parameter files came out as
+       committed, but both sizing reports differed from the tenth significant digit on (eq4_ratio
+       3.3890542998614337 committed, 3.3890542977970184 there, 183 lines). The tables' fits and the vector maths
+       follow the host's CPU and maths libraries in their last bits, and no package version was pinned.
+     - high
+     - ``kontrip unchanged cells`` replaces ``git diff --exit-code`` in ``make test``. It compares every file under
+       ``cells/`` with its copy in git's index, netlists and bench parameters line for line and the sizing
+       report's numbers within a relative 1e-6 or 1e-18 absolute near zero. It prints every number that moved,
+       and fails on a larger move, a missing or added key or file, a changed string, flag or netlist line and a
+       file that does not parse. ``requirements.txt`` pins every package, pip and setuptools, and ``make venv``
+       installs it without resolving further and runs ``pip check``.
+     - Met. ``tests/test_unchanged.py`` holds every number of both committed reports moved by 1e-9 (passes), a
+       move of 0.99 and 1.01 times the limit up and down in both orders, the floor just under and over, a move
+       of 1e-4 named with its key, missing and added keys, changed strings, flags and types, changed, added and
+       removed netlist lines, garbled, empty and non-UTF-8 files, missing and uncommitted files and a folder
+       outside git. In the kernel runs the usual run gives the committed cells exactly. Sandybridge and Nehalem
+       give the same netlists and bench parameters and move 4 numbers of the sky130 report and 8 of the SG13G2
+       report, at most 2.0e-10 relative (eq4_ratio of the 1/3 tap, 3.389054299194651), and the check passes. In
+       the last-bit probe 128 to 163 numbers of a report move, at most 2.2e-9 relative (SG13G2 clamp leak share
+       at ff 85 C, a weak-inversion current that magnifies its threshold's move of 1e-10), with every netlist
+       and bench parameter file unchanged.

@@ -16,9 +16,9 @@ make        # sizes, draws and signs off the block on both kits
 make test   # what CI runs: the sizing against the committed cells, pytest, then the whole sign-off of both kits
 ```
 
-`make` creates `.venv` with the pinned packages of `requirements.txt` and writes everything it builds into `build/`. The
-needed tools are ngspice 45, Magic, Netgen, KLayout, the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`, and
-`signoff`, the sign-off command of this machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+`make` creates `.venv` with the pinned packages of `requirements.txt` and writes everything it builds into
+`build/`. The needed tools are ngspice 45, Magic, Netgen, KLayout, the sky130A and ihp-sg13g2 kits under
+`$PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
 KIT is `sky130` or `sg13g2`.
