@@ -103,6 +103,8 @@ Runs named below:
   EPYC host without AVX-512, where numpy's OpenBLAS takes its Haswell kernels. One run as usual and one each with
   ``OPENBLAS_CORETYPE=Sandybridge`` and ``OPENBLAS_CORETYPE=Nehalem``, each into a folder of its own. The cells of
   each run were copied over the committed ones and checked with ``kontrip unchanged cells``.
+- *pins CI run*: ``.ci/run`` on a clean clone of commit b735d89 with an empty HOME, pinned to 2 cores of the host
+  of the kernel runs. Both sign-offs end SIGNOFF OPEN with every failure in ``signoff/pending``.
 - *last-bit probe*: a scratch script (not kept) that sized both kits on commit b735d89 with every geometric
   interpolation of the device tables multiplied at random by 1 - 2.2e-16, 1 or 1 + 2.2e-16, as another host's
   vector maths may round, with seeds 1, 2 and 3, and compared each output with the committed cells by the
@@ -620,7 +622,8 @@ Third review of the plan
        (spec 639 and 751 s, faults 316 and 390 s, pytest 33 s). With the clamp, commit 585c5e8 took 45.3 minutes
        and 82.7 core-minutes (spec 742 and 816 s, faults 390 and 494 s, pytest 41 s), and commit ffb2f93, with
        the chatter ramp from under the lower trip, 50.4 minutes and 92.9 core-minutes (spec 799 and 994 s, faults
-       433 and 512 s, pytest 45 s). The plan's 4 core-minutes for iq and delay and 10 for the closed loop and the
+       433 and 512 s, pytest 45 s). Commit b735d89, with the pinned packages and the cells check, took 51.0
+       minutes and 93.8 core-minutes (spec 861 and 904 s, faults 474 and 497 s, pytest 49 s). The plan's 4 core-minutes for iq and delay and 10 for the closed loop and the
        Verilog-A comparison would pass 100, so the dc bench has to be cut before they land. The dc bench still costs
        more a run than planned (``kontrip:dc-budget``). The tables under *Continuation and bench cost* and
        *Chatter bench* give each bench.
@@ -1181,4 +1184,5 @@ Review of the continuation, chatter and clamp landings
        report, at most 2.0e-10 relative (eq4_ratio of the 1/3 tap, 3.389054299194651), and the check passes. In
        the last-bit probe 128 to 163 numbers of a report move, at most 2.2e-9 relative (SG13G2 clamp leak share
        at ff 85 C, a weak-inversion current that magnifies its threshold's move of 1e-10), with every netlist
-       and bench parameter file unchanged.
+       and bench parameter file unchanged. The pins CI run installs the pins, passes the check with no number
+       moved and ends green.
