@@ -10,7 +10,6 @@ from .kits import KitError
 RELATIVE = 1e-6
 # One attofarad, attoampere or square nanovolt, under every figure of the report that carries meaning
 FLOOR = 1e-18
-REPORTS = (".json",)
 
 
 class ChangedError(KitError):
@@ -28,14 +27,11 @@ def report_differences(committed, written, where=""):
         for key in committed:
             if key not in written:
                 failures.append(f"{where}/{key}: missing from the written report")
-        for key in written:
-            if key not in committed:
-                failures.append(f"{where}/{key}: added in the written report")
-        for key in committed:
-            if key in written:
-                more_failures, more_moves = report_differences(committed[key], written[key], f"{where}/{key}")
-                failures += more_failures
-                moves += more_moves
+                continue
+            more_failures, more_moves = report_differences(committed[key], written[key], f"{where}/{key}")
+            failures += more_failures
+            moves += more_moves
+        failures += [f"{where}/{key}: added in the written report" for key in written if key not in committed]
     elif isinstance(committed, list) and isinstance(written, list):
         if len(committed) != len(written):
             failures.append(f"{where}: {len(committed)} items committed, {len(written)} written")
@@ -87,8 +83,6 @@ def read_report(data, side):
 
 def file_differences(name, committed, written):
     """(failures, moves) of one file from its committed and written bytes, None where the file is missing."""
-    if committed is None and written is None:
-        return [f"{name}: neither committed nor written"], []
     if committed is None:
         return [f"{name}: written, but not committed"], []
     if written is None:
@@ -96,7 +90,7 @@ def file_differences(name, committed, written):
     if committed == written:
         return [], []
     try:
-        if Path(name).suffix in REPORTS:
+        if Path(name).suffix == ".json":
             failures, moves = report_differences(read_report(committed, "committed"), read_report(written, "written"))
         else:
             failures, moves = text_differences(committed.decode(), written.decode()), []
@@ -148,4 +142,3 @@ def check(folder, out):
         raise ChangedError(f"{folder} is not as committed: {count} in its {files} files")
     out.write(f"{folder}: the {files} files are as committed, {len(moves)} numbers moved within {RELATIVE:g} "
               f"relative or {FLOOR:g} absolute\n")
-

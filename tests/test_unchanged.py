@@ -151,7 +151,6 @@ def test_binary_netlist_fails():
 @pytest.mark.parametrize("committed, written, said", [
     (NETLIST, None, "n.spice: committed, but not written"),
     (None, NETLIST, "n.spice: written, but not committed"),
-    (None, None, "n.spice: neither committed nor written"),
 ])
 def test_missing_file_fails(committed, written, said):
     assert file_differences("n.spice", committed, written) == ([said], [])
