@@ -623,8 +623,9 @@ Third review of the plan
        and 82.7 core-minutes (spec 742 and 816 s, faults 390 and 494 s, pytest 41 s), and commit ffb2f93, with
        the chatter ramp from under the lower trip, 50.4 minutes and 92.9 core-minutes (spec 799 and 994 s, faults
        433 and 512 s, pytest 45 s). Commit b735d89, with the pinned packages and the cells check, took 51.0
-       minutes and 93.8 core-minutes (spec 861 and 904 s, faults 474 and 497 s, pytest 49 s). The plan's 4 core-minutes for iq and delay and 10 for the closed loop and the
-       Verilog-A comparison would pass 100, so the dc bench has to be cut before they land. The dc bench still costs
+       minutes and 93.8 core-minutes (spec 861 and 904 s, faults 474 and 497 s, pytest 49 s). The plan's 4
+       core-minutes for iq and delay and 10 for the closed loop and the Verilog-A comparison would pass 100, so the
+       dc bench has to be cut before they land. The dc bench still costs
        more a run than planned (``kontrip:dc-budget``). The tables under *Continuation and bench cost* and
        *Chatter bench* give each bench.
    * - T4
