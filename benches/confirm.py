@@ -1,13 +1,11 @@
 """confirm: the dc passes and the ramps of kontrip_sensor in two ngspice runs of their own.
 
-A signoff command bench. ngspice carries state from a transient into a later sweep and back, so the dc passes of
-benches/dc.sp run alone in dc/, exactly as the dc bench runs them, and the ramps of benches/confirm.sp run in
-ramps/ with their breakpoints at the trips that the passes found.
+A signoff command bench. ngspice carries state from a transient into a later sweep and back, so the dc bench of
+benches/dc.py runs alone in dc/, exactly as signoff runs it, and the ramps of benches/confirm.sp run in ramps/ with
+their breakpoints at the trips that it found.
 """
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +13,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import confirm_post  # noqa: E402
+import dc  # noqa: E402
 import dc_post  # noqa: E402
 
 WINDOW_V = 0.02
@@ -22,41 +21,6 @@ STEP_V = 0.0005
 SLOW_TOP_V = 3.3
 SLOW_END_V = 2.7
 SLOW_RATE_V_PER_S = 1.0
-FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                     r"Timestep too small|no such command|Unable to open|could not find")
-
-
-class BenchError(Exception):
-    pass
-
-
-def deck(bench, header, netlist):
-    """BENCH's deck with the run's models, options and cells in place of its own."""
-    title, body = bench.read_text().split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
-
-
-def run(folder, text):
-    """One ngspice run of TEXT in FOLDER; its log, or BenchError with ngspice's own line."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        code = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT).returncode
-    said = (folder / "run.log").read_text()
-    lines = [line.strip() for line in said.splitlines() if line.strip()]
-    failed = [index for index, line in enumerate(lines) if FAILURE.search(line)]
-    if code != 0 or failed:
-        reason = f"exit status {code}"
-        if failed:
-            # an error that points at a netlist line gives its reason after that line
-            first = failed[0]
-            later = [lines[index] for index in failed[1:] if index <= first + 3]
-            reason = lines[first] + (f" {later[0]}" if lines[first].endswith(":") and later else "")
-        raise BenchError(f"{folder / 'run.sp'}: ngspice: {reason}")
-    return said
-
-
 def slow_ramp(trip_rise, trip_fall):
     """The slow source: 1 V/s up to SLOW_TOP_V and down to SLOW_END_V, a breakpoint every STEP_V near each trip."""
     top_s = SLOW_TOP_V / SLOW_RATE_V_PER_S
@@ -76,32 +40,31 @@ def slow_ramp(trip_rise, trip_fall):
 
 
 def figures(folder, header, netlist):
-    run(folder / "dc", deck(HERE / "dc.sp", header, netlist))
-    dc = dc_post.figures(folder / "dc")
+    trips = dc.figures(folder / "dc", header, netlist)
 
     # where a dc trip reads its failing value, the breakpoints go to the coarse pass's jump, so that the ramp's
     # own trip is still resolved to 0.5 mV
-    centres = [dc[f"trip_{sense}"] if dc[f"trip_{sense}"] != dc_post.FAILING[sense] else dc[f"coarse_{sense}"]
-               for sense in ("rise", "fall")]
+    centres = [trips[f"trip_{sense}"] if trips[f"trip_{sense}"] != dc_post.FAILING[sense]
+               else trips[f"coarse_{sense}"] for sense in ("rise", "fall")]
     ramps = folder / "ramps"
     ramps.mkdir(parents=True, exist_ok=True)
     (ramps / "confirm_slow.spice").write_text(slow_ramp(*centres))
-    run(ramps, deck(HERE / "confirm.sp", header, netlist))
+    dc.run(ramps, dc.deck(HERE / "confirm.sp", header, netlist))
     slow, fast = confirm_post.read_ramps(ramps)
-    return {"dc_rise": dc["trip_rise"], "dc_fall": dc["trip_fall"],
-            **confirm_post.figures(dc["trip_rise"], dc["trip_fall"], slow, fast)}
+    return {"dc_rise": trips["trip_rise"], "dc_fall": trips["trip_fall"],
+            **confirm_post.figures(trips["trip_rise"], trips["trip_fall"], slow, fast)}
 
 
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        header, netlist = (Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as missing:
         print(f"confirm: {missing} is not set; signoff runs this bench", file=sys.stderr)
         return 2
     try:
         result = figures(folder, header, netlist)
-    except (BenchError, dc_post.SweepError) as error:
+    except (dc.BenchError, dc_post.SweepError) as error:
         print(f"confirm: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -1,4 +1,4 @@
-* dc: trip points, hysteresis and enable level of kontrip_sensor, judged by continuation
+* dc: the DC passes of kontrip_sensor, for benches/dc.py, which proves each jump with benches/dc_hold.sp
 * Per-kit values come from bench_params.spice: trip_pred (V), tap_ratio (k/N), cload (F).
 
 xdut vstore vref pump_en 0 kontrip_sensor
@@ -22,6 +22,14 @@ option numdgt=10
 set columns = "v(vstore) v(pump_en) v(xdut.tap) v(pred) v(ratio)"
 * drain and source of the top M_div device, on the coarse passes only
 set div_top = "v(xdut.x) v(xdut.mdiv1_1)"
+
+* LOW RANGE, for the enable level from 1.5 V
+* A unique branch, where points at the cold corners fail Newton's default 50 iterations and fall back to gmin
+* stepping at ten times the cost. More iterations give the same points.
+option itl2=200
+dc vs 1.5 2.8 0.05
+wrdata dc_low.txt $columns
+option itl2=50
 
 * COARSE PASSES, 10 mV, to find both jumps
 dc vs 2.8 3.3 0.01
@@ -52,98 +60,40 @@ while i < length(v(vstore))
   let i = i + 1
 end
 
-* FINE PASSES, only where both coarse jumps were found
-* Each direction runs a 0.5 mV pass through its jump, a 0.35 mV pass that confirms it, and the 0.5 mV pass again
-* up to its last point before the jump. The post script counts the fallback notes of that rerun beyond those of
-* its start point alone, which gets the same fresh operating point after a reset.
+* FINE PASSES, 0.5 mV, each from where only one branch exists and stopped just past its jump
+* Each writes every vector in binary, so that dc.py can start the hold at the last point before the jump from
+* that point's own solution. The stop thresholds lie past VSTORE/2 over the whole sweep range.
 if $rise_past > 0 and $fall_past > 0
+  set filetype=binary
 
   * FALLING, from 5 mV above the first coarse point past the rising jump
   let start = $rise_past + 0.005
   set fall_start = $&start
-  let stop = $fall_past - 0.002
-  set fall_stop = $&stop
-  dc vs $fall_start $fall_stop -0.0005
-  wrdata dc_fall_a.txt $columns
-  set fall_last = 0
-  set fall_next = 0
-  let i = 1
-  while i < length(v(vstore))
-    if v(pump_en)[i] > v(vstore)[i] / 2
-      let last = v(vstore)[i - 1]
-      set fall_last = $&last
-      let next = v(vstore)[i]
-      set fall_next = $&next
-      break
-    end
-    let i = i + 1
-  end
-  if $fall_next > 0
-    let stop = $fall_next - 0.001
-    set fall_confirm = $&stop
-    dc vs $fall_start $fall_confirm -0.00035
-    wrdata dc_fall_b.txt $columns
-    reset
-    echo "dc: fall start begins"
-    dc vs $fall_start $fall_start -0.0005
-    echo "dc: fall start ends"
-    reset
-    echo "dc: fall rerun begins"
-    dc vs $fall_start $fall_last -0.0005
-    echo "dc: fall rerun ends"
-    wrdata dc_fall_rerun.txt $columns
+  echo "dc: fall pass begins"
+  stop when v(pump_en) > 1.8
+  dc vs $fall_start 2.8 -0.0005
+  echo "dc: fall pass ends"
+  delete all
+  write dc_fall.raw
+  let last = length(v(vstore)) - 1
+  if v(pump_en)[last] > v(vstore)[last] / 2
+    let fall_next = v(vstore)[last]
+  else
+    let fall_next = $fall_past
   end
 
   * RISING, from 5 mV below the falling pass's first point past its jump
   alterparam x_start=3.3
   reset
-  if $fall_next > 0
-    let start = $fall_next - 0.005
-  else
-    let start = $fall_past - 0.005
-  end
+  let start = fall_next - 0.005
   set rise_start = $&start
-  let stop = $rise_past + 0.002
-  set rise_stop = $&stop
-  dc vs $rise_start $rise_stop 0.0005
-  wrdata dc_rise_a.txt $columns
-  set rise_last = 0
-  set rise_next = 0
-  let i = 1
-  while i < length(v(vstore))
-    if v(pump_en)[i] < v(vstore)[i] / 2
-      let last = v(vstore)[i - 1]
-      set rise_last = $&last
-      let next = v(vstore)[i]
-      set rise_next = $&next
-      break
-    end
-    let i = i + 1
-  end
-  if $rise_next > 0
-    let stop = $rise_next + 0.001
-    set rise_confirm = $&stop
-    dc vs $rise_start $rise_confirm 0.00035
-    wrdata dc_rise_b.txt $columns
-    reset
-    echo "dc: rise start begins"
-    dc vs $rise_start $rise_start 0.0005
-    echo "dc: rise start ends"
-    reset
-    echo "dc: rise rerun begins"
-    dc vs $rise_start $rise_last 0.0005
-    echo "dc: rise rerun ends"
-    wrdata dc_rise_rerun.txt $columns
-  end
+  echo "dc: rise pass begins"
+  stop when v(pump_en) < 1.2
+  dc vs $rise_start 3.3 0.0005
+  echo "dc: rise pass ends"
+  delete all
+  write dc_rise.raw
 end
 
-* LOW RANGE, for the enable level from 1.5 V
-* A unique branch, where points at the cold corners fail Newton's default 50 iterations and fall back to gmin
-* stepping at ten times the cost. More iterations give the same points.
-alterparam x_start=3.3
-reset
-option itl2=200
-dc vs 1.5 2.8 0.05
-wrdata dc_low.txt $columns
 .endc
 .end

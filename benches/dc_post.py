@@ -1,16 +1,7 @@
-"""Trip points, hysteresis and enable level from the passes that benches/dc.sp writes, judged by continuation.
-
-Each direction has a 0.5 mV pass through its jump (a), a 0.35 mV pass that confirms it (b) and a rerun of pass a
-up to its last point before the jump. A pass's jump is its first crossing, and the pass must end on the other
-branch. The two jumps must lie within CONFIRM_V, and the rerun's fallback notes in the log beyond those of its start
-point alone must be none. A trip that fails either test, or has no jump, reads as the failing value of its
-direction, the end of the coarse sweep. div_vds_min is the least V_DS of the top M_div device, x less mdiv1_1, over
-every row of both coarse passes, which must carry both nodes.
-"""
-
 import math
 import os
 import re
+import struct
 import sys
 from pathlib import Path
 
@@ -24,17 +15,39 @@ SPAN_TOLERANCE_V = 1e-6
 LOG = "run.log"
 # the sweeps' ends, which fail the trip and hysteresis rows
 FAILING = {"rise": 3.3, "fall": 2.8}
-CONFIRM_V = 0.001
 TAP_CHECK_V = 2.8
 BELOW_TRIP_V = 0.05
 FALLBACK = re.compile(r"^Note: (Starting (dynamic gmin|true gmin|source) stepping|Transient op started)")
+
+# the fine passes and the holds
+PASS = "dc_{sense}.raw"
+HOLD = "hold_{sense}/{back}"
+HOLD_FILE = "dc_hold.txt"
+HOLD_SOURCE = "dc_hold.spice"
+HOLD_COLUMNS = ("time", "v(vstore)", "v(pump_en)", "v(xdut.x)")
+STEP_V = 0.0005
+HOLD_S = 2e-3
+RATE_V_PER_S = 1.0
+PAST_V = 0.001
+WALK_V = 0.010
+BACK_V = 0.010
+BACK_STEPS = round(BACK_V / STEP_V)
+# the end of the transient in benches/dc_hold.sp, which covers the ramp from the farthest point back
+END_S = HOLD_S + (BACK_V + STEP_V + PAST_V + WALK_V) / RATE_V_PER_S
+START_X_V = 0.001
+# PUMP_EN levels, as shares of VSTORE, that end the hold's transient just after an edge
+EDGE_SHARE = {"rise": 0.4, "fall": 0.6}
+# nodes that .nodeset sets: the netlist's own, without the models' internal nodes
+NODESET = re.compile(r"^v\((xdut\.[^#()]+|pump_en)\)$")
+# what rejects a point before the jump
+REJECTED = ("start", "hold")
 
 
 class SweepError(Exception):
     pass
 
 
-def read_sweep(path, columns=COLUMNS):
+def read_sweep(path, columns=COLUMNS, least=2):
     """Rows of one wrdata file as dicts keyed by vector name."""
     path = Path(path)
     if not path.is_file():
@@ -56,9 +69,45 @@ def read_sweep(path, columns=COLUMNS):
         if not all(math.isfinite(value) for value in values):
             raise SweepError(f"{path}:{number}: not finite")
         rows.append(dict(zip(header, values)))
-    if len(rows) < 2:
-        raise SweepError(f"{path}: fewer than two points")
+    if len(rows) < least:
+        raise SweepError(f"{path}: fewer than {least} points")
     return rows
+
+
+def read_raw(path, columns=("v(vstore)", "v(pump_en)", "v(xdut.x)")):
+    """Every vector of one binary rawfile of real values, as rows keyed by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: missing")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SweepError(f"{path}: no binary values")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SweepError(f"{path}: no count of variables or points") from None
+    if fields.get("Flags") != "real":
+        raise SweepError(f"{path}: values are not real")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    names = [line.split()[1] for line in header[start:start + count]] if start else []
+    if len(names) != count:
+        raise SweepError(f"{path}: {len(names)} variable names for {count}")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise SweepError(f"{path}: no vector {', '.join(missing)}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SweepError(f"{path}: {len(body)} bytes of values for {points} points of {count} vectors")
+    values = struct.unpack(f"<{count * points}d", body)
+    rows = [dict(zip(names, values[index * count:(index + 1) * count])) for index in range(points)]
+    if not all(math.isfinite(value) for value in values):
+        raise SweepError(f"{path}: not finite")
+    if points < 2:
+        raise SweepError(f"{path}: fewer than two points")
+    return names, rows
 
 
 def read_span(folder, name, columns=COLUMNS):
@@ -71,21 +120,21 @@ def read_span(folder, name, columns=COLUMNS):
     return rows
 
 
-def crossings(rows, falling):
-    """Every crossing of PUMP_EN through VSTORE/2 in the given sense, as (VSTORE, index of the row before)."""
+def crossings(rows, falling, scale="v(vstore)"):
+    """Every crossing of PUMP_EN through VSTORE/2 in the given sense, as (SCALE there, index of the row before)."""
     found = []
     for index, (before, after) in enumerate(zip(rows, rows[1:])):
         a = before["v(pump_en)"] - before["v(vstore)"] / 2
         b = after["v(pump_en)"] - after["v(vstore)"] / 2
         if (falling and a > 0 >= b) or (not falling and a < 0 <= b):
             share = a / (a - b)
-            found.append((before["v(vstore)"] + share * (after["v(vstore)"] - before["v(vstore)"]), index))
+            found.append((before[scale] + share * (after[scale] - before[scale]), index))
     return found
 
 
-def every_crossing(rows):
-    """Crossings of either sense in sweep order."""
-    return sorted(crossings(rows, True) + crossings(rows, False), key=lambda found: found[1])
+def every_crossing(rows, scale="v(vstore)"):
+    """Crossings of either sense in the rows' order."""
+    return sorted(crossings(rows, True, scale) + crossings(rows, False, scale), key=lambda found: found[1])
 
 
 def value_at(rows, column, vstore):
@@ -120,32 +169,93 @@ def sections(log):
     return counts
 
 
-def judge(sense, a, b, rerun, notes):
-    """The trip of one direction and its checks; the trip is None where a check fails."""
-    found_a, found_b = every_crossing(a), every_crossing(b)
-    result = {"gap": None, "notes": None, "trip": None}
-    # a pass that starts on the far branch, or ends on the branch it started from, has no jump
-    high = sense == "rise"
-    if any((rows[0]["v(pump_en)"] > rows[0]["v(vstore)"] / 2) != high for rows in (a, b)):
-        return result
-    if len(found_a) % 2 == 0 or len(found_b) % 2 == 0:
-        return result
-    # the first crossing ends the continuation; a point past it may still return to the first branch
-    (jump_a, index), (jump_b, _) = found_a[0], found_b[0]
-    result["gap"] = abs(jump_a - jump_b)
+def high(row):
+    return row["v(pump_en)"] > row["v(vstore)"] / 2
 
-    # the rerun must be pass a from its start to its last point before the jump
-    last = a[index]["v(vstore)"]
-    if (abs(rerun[0]["v(vstore)"] - a[0]["v(vstore)"]) > SPAN_TOLERANCE_V
-            or abs(rerun[-1]["v(vstore)"] - last) > SPAN_TOLERANCE_V):
-        raise SweepError(f"the {sense} rerun runs from {rerun[0]['v(vstore)']:.6g} V to {rerun[-1]['v(vstore)']:.6g} V, "
-                         f"not pass a's {a[0]['v(vstore)']:.6g} V to {last:.6g} V")
-    for name in (f"{sense} start", f"{sense} rerun"):
-        if name not in notes:
-            raise SweepError(f"{LOG}: no section '{name}'")
-    result["notes"] = notes[f"{sense} rerun"] - notes[f"{sense} start"]
-    if result["gap"] <= CONFIRM_V and result["notes"] == 0:
-        result["trip"] = jump_a
+
+def jump_index(sense, rows):
+    """Index of the pass's last row before its jump, or None where it starts on the far branch or has no jump."""
+    if high(rows[0]) != (sense == "rise"):
+        return None
+    found = every_crossing(rows)
+    return found[0][1] if found else None
+
+
+def hold_source(sense, point, jump, names):
+    """dc_hold.spice for the hold at POINT, a row of the pass with every vector in NAMES, and the ramps past JUMP."""
+    vstore = point["v(vstore)"]
+    sign = 1 if sense == "rise" else -1
+    past = jump + sign * PAST_V
+    past_s = HOLD_S + abs(past - vstore) / RATE_V_PER_S
+    end = past + sign * WALK_V
+    end_s = past_s + WALK_V / RATE_V_PER_S
+    edge = EDGE_SHARE[sense] * vstore
+    edge_high, edge_low = (2 * FAILING["rise"], edge) if sense == "rise" else (edge, -1.0)
+    lines = [f"* generated by benches/dc.py from the {sense} pass's DC point at VSTORE = {vstore:.10g} V",
+             f"vs vstore 0 pwl(0 {vstore:.10g} {HOLD_S:.10g} {vstore:.10g} {past_s:.10g} {past:.10g} "
+             f"{end_s:.10g} {end:.10g})",
+             f"vedge_high edge_high 0 {edge_high:.10g}",
+             f"vedge_low edge_low 0 {edge_low:.10g}"]
+    nodes = [name for name in names if NODESET.match(name)]
+    if "v(xdut.x)" not in nodes:
+        raise SweepError(f"the {sense} pass has no vector v(xdut.x) to start from")
+    lines += [f".nodeset {name}={point[name]:.10g}" for name in nodes]
+    return "\n".join(lines) + "\n"
+
+
+def prove(sense, point, hold):
+    """What the hold from POINT shows: 'start' or 'hold' where it rejects the point, else the VSTORE of the ramp's
+    edge, or None where the ramps gave none."""
+    first = hold[0]
+    if abs(first["time"]) > 0 or abs(first["v(vstore)"] - point["v(vstore)"]) > SPAN_TOLERANCE_V:
+        raise SweepError(f"the {sense} hold starts at {first['time']:.6g} s and {first['v(vstore)']:.7g} V, "
+                         f"not at 0 s and its DC point's {point['v(vstore)']:.7g} V")
+    if abs(first["v(xdut.x)"] - point["v(xdut.x)"]) > START_X_V or high(first) != high(point):
+        return "start"
+    edges = every_crossing(hold, "time")
+    if edges and edges[0][0] <= HOLD_S:
+        return "hold"
+    if not edges:
+        if hold[-1]["time"] < END_S * (1 - 1e-6):
+            raise SweepError(f"the {sense} hold ends at {hold[-1]['time']:.6g} s without an edge, "
+                             f"before {END_S:.6g} s")
+        return None
+    time, index = edges[0]
+    before, after = hold[index], hold[index + 1]
+    share = (time - before["time"]) / (after["time"] - before["time"])
+    return before["v(vstore)"] + share * (after["v(vstore)"] - before["v(vstore)"])
+
+
+def hold_path(folder, sense, back):
+    return Path(folder) / HOLD.format(sense=sense, back=back) / HOLD_FILE
+
+
+def judge(sense, rows, folder):
+    """The trip of one direction from its pass and the holds in FOLDER; the trip is None where no hold proves it.
+
+    A hold that rejects its point moves the next one a step back along the pass, up to BACK_V.
+    """
+    result = {"trip": None, "back": None, "starts": None, "ramp": None, "walk": None}
+    index = jump_index(sense, rows)
+    if index is None:
+        return result
+    sign = 1 if sense == "rise" else -1
+    past = rows[index + 1]["v(vstore)"] + sign * PAST_V
+    result["back"], result["starts"] = 0, 0
+    for back in range(min(BACK_STEPS, index) + 1):
+        point = rows[index - back]
+        verdict = prove(sense, point, read_sweep(hold_path(folder, sense, back), HOLD_COLUMNS, least=1))
+        if verdict in REJECTED:
+            result["back"] += 1
+            result["starts"] += verdict == "start"
+            continue
+        if verdict is not None:
+            # the first grid point of the pass at or past the edge
+            steps = max(0, math.ceil(sign * (verdict - point["v(vstore)"]) / STEP_V - 1e-6))
+            result["ramp"] = verdict
+            result["walk"] = max(0, math.ceil(sign * (verdict - past) / STEP_V - 1e-6))
+            result["trip"] = point["v(vstore)"] + sign * steps * STEP_V
+        break
     return result
 
 
@@ -156,20 +266,19 @@ def figures(folder):
     low = read_span(folder, LOW)
     found = {sense: crossings(coarse[sense], sense == "rise") for sense in coarse}
 
-    checks = {}
+    checks, notes = {}, {}
     if found["rise"] and found["fall"]:
         log = folder / LOG
         if not log.is_file():
             raise SweepError(f"{log}: missing")
-        notes = sections(log.read_text())
+        counts = sections(log.read_text())
         for sense in ("fall", "rise"):
-            a = read_sweep(folder / f"dc_{sense}_a.txt")
-            if not every_crossing(a):
-                checks[sense] = {"gap": None, "notes": None, "trip": None}
-                continue
-            b = read_sweep(folder / f"dc_{sense}_b.txt")
-            rerun = read_sweep(folder / f"dc_{sense}_rerun.txt")
-            checks[sense] = judge(sense, a, b, rerun, notes)
+            name = f"{sense} pass"
+            if name not in counts:
+                raise SweepError(f"{LOG}: no section '{name}'")
+            notes[sense] = counts[name]
+            _, rows = read_raw(folder / PASS.format(sense=sense))
+            checks[sense] = judge(sense, rows, folder)
 
     trips = {sense: (checks[sense]["trip"] if sense in checks else None) for sense in ("rise", "fall")}
     trip_rise = trips["rise"] if trips["rise"] is not None else FAILING["rise"]
@@ -189,10 +298,10 @@ def figures(folder):
               "en_below": en_below, "pred_err": abs(trip_rise - first["v(pred)"]), "tap_err": tap_err,
               "coarse_rise": coarse_rise, "coarse_fall": coarse_fall}
     for sense, check in checks.items():
-        if check["gap"] is not None:
-            result[f"{sense}_gap"] = check["gap"]
-        if check["notes"] is not None:
-            result[f"{sense}_notes"] = check["notes"]
+        for key in ("back", "starts", "ramp", "walk"):
+            if check[key] is not None:
+                result[f"{sense}_{key}"] = check[key]
+        result[f"{sense}_notes"] = notes[sense]
 
     drain, source = DIV_TOP
     result["div_vds_min"] = min(row[drain] - row[source] for rows in coarse.values() for row in rows)

@@ -299,8 +299,8 @@ def test_slow_source_breakpoints(confirm, trip_rise, trip_fall):
 ], ids=["unknown_model", "missing_include", "unknown_command"])
 def test_rejected_deck_raises(confirm, tmp_path, line, reason):
     text = f"* rejected\nv1 a 0 1\n{line}\n.control\nop\n.endc\n.end\n"
-    with pytest.raises(confirm.BenchError) as caught:
-        confirm.run(tmp_path / "bad", text)
+    with pytest.raises(confirm.dc.BenchError) as caught:
+        confirm.dc.run(tmp_path / "bad", text)
     deck, said = str(caught.value).split(": ngspice: ")
     assert deck == str(tmp_path / "bad" / "run.sp")
     lines = [line.strip() for line in (tmp_path / "bad" / "run.log").read_text().splitlines() if line.strip()]
@@ -311,7 +311,7 @@ def test_rejected_deck_raises(confirm, tmp_path, line, reason):
 
 def test_good_deck_returns_the_log(confirm, tmp_path):
     text = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
-    log = confirm.run(tmp_path / "good", text)
+    log = confirm.dc.run(tmp_path / "good", text)
     assert log == (tmp_path / "good" / "run.log").read_text()
     assert re.search(r"^v\(b\) = 5\.0+e-01$", log, re.MULTILINE)
 
@@ -332,7 +332,7 @@ def test_missing_dc_files_exit_1(confirm, monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
-    monkeypatch.setattr(confirm, "run", lambda folder, text: "")
+    monkeypatch.setattr(confirm.dc, "run", lambda folder, text: "")
     assert confirm.main() == 1
     out, err = capsys.readouterr()
     assert out == ""

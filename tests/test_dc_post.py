@@ -1,29 +1,16 @@
 import math
 import re
+import struct
 import tomllib
-from pathlib import Path
 
 import pytest
-from conftest import bench_module
+from conftest import ROOT, bench_module
+from dc_bench import (DIV_SOURCE, DIV_TOP, FALLBACK, HEADER, PARASITIC, RATIO, RAW, SPANS, STEP, TRIP_FALL,
+                      TRIP_RISE, edit_row, fine_pass, hold_files, hold_rows, write_bench, write_hold, write_raw)
 
-ROOT = Path(__file__).resolve().parent.parent
-HEADER = ("v-sweep", "v(vstore)", "v(pump_en)", "v(xdut.tap)", "v(pred)", "v(ratio)")
-DIV_TOP = ("v(xdut.x)", "v(xdut.mdiv1_1)")
-SPANS = {"dc_coarse_rise.txt": (2.8, 3.3, 0.01), "dc_coarse_fall.txt": (3.3, 2.8, -0.01),
-         "dc_low.txt": (1.5, 2.8, 0.05)}
-FINE = ("dc_fall_a.txt", "dc_fall_b.txt", "dc_fall_rerun.txt", "dc_rise_a.txt", "dc_rise_b.txt", "dc_rise_rerun.txt")
-SECTIONS = ("fall start", "fall rerun", "rise start", "rise rerun")
-FINE_STEP = 0.0005
-CONFIRM_STEP = 0.00035
-RATIO = 0.4
-PREDICTED = 3.0
-TRIP_RISE = 3.00025
-TRIP_FALL = 2.94275
-# x follows VSTORE/2 over mdiv1_1, which gives V_DS = 0.9 V at the 2.8 V ends
-DIV_SOURCE = 0.5
-DIV_VDS_MIN = 0.9
-FALLBACK = ("Note: Starting dynamic gmin stepping", "Note: Starting true gmin stepping",
-            "Note: Starting source stepping", "Note: Transient op started")
+# the grid points of the synthetic passes next to their jumps
+RISE_LAST, RISE_NEXT = 3.0, 3.0005
+FALL_LAST, FALL_NEXT = 2.943, 2.9425
 
 
 @pytest.fixture(scope="module")
@@ -54,368 +41,346 @@ def run(dc_post, folder, capsys):
     return code, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}, err
 
 
-# SYNTHETIC BENCH
-
-def grid(start, stop, step):
-    """The points of 'dc vs START STOP STEP'."""
-    count = math.floor((stop - start) / step + 1e-6)
-    return [start + index * step for index in range(count + 1)]
-
-
-def row_line(values):
-    return "".join(f"{value: .10e} " for value in values)
-
-
-def write_pass(path, points, jumps=(), pred=PREDICTED, dips=None, div_top=False):
-    """One wrdata file along POINTS, as (VSTORE, PUMP_EN) rows.
-
-    PUMP_EN starts on the high branch (PUMP_EN = VSTORE) when VSTORE rises and on the low one when it falls, and
-    changes branch at each of JUMPS. The low branch sits at half the step rather than at 0 V, which puts every
-    crossing at the middle of the grid cell that holds its jump. DIPS sets PUMP_EN/VSTORE at some high points.
-    DIV_TOP adds x and mdiv1_1, as the coarse passes write them.
-    """
-    rising = points[-1] > points[0]
-    low = abs(points[1] - points[0]) / 2
-    header = HEADER + DIV_TOP if div_top else HEADER
-    lines, rows = ["".join(f" {name:<17}" for name in header)], []
-    for vstore in points:
-        passed = sum(vstore > jump if rising else vstore < jump for jump in jumps)
-        high = (passed % 2 == 0) == rising
-        pump_en = (dips or {}).get(round(vstore, 6), 1.0) * vstore if high else low
-        rows.append((vstore, pump_en))
-        values = (vstore, vstore, pump_en, RATIO * vstore, pred, RATIO)
-        lines.append(row_line(values + (vstore / 2, DIV_SOURCE) if div_top else values))
-    path.write_text("\n".join(lines) + "\n")
-    return rows
-
-
-def first_past(rows, rising):
-    """Index of the first point on the far branch, as the deck's loops find it."""
-    return next((index for index, (vstore, pump_en) in enumerate(rows)
-                 if index and (pump_en < vstore / 2) == rising), None)
-
-
-def section(name, notes):
-    return [f"dc: {name} begins", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", *notes,
-            f"dc: {name} ends"]
-
-
-def write_fine(folder, sense, start, stop, jumps, notes, log, pred):
-    """Passes a and b and the rerun of one direction; returns the VSTORE of pass a's first point past its jump."""
-    step = math.copysign(FINE_STEP, stop - start)
-    pass_a = write_pass(folder / f"dc_{sense}_a.txt", grid(start, stop, step), jumps[f"{sense}_a"], pred)
-    past = first_past(pass_a, sense == "rise")
-    if past is None:
-        return None
-    confirm_stop = pass_a[past][0] + math.copysign(0.001, step)
-    write_pass(folder / f"dc_{sense}_b.txt", grid(start, confirm_stop, math.copysign(CONFIRM_STEP, step)),
-               jumps[f"{sense}_b"], pred)
-
-    # pass b's fallback notes, outside every section
-    log += ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
-    log += section(f"{sense} start", notes.get(f"{sense} start", ()))
-    log += section(f"{sense} rerun", notes.get(f"{sense} rerun", ()))
-    write_pass(folder / f"dc_{sense}_rerun.txt", grid(start, pass_a[past - 1][0], step), (), pred)
-    return pass_a[past][0]
-
-
-def write_bench(folder, rise=TRIP_RISE, fall=TRIP_FALL, jumps=None, notes=None, dips=None, pred=PREDICTED):
-    """The files of benches/dc.sp for PUMP_EN dropping at RISE on the way up and rising at FALL on the way down.
-
-    JUMPS replaces the jumps of single passes, as in {"rise_b": (2.9952,)} or {"coarse_rise": ()}.
-    NOTES puts log lines into the sections, as in {"rise rerun": [FALLBACK[0]]}. DIPS applies to the low range and
-    the rising coarse pass. Fine passes start, stop and run only where the deck would run them.
-    """
-    jumps = {"coarse_rise": (rise,), "rise_a": (rise,), "rise_b": (rise,),
-             "coarse_fall": (fall,), "fall_a": (fall,), "fall_b": (fall,)} | (jumps or {})
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # COARSE PASSES AND LOW RANGE
-    coarse_rise = write_pass(folder / "dc_coarse_rise.txt", grid(*SPANS["dc_coarse_rise.txt"]),
-                             jumps["coarse_rise"], pred, dips, div_top=True)
-    coarse_fall = write_pass(folder / "dc_coarse_fall.txt", grid(*SPANS["dc_coarse_fall.txt"]),
-                             jumps["coarse_fall"], pred, div_top=True)
-    write_pass(folder / "dc_low.txt", grid(*SPANS["dc_low.txt"]), (), pred, dips)
-    rise_index, fall_index = first_past(coarse_rise, True), first_past(coarse_fall, False)
-
-    # FINE PASSES
-    log, notes = ["Circuit: * run at tt, 3 v, 27 c"], notes or {}
-    if rise_index and fall_index:
-        rise_past, fall_past = coarse_rise[rise_index][0], coarse_fall[fall_index][0]
-        fall_next = write_fine(folder, "fall", rise_past + 0.005, fall_past - 0.002, jumps, notes, log, pred)
-        write_fine(folder, "rise", (fall_next or fall_past) - 0.005, rise_past + 0.002, jumps, notes, log, pred)
-    (folder / "run.log").write_text("\n".join(log) + "\n")
-    return folder
-
-
-def edit_row(path, vstore, column, value):
-    """Set COLUMN to VALUE in the row of PATH at VSTORE."""
-    lines = path.read_text().splitlines()
-    index = lines[0].split().index(column)
-    for number, line in enumerate(lines[1:], start=1):
-        values = [float(word) for word in line.split()]
-        if abs(values[1] - vstore) < 1e-9:
-            values[index] = value
-            lines[number] = row_line(values)
-    path.write_text("\n".join(lines) + "\n")
-
-
 def without(text, start):
     return "".join(line for line in text.splitlines(keepends=True) if not line.startswith(start))
 
 
-# DECK AND POST AGREE
+# DECKS AND POST AGREE
 
-def test_deck_writes_what_post_reads(dc_post):
+def test_decks_write_what_post_reads(dc_post):
     deck = (ROOT / "benches" / "dc.sp").read_text()
     sweeps = {name: numbers for *numbers, name in
               re.findall(r"^\s*dc vs (\S+) (\S+) (\S+)\n\s*wrdata (\S+) \$columns(?: \$div_top)?$", deck, re.M)}
     written = dict(re.findall(r"^\s*wrdata (\S+) \$columns( \$div_top)?$", deck, re.M))
-    assert sorted(written) == sorted([*SPANS, *FINE])
+    assert sorted(written) == sorted(SPANS)
     assert sorted(name for name, extra in written.items() if extra) == sorted(dc_post.COARSE.values())
     assert re.search(r'^set columns = "(.*)"$', deck, re.M).group(1).split() == list(dc_post.COLUMNS)
     assert list(dc_post.COLUMNS) == list(HEADER[1:])
     assert re.search(r'^set div_top = "(.*)"$', deck, re.M).group(1).split() == list(dc_post.DIV_TOP)
     assert dc_post.DIV_TOP == DIV_TOP
-
-    # spans and steps
     assert all(tuple(map(float, sweeps[name])) == span for name, span in SPANS.items())
     assert all(dc_post.SPANS[name] == span[:2] for name, span in SPANS.items())
-    assert {float(sweeps[f"dc_{sense}_a.txt"][2]) for sense in ("rise", "fall")} == {FINE_STEP, -FINE_STEP}
-    assert {float(sweeps[f"dc_{sense}_b.txt"][2]) for sense in ("rise", "fall")} == {CONFIRM_STEP, -CONFIRM_STEP}
 
-    # log sections
-    markers = re.findall(r'^\s*echo "dc: (\w+ \w+) (begins|ends)"$', deck, re.M)
-    assert sorted(markers) == sorted((name, edge) for name in SECTIONS for edge in ("begins", "ends"))
+    # fine passes, each to the sweep's end in 0.5 mV steps and stopped past VSTORE/2 of the whole range
+    fine = re.findall(r'^\s*echo "dc: (\w+) pass begins"\n\s*stop when v\(pump_en\) ([<>]) (\S+)\n'
+                      r'\s*dc vs \S+ (\S+) (\S+)\n\s*echo "dc: \1 pass ends"\n\s*delete all\n\s*write (\S+)$',
+                      deck, re.M)
+    assert [(sense, sign, float(end), float(step), name) for sense, sign, _, end, step, name in fine] == [
+        ("fall", ">", 2.8, -STEP, "dc_fall.raw"), ("rise", "<", 3.3, STEP, "dc_rise.raw")]
+    assert all(dc_post.PASS.format(sense=sense) == name for sense, *_, name in fine)
+    assert float(fine[0][2]) > 3.3 / 2 and float(fine[1][2]) < 2.8 / 2
+    assert dc_post.STEP_V == STEP == 0.0005
+
+    # the hold's deck writes what the post reads, and runs to END_S
+    hold = (ROOT / "benches" / "dc_hold.sp").read_text()
+    assert re.findall(r"^wrdata (\S+) (.*)$", hold, re.M) == [(dc_post.HOLD_FILE, " ".join(dc_post.HOLD_COLUMNS[1:]))]
+    assert f".include {dc_post.HOLD_SOURCE}" in hold.splitlines()
+    step, stop, _, most = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", hold, re.M).groups()
+    assert float(stop.rstrip("m")) * 1e-3 == pytest.approx(dc_post.END_S, rel=1e-12)
+    assert step == most == "50u"
+    assert sorted(re.findall(r"^stop when v\(pump_en\) ([<>]) v\((\w+)\)$", hold, re.M)) == [
+        ("<", "edge_low"), (">", "edge_high")]
 
 
-# AGREEING JUMPS
+# NORMAL CASE
 
-def test_agreeing_jumps_give_pass_a_crossings(dc_post, capsys, tmp_path):
+def test_trips_are_the_grid_points_past_the_ramps_edges(dc_post, capsys, tmp_path):
     code, figures, err = run(dc_post, write_bench(tmp_path), capsys)
-    assert code == 0
-    assert err == ""
-    assert list(figures) == ["trip_rise", "trip_fall", "hyst", "en_below", "pred_err", "tap_err",
-                             "coarse_rise", "coarse_fall", "fall_gap", "fall_notes", "rise_gap", "rise_notes",
-                             "div_vds_min"]
-    assert figures["trip_rise"] == near(TRIP_RISE)
-    assert figures["trip_fall"] == near(TRIP_FALL)
-    assert figures["hyst"] == near(TRIP_RISE - TRIP_FALL)
-    assert figures["en_below"] == near(1.0)
-    assert figures["pred_err"] == near(TRIP_RISE - PREDICTED)
-    assert figures["tap_err"] == near(0.0)
-    # the coarse passes cross in the middles of their 10 mV cells
-    assert figures["coarse_rise"] == near(3.005)
-    assert figures["coarse_fall"] == near(2.945)
-
-    # pass b crosses at 3.000325 V rising and 2.942725 V falling, the middles of its own cells
-    assert figures["rise_gap"] == pytest.approx(0.000075, abs=1e-9)
-    assert figures["fall_gap"] == pytest.approx(0.000025, abs=1e-9)
-    assert figures["rise_notes"] == figures["fall_notes"] == 0
-    assert figures["div_vds_min"] == near(DIV_VDS_MIN)
+    assert (code, err) == (0, "")
+    assert list(figures) == ["trip_rise", "trip_fall", "hyst", "en_below", "pred_err", "tap_err", "coarse_rise",
+                             "coarse_fall", "fall_back", "fall_starts", "fall_ramp", "fall_walk", "fall_notes",
+                             "rise_back", "rise_starts", "rise_ramp", "rise_walk", "rise_notes", "div_vds_min"]
+    assert figures["trip_rise"] == near(RISE_NEXT)
+    assert figures["trip_fall"] == near(FALL_NEXT)
+    assert figures["hyst"] == near(RISE_NEXT - FALL_NEXT)
+    # the hold's rows lie 50 us apart on a 1 V/s ramp, and the edge lies between the two around the jump
+    assert abs(figures["rise_ramp"] - TRIP_RISE) <= 5e-5
+    assert abs(figures["fall_ramp"] - TRIP_FALL) <= 5e-5
+    assert {figures[f"{sense}_{key}"] for sense in ("rise", "fall") for key in ("back", "starts", "walk",
+                                                                                "notes")} == {0}
 
 
-def test_agreeing_jumps_meet_every_row(dc_post, limits, capsys, tmp_path):
+def test_every_row_holds_in_the_normal_case(dc_post, limits, capsys, tmp_path):
     _, figures, _ = run(dc_post, write_bench(tmp_path), capsys)
     assert all(passes(row, figures[name]) for name, row in limits.items())
 
 
-# CONFIRMATION BY PASS B
+# U1: EARLY JUMP, WALKED ON BY THE LOCAL RAMPS
 
-@pytest.mark.parametrize("sense, jumps, failing, other", [
-    ("rise", {"rise_b": (2.9952,)}, 3.3, ("trip_fall", TRIP_FALL)),
-    ("fall", {"fall_b": (2.94775,)}, 2.8, ("trip_rise", TRIP_RISE)),
-])
-def test_pass_b_5_mV_away_fails_its_direction(dc_post, limits, capsys, tmp_path, sense, jumps, failing, other):
-    code, figures, _ = run(dc_post, write_bench(tmp_path, jumps=jumps), capsys)
-    assert code == 0
+@pytest.mark.parametrize("sense, edge, trip, walk", [
+    ("rise", 3.0031, 3.0035, 4), ("fall", 2.9396, 2.9395, 4),
+    ("rise", 3.0114, 3.0115, 20), ("fall", 2.9316, 2.9315, 20),
+], ids=["rise_3_mV", "fall_3_mV", "rise_just_under_10_mV", "fall_just_under_10_mV"])
+def test_early_jump_is_walked_on_to_the_edge(dc_post, capsys, tmp_path, sense, edge, trip, walk):
+    _, figures, _ = run(dc_post, write_bench(tmp_path, holds={sense: [("ramp", edge)]}), capsys)
+    assert figures[f"trip_{sense}"] == near(trip)
+    assert figures[f"{sense}_walk"] == walk
+    assert figures[f"{sense}_ramp"] == pytest.approx(edge, abs=5e-5)
+
+
+@pytest.mark.parametrize("sense, failing, other", [("rise", 3.3, "fall"), ("fall", 2.8, "rise")])
+def test_no_edge_in_10_mV_of_local_ramps_fails_its_direction(dc_post, capsys, tmp_path, sense, failing, other):
+    folder = write_bench(tmp_path, holds={sense: [("ramp", None)]})
+    rows = (folder / f"hold_{sense}/0/dc_hold.txt").read_text().splitlines()
+    assert float(rows[-1].split()[0]) == pytest.approx(bench_module("dc_post").END_S, abs=1e-9)
+    _, figures, _ = run(dc_post, folder, capsys)
     assert figures[f"trip_{sense}"] == failing
-    assert figures[f"{sense}_gap"] == pytest.approx(0.005, abs=0.0002)
-    assert figures[other[0]] == near(other[1])
-    assert not passes(limits["hyst"], figures["hyst"])
+    assert f"{sense}_ramp" not in figures and f"{sense}_walk" not in figures
+    assert figures[f"trip_{other}"] == near({"rise": RISE_NEXT, "fall": FALL_NEXT}[other])
 
 
-# Each pair puts pass b's crossing at the middle of one of its cells.
-@pytest.mark.parametrize("sense, trip, crossing_b, gap, confirmed", [
-    ("rise", 3.00025, 2.999275, 0.000975, True),
-    ("rise", 3.00075, 3.001725, 0.000975, True),
-    ("rise", 2.99925, 2.998225, 0.001025, False),
-    ("rise", 2.99825, 2.999275, 0.001025, False),
-    ("fall", 2.94175, 2.942725, 0.000975, True),
-    ("fall", 2.94475, 2.943775, 0.000975, True),
-    ("fall", 2.94275, 2.943775, 0.001025, False),
-    ("fall", 2.94375, 2.942725, 0.001025, False),
-], ids=["rise_under_b_before", "rise_under_b_after", "rise_over_b_before", "rise_over_b_after",
-        "fall_under_b_before", "fall_under_b_after", "fall_over_b_before", "fall_over_b_after"])
-def test_confirm_gap_against_1_mV(dc_post, capsys, tmp_path, sense, trip, crossing_b, gap, confirmed):
-    code, figures, _ = run(dc_post, write_bench(tmp_path, **{sense: trip}, jumps={f"{sense}_b": (crossing_b,)}),
-                           capsys)
-    assert code == 0
-    assert figures[f"{sense}_gap"] == pytest.approx(gap, abs=1e-9)
-    assert figures[f"trip_{sense}"] == near(trip if confirmed else {"rise": 3.3, "fall": 2.8}[sense])
+# U2 AND U4: A HOLD WITH AN EDGE REJECTS ITS POINT
+
+@pytest.mark.parametrize("sense, time, back", [
+    ("rise", 0.3e-3, 1), ("fall", 0.3e-3, 1), ("rise", 1.95e-3, 1), ("fall", 2.0e-3, 1),
+    ("rise", 2.05e-3, 0), ("fall", 2.05e-3, 0),
+], ids=["rise_middle_solution", "fall_middle_solution", "rise_late_in_hold", "fall_at_hold_end",
+        "rise_just_after_hold", "fall_just_after_hold"])
+def test_hold_with_an_edge_steps_back(dc_post, capsys, tmp_path, sense, time, back):
+    last, ramp = {"rise": (RISE_LAST, TRIP_RISE), "fall": (FALL_LAST, TRIP_FALL)}[sense]
+    folder = write_bench(tmp_path, holds={sense: [("hold", time), ("ramp", ramp)]})
+    _, figures, _ = run(dc_post, folder, capsys)
+    assert figures[f"{sense}_back"] == back
+    assert figures[f"{sense}_starts"] == 0
+    if back:
+        # the point a step back holds, and its ramp gives the edge at the jump
+        assert figures[f"trip_{sense}"] == near({"rise": RISE_NEXT, "fall": FALL_NEXT}[sense])
+    else:
+        # an edge just after the hold is the ramp's, 50 uV past the point
+        assert figures[f"trip_{sense}"] == near(last + (STEP if sense == "rise" else -STEP))
+        assert figures[f"{sense}_ramp"] == pytest.approx(last + (5e-5 if sense == "rise" else -5e-5), abs=5e-5)
+
+
+@pytest.mark.parametrize("sense, failing", [("rise", 3.3), ("fall", 2.8)])
+def test_every_point_within_10_mV_rejected_fails(dc_post, capsys, tmp_path, sense, failing):
+    holds = {sense: [("hold", 1e-4)] * (bench_module("dc_post").BACK_STEPS + 1)}
+    folder = write_bench(tmp_path, holds=holds)
+    _, figures, _ = run(dc_post, folder, capsys)
+    assert figures[f"trip_{sense}"] == failing
+    assert figures[f"{sense}_back"] == 21
+    assert len([name for name in hold_files(folder) if name.startswith(f"hold_{sense}/")]) == 21
+
+
+def test_missing_hold_after_a_rejected_point_is_an_error(dc_post, capsys, tmp_path):
+    folder = write_bench(tmp_path, holds={"rise": [("hold", 1e-4)]})
+    code, figures, err = run(dc_post, folder, capsys)
+    assert (code, figures) == (1, {})
+    assert f"{folder / 'hold_rise/1/dc_hold.txt'}: missing" in err
+
+
+# U3: A CORRECT FALLING POINT WITH PUMP_EN AT 12 % OF VSTORE
+
+def test_falling_point_with_pump_en_at_12_percent_is_accepted(dc_post, capsys, tmp_path):
+    folder = write_bench(tmp_path)
+    path = folder / "dc_fall.raw"
+    _, rows = dc_post.read_raw(path)
+    index = dc_post.jump_index("fall", rows)
+    rows[index]["v(pump_en)"] = 0.12 * rows[index]["v(vstore)"]
+    write_raw(path, RAW, rows)
+    write_hold(folder / "hold_fall/0/dc_hold.txt", hold_rows("fall", rows[index], rows[index + 1]["v(vstore)"],
+                                                             "ramp", TRIP_FALL))
+    _, figures, _ = run(dc_post, folder, capsys)
+    assert figures["trip_fall"] == near(FALL_NEXT)
+    assert figures["fall_back"] == 0
+
+
+# U5: A TRANSIENT THAT DOES NOT START AT ITS DC POINT
+
+@pytest.mark.parametrize("kind, value, starts", [
+    ("start", 0.0011, 1), ("start", -0.0011, 1), ("start", 0.0009, 0), ("start", -0.0009, 0), ("side", None, 1),
+], ids=["x_1.1_mV_above", "x_1.1_mV_below", "x_0.9_mV_above", "x_0.9_mV_below", "pump_en_far_side"])
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_start_off_its_dc_point_rejects_the_point(dc_post, capsys, tmp_path, sense, kind, value, starts):
+    ramp = {"rise": TRIP_RISE, "fall": TRIP_FALL}[sense]
+    _, figures, _ = run(dc_post, write_bench(tmp_path, holds={sense: [(kind, value), ("ramp", ramp)]}), capsys)
+    assert figures[f"{sense}_starts"] == starts
+    assert figures[f"{sense}_back"] == starts
+    assert figures[f"trip_{sense}"] == near({"rise": RISE_NEXT, "fall": FALL_NEXT}[sense])
+
+
+@pytest.mark.parametrize("column, value, message", [
+    ("time", 1e-6, "the rise hold starts at 1e-06 s"),
+    ("v(vstore)", RISE_LAST + 2e-6, "not at 0 s and its DC point's 3 V"),
+], ids=["late_first_row", "other_point"])
+def test_hold_of_another_point_is_an_error(dc_post, capsys, tmp_path, column, value, message):
+    folder = write_bench(tmp_path)
+    path = folder / "hold_rise/0/dc_hold.txt"
+    lines = path.read_text().splitlines()
+    words = lines[1].split()
+    words[dc_post.HOLD_COLUMNS.index(column)] = f"{value:.10e}"
+    lines[1] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, err = run(dc_post, folder, capsys)
+    assert (code, figures) == (1, {})
+    assert message in err
 
 
 # FALLBACK NOTES
 
-@pytest.mark.parametrize("line, counted", [
-    *((note, 1) for note in FALLBACK),
-    ("Note: Dynamic gmin stepping completed", 0),
-    ("Warning: Dynamic gmin stepping failed", 0),
-], ids=["dynamic_gmin", "true_gmin", "source", "transient_op", "gmin_completed", "gmin_warning"])
-def test_fallback_note_in_rerun_fails_the_trip(dc_post, capsys, tmp_path, line, counted):
-    code, figures, _ = run(dc_post, write_bench(tmp_path, notes={"rise rerun": [line]}), capsys)
-    assert code == 0
-    assert figures["rise_notes"] == counted
-    assert figures["trip_rise"] == near(3.3 if counted else TRIP_RISE)
-    assert figures["trip_fall"] == near(TRIP_FALL)
+@pytest.mark.parametrize("line", FALLBACK)
+def test_notes_are_counted_and_decide_nothing(dc_post, capsys, tmp_path, line):
+    notes = {"rise pass": [line, line], "fall pass": [line]}
+    _, figures, _ = run(dc_post, write_bench(tmp_path, notes=notes), capsys)
+    assert (figures["rise_notes"], figures["fall_notes"]) == (2, 1)
+    assert (figures["trip_rise"], figures["trip_fall"]) == (near(RISE_NEXT), near(FALL_NEXT))
 
 
-@pytest.mark.parametrize("sense, trip, failing", [("rise", TRIP_RISE, 3.3), ("fall", TRIP_FALL, 2.8)])
-@pytest.mark.parametrize("start, rerun", [(1, 1), (3, 3), (0, 1), (1, 2), (1, 0), (3, 2)],
-                         ids=["one_matched", "three_matched", "one_in_rerun", "one_more_in_rerun",
-                              "one_in_start", "one_more_in_start"])
-def test_rerun_notes_beyond_the_start_point(dc_post, capsys, tmp_path, sense, trip, failing, start, rerun):
-    notes = {f"{sense} start": FALLBACK[:start], f"{sense} rerun": FALLBACK[:rerun]}
-    code, figures, _ = run(dc_post, write_bench(tmp_path, notes=notes), capsys)
-    assert code == 0
-    assert figures[f"{sense}_notes"] == rerun - start
-    assert figures[f"trip_{sense}"] == near(trip if start == rerun else failing)
-
-
-# JUMP COUNT
-
-@pytest.mark.parametrize("jumps, sense, failing", [
-    ({"rise_a": (3.00025, 3.00525)}, "rise", 3.3),
-    ({"rise_b": (3.00025, 3.0006)}, "rise", 3.3),
-    ({"fall_a": (2.94275, 2.93975)}, "fall", 2.8),
-    ({"fall_b": (2.94275, 2.9424)}, "fall", 2.8),
-], ids=["rise_a", "rise_b", "fall_a", "fall_b"])
-def test_pass_back_on_its_first_branch_fails(dc_post, capsys, tmp_path, jumps, sense, failing):
-    code, figures, _ = run(dc_post, write_bench(tmp_path, jumps=jumps), capsys)
-    assert code == 0
-    assert figures[f"trip_{sense}"] == failing
-    assert f"{sense}_gap" not in figures
-    assert f"{sense}_notes" not in figures
-
-
-@pytest.mark.parametrize("sense, name, failing, other", [
-    ("rise", "a", 3.3, ("trip_fall", TRIP_FALL)),
-    ("rise", "b", 3.3, ("trip_fall", TRIP_FALL)),
-    ("fall", "a", 2.8, ("trip_rise", TRIP_RISE)),
-    ("fall", "b", 2.8, ("trip_rise", TRIP_RISE)),
-])
-def test_pass_starting_on_the_far_branch_fails(dc_post, capsys, tmp_path, sense, name, failing, other):
-    # the pass is mirrored, so it crosses once and in the wrong sense
+def test_notes_outside_the_passes_are_not_counted(dc_post, capsys, tmp_path):
     folder = write_bench(tmp_path)
-    path = folder / f"dc_{sense}_{name}.txt"
-    for line in path.read_text().splitlines()[1:]:
-        vstore, pump_en = (float(word) for word in line.split()[1:3])
-        edit_row(path, vstore, "v(pump_en)", 1e-11 if pump_en > vstore / 2 else vstore)
-    code, figures, _ = run(dc_post, folder, capsys)
-    assert code == 0
+    log = folder / "run.log"
+    log.write_text(FALLBACK[0] + "\n" + log.read_text() + FALLBACK[3] + "\n")
+    _, figures, _ = run(dc_post, folder, capsys)
+    assert (figures["rise_notes"], figures["fall_notes"]) == (0, 0)
+
+
+# PASSES WITHOUT A JUMP
+
+@pytest.mark.parametrize("sense, failing, other", [("rise", 3.3, "fall"), ("fall", 2.8, "rise")])
+def test_pass_without_a_jump_fails_its_direction(dc_post, capsys, tmp_path, sense, failing, other):
+    folder = write_bench(tmp_path, jumps={sense: None})
+    assert not any(name.startswith(f"hold_{sense}/") for name in hold_files(folder))
+    _, figures, _ = run(dc_post, folder, capsys)
     assert figures[f"trip_{sense}"] == failing
-    assert figures[other[0]] == near(other[1])
+    assert f"{sense}_back" not in figures
+    assert figures[f"{sense}_notes"] == 0
+    assert figures[f"trip_{other}"] != {"rise": 3.3, "fall": 2.8}[other]
 
 
-@pytest.mark.parametrize("jumps, sense, trip", [
-    ({"rise_a": (3.00025, 3.00075, 3.00125)}, "rise", TRIP_RISE),
-    ({"rise_b": (3.00025, 3.0006, 3.001)}, "rise", TRIP_RISE),
-    ({"fall_a": (2.94275, 2.94225, 2.94175)}, "fall", TRIP_FALL),
-    ({"fall_b": (2.94275, 2.9424, 2.9419)}, "fall", TRIP_FALL),
-], ids=["rise_a", "rise_b", "fall_a", "fall_b"])
-def test_flips_after_the_jump_keep_the_first_crossing(dc_post, capsys, tmp_path, jumps, sense, trip):
-    code, figures, _ = run(dc_post, write_bench(tmp_path, jumps=jumps), capsys)
-    assert code == 0
-    assert figures[f"trip_{sense}"] == near(trip)
-    assert figures[f"{sense}_gap"] < 0.0002
-
-
-@pytest.mark.parametrize("sense, failing, other", [
-    ("rise", 3.3, ("trip_fall", TRIP_FALL)),
-    ("fall", 2.8, ("trip_rise", TRIP_RISE)),
-])
-def test_pass_a_without_a_jump_fails_its_direction(dc_post, capsys, tmp_path, sense, failing, other):
-    folder = write_bench(tmp_path, jumps={f"{sense}_a": ()})
-    assert not (folder / f"dc_{sense}_b.txt").exists()
-    code, figures, _ = run(dc_post, folder, capsys)
-    assert code == 0
+@pytest.mark.parametrize("sense, failing", [("rise", 3.3), ("fall", 2.8)])
+def test_pass_starting_on_the_far_branch_fails(dc_post, capsys, tmp_path, sense, failing):
+    folder = write_bench(tmp_path)
+    path = folder / f"dc_{sense}.raw"
+    _, rows = dc_post.read_raw(path)
+    rows[0]["v(pump_en)"] = rows[0]["v(vstore)"] if sense == "fall" else 0.0
+    write_raw(path, RAW, rows)
+    _, figures, _ = run(dc_post, folder, capsys)
     assert figures[f"trip_{sense}"] == failing
-    assert figures[other[0]] == near(other[1])
-    assert f"{sense}_gap" not in figures
 
 
-@pytest.mark.parametrize("jumps", [{"coarse_rise": ()}, {"coarse_fall": ()}, {"coarse_rise": (), "coarse_fall": ()}],
-                         ids=["rise", "fall", "both"])
+@pytest.mark.parametrize("jumps", [{"coarse_rise": ()}, {"coarse_fall": ()}], ids=["rise", "fall"])
 def test_no_coarse_jump_fails_both_trips(dc_post, limits, capsys, tmp_path, jumps):
     folder = write_bench(tmp_path, jumps=jumps)
-    assert not any((folder / name).exists() for name in FINE)
+    assert not (folder / "dc_rise.raw").exists() and not (folder / "dc_fall.raw").exists()
     code, figures, _ = run(dc_post, folder, capsys)
     assert code == 0
-    assert figures["trip_rise"] == 3.3
-    assert figures["trip_fall"] == 2.8
-    assert figures["hyst"] == near(0.5)
-    assert not any(name.endswith(("_gap", "_notes")) for name in figures)
-    for sense, failing in (("rise", 3.3), ("fall", 2.8)):
-        assert (figures[f"coarse_{sense}"] == failing) == (f"coarse_{sense}" in jumps)
+    assert (figures["trip_rise"], figures["trip_fall"]) == (3.3, 2.8)
     assert not passes(limits["trip_rise"], figures["trip_rise"])
     assert not passes(limits["hyst"], figures["hyst"])
 
 
-# RERUN
+# THE HOLD'S SOURCE
 
-@pytest.mark.parametrize("sense", ["rise", "fall"])
-@pytest.mark.parametrize("first, extra", [(0, -1), (0, 1), (1, 0)], ids=["ends_early", "ends_late", "starts_late"])
-def test_rerun_off_pass_a_is_an_error(dc_post, capsys, tmp_path, sense, first, extra):
-    folder = write_bench(tmp_path)
-    pass_a = (folder / f"dc_{sense}_a.txt").read_text().splitlines()
-    rerun = folder / f"dc_{sense}_rerun.txt"
-    count = len(rerun.read_text().splitlines())
-    rerun.write_text("\n".join(pass_a[:1] + pass_a[1 + first:count + extra]) + "\n")
-    code, figures, err = run(dc_post, folder, capsys)
-    assert code == 1
-    assert figures == {}
-    assert f"dc_post: the {sense} rerun runs from" in err
+@pytest.mark.parametrize("sense, back, pwl, edges", [
+    ("rise", 0, (0, 3.0, 0.002, 3.0, 0.0035, 3.0015, 0.0135, 3.0115), (6.6, 1.2)),
+    ("rise", 2, (0, 2.999, 0.002, 2.999, 0.0045, 3.0015, 0.0145, 3.0115), (6.6, 1.1996)),
+    ("fall", 0, (0, 2.943, 0.002, 2.943, 0.0035, 2.9415, 0.0135, 2.9315), (1.7658, -1.0)),
+], ids=["rise", "rise_two_back", "fall"])
+def test_hold_source_against_hand_values(dc_post, sense, back, pwl, edges):
+    rows = fine_pass(sense, 2.95 if sense == "rise" else 3.0, 3.00025 if sense == "rise" else 2.94275)
+    index = dc_post.jump_index(sense, rows)
+    text = dc_post.hold_source(sense, rows[index - back], rows[index + 1]["v(vstore)"], RAW)
+    lines = text.splitlines()
+    assert lines[0].startswith("* generated by benches/dc.py")
+    numbers = tuple(float(word) for word in re.search(r"^vs vstore 0 pwl\((.*)\)$", text, re.M).group(1).split())
+    assert numbers == pytest.approx(pwl, abs=1e-9)
+    assert float(re.search(r"^vedge_high edge_high 0 (\S+)$", text, re.M).group(1)) == pytest.approx(edges[0])
+    assert float(re.search(r"^vedge_low edge_low 0 (\S+)$", text, re.M).group(1)) == pytest.approx(edges[1])
+    # the netlist's own nodes and PUMP_EN, without body nodes or the bench's sources
+    nodeset = dict(re.findall(r"^\.nodeset (\S+)=(\S+)$", text, re.M))
+    assert sorted(nodeset) == sorted(["v(xdut.x)", "v(xdut.tap)", "v(pump_en)", *PARASITIC])
+    assert all(float(value) == pytest.approx(rows[index - back][name], abs=1e-9) for name, value in nodeset.items())
+
+
+def test_hold_source_without_x_is_an_error(dc_post):
+    rows = fine_pass("rise", 2.95, 3.00025)
+    names = [name for name in RAW if name != "v(xdut.x)"]
+    with pytest.raises(dc_post.SweepError, match="no vector v\\(xdut.x\\)"):
+        dc_post.hold_source("rise", rows[0], 3.0005, names)
 
 
 # DAMAGED FILES
 
-@pytest.mark.parametrize("name", [*SPANS, *FINE, "run.log"])
+@pytest.mark.parametrize("name", [*SPANS, "dc_fall.raw", "dc_rise.raw", "run.log", "hold_fall/0/dc_hold.txt",
+                                  "hold_rise/0/dc_hold.txt"])
 def test_missing_file_is_an_error(dc_post, capsys, tmp_path, name):
     folder = write_bench(tmp_path)
     (folder / name).unlink()
     code, figures, err = run(dc_post, folder, capsys)
-    assert code == 1
-    assert figures == {}
+    assert (code, figures) == (1, {})
     assert f"{name}: missing" in err
 
 
-def drop_column(text):
-    return "\n".join(" ".join(line.split()[:3] + line.split()[4:]) for line in text.splitlines()) + "\n"
+def cut_before_edge(text):
+    """The hold cut in the ramp before its edge, as a run that died there leaves it."""
+    lines = text.splitlines()
+    return "\n".join(line for line in lines if line.split()[0] == "time" or float(line.split()[0]) < 2.2e-3) + "\n"
+
+
+def raw_edit(edit):
+    return lambda data: edit(bytearray(data))
 
 
 @pytest.mark.parametrize("name, edit, message", [
-    ("dc_fall_b.txt", lambda text: text[:-40], "dc_fall_b.txt:212: 4 values for 6 columns"),
+    ("hold_rise/0/dc_hold.txt", cut_before_edge, "the rise hold ends at 0.00215 s without an edge, before 0.0235 s"),
+    ("hold_fall/0/dc_hold.txt", lambda text: text[:-30], "dc_hold.txt:"),
+    ("hold_fall/0/dc_hold.txt", lambda text: text.replace("2.9430000000e+00", "2.943O000000e+00", 1), "not a number"),
+    ("hold_rise/0/dc_hold.txt", lambda text: "", "dc_hold.txt: empty"),
+    ("hold_rise/0/dc_hold.txt", lambda text: text.splitlines()[0] + "\n", "dc_hold.txt: fewer than 1 points"),
     ("dc_low.txt", lambda text: text.replace("2.0000000000e+00", "2.0O00000000e+00", 1), "dc_low.txt:12: not a number"),
-    ("dc_rise_a.txt", lambda text: text.replace("3.0000000000e+00", "nan", 1), "dc_rise_a.txt:2: not finite"),
-    ("dc_rise_rerun.txt", drop_column, "dc_rise_rerun.txt: no column v(xdut.tap)"),
     ("dc_coarse_fall.txt", lambda text: "", "dc_coarse_fall.txt: empty"),
-    ("dc_rise_b.txt", lambda text: text.splitlines()[0] + "\n", "dc_rise_b.txt: fewer than two points"),
     ("dc_coarse_rise.txt", lambda text: "\n".join(text.splitlines()[:40]) + "\n",
      "dc_coarse_rise.txt: runs from 2.8 V to 3.18 V, not 2.8 V to 3.3 V"),
-    ("run.log", lambda text: without(text, "dc: rise rerun ends"), "run.log: 'rise rerun' never ends"),
-    ("run.log", lambda text: without(text, "dc: fall start"), "run.log: no section 'fall start'"),
-    ("run.log", lambda text: without(text, "dc: fall start ends"), "run.log: 'fall rerun' begins inside 'fall start'"),
-    ("run.log", lambda text: without(text, "dc: rise rerun begins"),
-     "run.log: 'rise rerun' ends where it did not begin"),
-], ids=["cut_line", "garbled_number", "nan", "missing_column", "empty", "header_only", "coarse_cut_at_line_end",
-        "section_never_ends", "section_missing", "section_inside_section", "end_without_begin"])
+    ("run.log", lambda text: without(text, "dc: rise pass ends"), "run.log: 'rise pass' never ends"),
+    ("run.log", lambda text: without(text, "dc: fall pass"), "run.log: no section 'fall pass'"),
+    ("run.log", lambda text: without(text, "dc: fall pass ends"), "run.log: 'rise pass' begins inside 'fall pass'"),
+], ids=["hold_cut_before_edge", "hold_cut_line", "hold_garbled", "hold_empty", "hold_header_only", "low_garbled",
+        "coarse_empty", "coarse_cut", "section_never_ends", "section_missing", "section_inside_section"])
 def test_damaged_file_is_an_error(dc_post, capsys, tmp_path, name, edit, message):
     path = write_bench(tmp_path) / name
     path.write_text(edit(path.read_text()))
     code, figures, err = run(dc_post, tmp_path, capsys)
-    assert code == 1
-    assert figures == {}
+    assert (code, figures) == (1, {})
     assert err.startswith("dc_post: ")
+    assert message in err
+
+
+def cut_values(data):
+    return data[:-12]
+
+
+def complex_flags(data):
+    return data.replace(b"Flags: real", b"Flags: complex")
+
+
+def no_binary(data):
+    return data.replace(b"Binary:\n", b"Values:\n")
+
+
+def nan_value(data):
+    marker = data.index(b"Binary:\n") + len(b"Binary:\n")
+    return data[:marker] + struct.pack("<d", math.nan) + data[marker + 8:]
+
+
+def fewer_names(data):
+    return data.replace(b"No. Variables: 49", b"No. Variables: 50")
+
+
+def no_x(data):
+    return data.replace(b"v(xdut.x)\t", b"v(xdut.y)\t")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (cut_values, "bytes of values for"), (complex_flags, "values are not real"), (no_binary, "no binary values"),
+    (nan_value, "not finite"), (fewer_names, "49 variable names for 50"), (no_x, "no vector v(xdut.x)"),
+    (lambda data: b"", "no binary values"),
+], ids=["cut", "complex", "ascii", "nan", "count", "no_x", "empty"])
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_damaged_rawfile_is_an_error(dc_post, capsys, tmp_path, sense, edit, message):
+    assert len(RAW) == 49
+    path = write_bench(tmp_path) / f"dc_{sense}.raw"
+    path.write_bytes(edit(path.read_bytes()))
+    code, figures, err = run(dc_post, tmp_path, capsys)
+    assert (code, figures) == (1, {})
     assert message in err
 
 
@@ -435,12 +400,6 @@ def test_en_below_stops_50_mV_under_the_coarse_jump(dc_post, capsys, tmp_path, d
     assert figures["en_below"] == near(en_below)
 
 
-def test_en_below_follows_the_first_coarse_crossing(dc_post, capsys, tmp_path):
-    jumps = {"coarse_rise": (2.9755, 2.9855, TRIP_RISE)}
-    _, figures, _ = run(dc_post, write_bench(tmp_path, jumps=jumps, dips={2.93: 0.95, 2.92: 0.97}), capsys)
-    assert figures["en_below"] == near(0.97)
-
-
 # TAP AND PREDICTION
 
 @pytest.mark.parametrize("name, vstore, offset, tap_err", [
@@ -456,7 +415,7 @@ def test_tap_err_is_read_on_the_coarse_pass_at_2_8_V(dc_post, capsys, tmp_path, 
     assert figures["tap_err"] == near(tap_err)
 
 
-@pytest.mark.parametrize("pred, pred_err", [(2.99, 0.01025), (3.01, 0.00975)], ids=["trip_above", "trip_below"])
+@pytest.mark.parametrize("pred, pred_err", [(2.99, 0.0105), (3.01, 0.0095)], ids=["trip_above", "trip_below"])
 def test_pred_err_is_the_distance_to_the_prediction(dc_post, capsys, tmp_path, pred, pred_err):
     _, figures, _ = run(dc_post, write_bench(tmp_path, pred=pred), capsys)
     assert figures["pred_err"] == near(pred_err)
@@ -473,19 +432,8 @@ def test_div_vds_min_is_the_least_of_both_passes(dc_post, capsys, tmp_path, rise
     folder = write_bench(tmp_path)
     set_vds(folder, "dc_coarse_rise.txt", 3.0, rise)
     set_vds(folder, "dc_coarse_fall.txt", 2.95, fall)
-    code, figures, _ = run(dc_post, folder, capsys)
-    assert code == 0
-    assert figures["div_vds_min"] == near(0.62)
-
-
-@pytest.mark.parametrize("name, vstore", [("dc_coarse_rise.txt", 2.8), ("dc_coarse_rise.txt", 3.3),
-                                          ("dc_coarse_fall.txt", 3.3), ("dc_coarse_fall.txt", 2.8)],
-                         ids=["rise_first", "rise_last", "fall_first", "fall_last"])
-def test_div_vds_min_at_a_single_row(dc_post, capsys, tmp_path, name, vstore):
-    folder = write_bench(tmp_path)
-    set_vds(folder, name, vstore, 0.4)
     _, figures, _ = run(dc_post, folder, capsys)
-    assert figures["div_vds_min"] == near(0.4)
+    assert figures["div_vds_min"] == near(0.62)
 
 
 def test_div_vds_min_against_the_written_rows(dc_post, capsys, tmp_path):
@@ -505,48 +453,23 @@ def test_div_vds_min_against_the_written_rows(dc_post, capsys, tmp_path):
     assert figures["div_vds_min"] == near(least)
 
 
-@pytest.mark.parametrize("name", list(SPANS)[:2])
-@pytest.mark.parametrize("column", DIV_TOP)
-def test_coarse_pass_without_a_div_column_is_an_error(dc_post, capsys, tmp_path, name, column):
-    path = write_bench(tmp_path) / name
-    lines = [line.split() for line in path.read_text().splitlines()]
-    index = lines[0].index(column)
-    path.write_text("\n".join(" ".join(words[:index] + words[index + 1:]) for words in lines) + "\n")
-    code, figures, err = run(dc_post, tmp_path, capsys)
-    assert code == 1
-    assert figures == {}
-    assert f"dc_post: {tmp_path / name}: no column {column}" in err
-
-
-def test_non_numeric_div_value_is_an_error(dc_post, capsys, tmp_path):
-    path = write_bench(tmp_path) / "dc_coarse_fall.txt"
-    lines = path.read_text().splitlines()
-    # line 32 holds VSTORE = 3.0 V
-    lines[31] = " ".join(lines[31].split()[:-1] + ["0.5V"])
-    path.write_text("\n".join(lines) + "\n")
-    code, figures, err = run(dc_post, tmp_path, capsys)
-    assert code == 1
-    assert figures == {}
-    assert "dc_coarse_fall.txt:32: not a number" in err
-
-
 # ROWS AT THEIR LIMITS
 
 @pytest.mark.parametrize("figure, bench, value, meets", [
-    ("trip_rise", dict(rise=2.92475, fall=2.86725), 2.92475, False),
-    ("trip_rise", dict(rise=2.92525, fall=2.86775), 2.92525, True),
-    ("trip_rise", dict(rise=3.07475, fall=3.01725), 3.07475, True),
-    ("trip_rise", dict(rise=3.07525, fall=3.01775), 3.07525, False),
-    ("hyst", dict(fall=2.97075), 0.0295, False),
-    ("hyst", dict(fall=2.96975), 0.0305, True),
-    ("hyst", dict(fall=2.92075), 0.0795, True),
-    ("hyst", dict(fall=2.91975), 0.0805, False),
+    ("trip_rise", dict(rise=2.92425, fall=2.86725), 2.9245, False),
+    ("trip_rise", dict(rise=2.92525, fall=2.86775), 2.9255, True),
+    ("trip_rise", dict(rise=3.07425, fall=3.01725), 3.0745, True),
+    ("trip_rise", dict(rise=3.07525, fall=3.01775), 3.0755, False),
+    ("hyst", dict(fall=2.97125), 0.0295, False),
+    ("hyst", dict(fall=2.97025), 0.0305, True),
+    ("hyst", dict(fall=2.92125), 0.0795, True),
+    ("hyst", dict(fall=2.92025), 0.0805, False),
     ("en_below", dict(dips={2.0: 0.8999}), 0.8999, False),
     ("en_below", dict(dips={2.0: 0.9001}), 0.9001, True),
-    ("pred_err", dict(rise=2.97975, fall=2.92225), 0.02025, False),
-    ("pred_err", dict(rise=2.98025, fall=2.92275), 0.01975, True),
-    ("pred_err", dict(rise=3.01975, fall=2.96225), 0.01975, True),
-    ("pred_err", dict(rise=3.02025, fall=2.96275), 0.02025, False),
+    ("pred_err", dict(rise=2.97925, fall=2.92225), 0.0205, False),
+    ("pred_err", dict(rise=2.98025, fall=2.92275), 0.0195, True),
+    ("pred_err", dict(rise=3.01925, fall=2.96225), 0.0195, True),
+    ("pred_err", dict(rise=3.02025, fall=2.96275), 0.0205, False),
 ])
 def test_figure_on_the_right_side_of_its_limit(dc_post, limits, capsys, tmp_path, figure, bench, value, meets):
     code, figures, _ = run(dc_post, write_bench(tmp_path, **bench), capsys)

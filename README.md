@@ -121,31 +121,40 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 
 | bench | stimulus | prints |
 |---|---|---|
-| dc | coarse passes up and down between 2.8 V and 3.3 V, then 0.5 mV and 0.35 mV passes through each jump, judged by continuation, and 1.5 V to 2.8 V in 50 mV steps | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, rise_gap, fall_gap, rise_notes, fall_notes, div_vds_min |
-| confirm | the dc passes in a run of their own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
+| dc | 1.5 V to 2.8 V in 50 mV steps, coarse passes up and down between 2.8 V and 3.3 V, a 0.5 mV pass through each jump, then a hold and ramps from the DC point before each jump | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, and for each direction back, starts, ramp, walk and notes, div_vds_min |
+| confirm | the dc bench in a run of its own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
 | noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
 | chatter | VSTORE at 1 V/ms from 100 mV under the lower predicted trip to 100 mV over the higher and down to 100 mV under the predicted falling trip, with pump ripple and noise on VSTORE and noise on VREF | edges twice (rising, then falling crossing), edges_rise, edges_fall, v_trip, v_trip_fall, ripple_gate, source_density, ref_density |
 
 Every bench loads PUMP_EN with 2 pF.
 
-The dc bench (`benches/dc.sp`, figures by `benches/dc_post.py`) judges each trip by continuation, since a DC point
-inside the bistable band can land on either branch and ngspice's fallback notes name no sweep value.
+The dc bench is a signoff command bench, `benches/dc.py`. It runs the passes of `benches/dc.sp` in one ngspice run
+and proves each jump with the transient of `benches/dc_hold.sp` in a run of its own. `benches/dc_post.py` reads
+every file and prints the figures.
 
-- Coarse passes in 10 mV steps find both jumps, from 2.8 V up and from 3.3 V down.
-- Each fine pass starts where only one branch exists: the falling passes 5 mV above the coarse rising jump, the
-  rising passes 5 mV below the falling jump. A 0.5 mV pass runs through the jump and a 0.35 mV pass confirms it.
-- The 0.5 mV pass runs again up to its last point before the jump. Its fallback notes in the log, less those of its
-  start point run alone after a reset, must be none.
-- A trip whose two jumps lie more than 1 mV apart, whose rerun fell back, or that has no jump prints the end of
-  its coarse pass, 3.3 V rising or 2.8 V falling, which fails its rows. rise_gap and rise_notes (and the falling
-  pair) show why.
-- div_vds_min is the least V_DS of the top device of the first M_div chain (x less `mdiv1_1`, a net that both
-  layouts label) over both coarse passes, which shows at every corner that the clamp keeps M_div saturated.
 - The low range from 1.5 V gives en_below with 200 Newton iterations a point, because points there fall back to
   gmin stepping at ten times the cost with the default 50 and give the same solution.
+- Coarse passes in 10 mV steps find both jumps, from 2.8 V up and from 3.3 V down.
+- Each fine pass starts where only one branch exists, the falling pass 5 mV above the coarse rising jump and the
+  rising pass 5 mV below the falling pass's jump. It runs in 0.5 mV steps and stops at the first point past its
+  jump. It writes every vector of the circuit in binary.
+- The hold starts from the last point before the jump through `.nodeset` of the netlist's own nodes (not the
+  models' body nodes) and holds VSTORE there for 2 ms. VSTORE then ramps at 1 V/s to 1 mV past the jump and on for
+  10 mV more. The run stops just after the first PUMP_EN edge.
+- A hold whose first point is off its DC point (x by more than 1 mV, or PUMP_EN on the other side of VSTORE/2)
+  or that gives an edge within its 2 ms rejects its point. The next hold starts a step back along the pass, up to
+  10 mV back.
+- The trip is the first 0.5 mV point of the pass at or past the ramp's edge. A direction without a jump, with
+  every point within 10 mV rejected, or without an edge on its ramps prints the end of its coarse pass, 3.3 V
+  rising or 2.8 V falling, which fails its rows.
+- back counts the rejected points, starts those rejected for their start, ramp is VSTORE at the ramp's edge and
+  walk the 0.5 mV steps past the first ramp's end. notes counts ngspice's fallback notes in the pass, which decide
+  nothing.
+- div_vds_min is the least V_DS of the top device of the first M_div chain (x less `mdiv1_1`, a net that both
+  layouts label) over both coarse passes, which shows at every corner that the clamp keeps M_div saturated.
 
 The confirm bench is a signoff command bench, `benches/confirm.py`. ngspice carries state between analyses of one
-run, so it runs the dc bench's passes alone in `dc/`, which gives the dc bench's trips, and then the ramps of
+run, so it runs the dc bench alone in `dc/`, which gives the dc bench's trips, and then the ramps of
 `benches/confirm.sp` in `ramps/`. The slow ramp has a breakpoint every 0.5 mV within 20 mV of each dc trip (of the
 coarse jump where the trip failed) and 10 ms steps elsewhere. confirm's d_rise and d_fall are the largest distance of a slow-ramp trip from
 the dc trip, and a missing crossing prints 3.3 V, which fails its row. tap_fast is the tap over VSTORE on the fast
