@@ -101,16 +101,13 @@ def hold_rows(sense, point, jump, kind="ramp", value=None):
     rising = sense == "rise"
     sign = 1 if rising else -1
     vstore = point["v(vstore)"]
-    past = jump + sign * dc_post.PAST_V
-    past_s = dc_post.HOLD_S + abs(past - vstore) / dc_post.RATE_V_PER_S
-    end_s = past_s + dc_post.WALK_V / dc_post.RATE_V_PER_S
+    points = dc_post.source_points(sense, vstore, jump + sign * (dc_post.PAST_V + dc_post.WALK_V))
 
     def source(time):
-        if time <= dc_post.HOLD_S:
-            return vstore
-        if time <= past_s:
-            return vstore + sign * (time - dc_post.HOLD_S) * dc_post.RATE_V_PER_S
-        return past + sign * (min(time, end_s) - past_s) * dc_post.RATE_V_PER_S
+        for (start, low), (end, high) in zip(points, points[1:]):
+            if time <= end:
+                return low + (high - low) * (time - start) / (end - start)
+        return points[-1][1]
 
     def row(time, high):
         source_v = source(time)

@@ -56,7 +56,7 @@ def test_rejected_points_send_the_hold_back(dc, stub, tmp_path):
     # two steps back, from 1 mV before the jump's last point
     source = (tmp_path / "run" / "hold_rise" / "2" / "dc_hold.spice").read_text()
     assert "VSTORE = 2.999 V" in source.splitlines()[0]
-    assert source.splitlines()[1].startswith("vs vstore 0 pwl(0 2.999 0.002 2.999 0.0045 3.0015 ")
+    assert source.splitlines()[1] == "vs vstore 0 pwl(0 2.999 0.002 2.999 0.0025 2.9995 0.0035 2.9995"
 
 
 def test_holds_stop_after_10_mV_back(dc, stub, tmp_path):

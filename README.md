@@ -140,7 +140,9 @@ every file and prints the figures.
   jump. It writes every vector of the circuit in binary.
 - The hold starts from the last point before the jump through `.nodeset` of the netlist's own nodes (not the
   models' body nodes) and holds VSTORE there for 2 ms. VSTORE then ramps at 1 V/s to 1 mV past the jump and on for
-  10 mV more. The run stops just after the first PUMP_EN edge.
+  10 mV more, pausing 1 ms at every 0.5 mV point of the pass. The run stops just after the first PUMP_EN edge.
+- The pauses keep the tap's low-pass out of the trip. On a steady 1 V/s ramp it delays the edge by 0.05 to 0.15 mV,
+  enough to carry the edge past the next point where the fold lies just under it.
 - A hold whose first point is off its DC point (x by more than 1 mV, or PUMP_EN on the other side of VSTORE/2)
   or that gives an edge within its 2 ms rejects its point. The next hold starts a step back along the pass, up to
   10 mV back.
