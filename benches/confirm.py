@@ -5,7 +5,6 @@ benches/dc.py runs alone in dc/, exactly as signoff runs it, and the ramps of be
 their breakpoints at the trips that it found.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -56,20 +55,7 @@ def figures(folder, header, netlist):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = (Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"confirm: {missing} is not set; signoff runs this bench", file=sys.stderr)
-        return 2
-    try:
-        result = figures(folder, header, netlist)
-    except (dc.BenchError, dc_post.SweepError) as error:
-        print(f"confirm: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return dc.command("confirm", figures)
 
 
 if __name__ == "__main__":

@@ -72,21 +72,26 @@ def figures(folder, header, netlist):
     return dc_post.figures(folder)
 
 
-def main():
+def command(name, figures):
+    """Exit code of the command bench NAME, which prints the figures that FIGURES(folder, header, netlist) gives."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = (Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        header, netlist = (Path(os.environ[variable]).resolve() for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     except KeyError as missing:
-        print(f"dc: {missing} is not set; signoff runs this bench", file=sys.stderr)
+        print(f"{name}: {missing} is not set; signoff runs this bench", file=sys.stderr)
         return 2
     try:
         result = figures(folder, header, netlist)
     except (BenchError, dc_post.SweepError) as error:
-        print(f"dc: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.7g}")
+    for figure, value in result.items():
+        print(f"{figure} = {value:.7g}")
     return 0
+
+
+def main():
+    return command("dc", figures)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,9 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the blocks (B1 to B19), the review of the first block (F1 to F4), the review of the tap
-network, tables, SG13G2 and noise landings (F5 and F7 so far), the third review of the plan (T1 to T5) and the
-review of the continuation, chatter and clamp landings (F8 so far).
+found while building the blocks (B1 to B21), the review of the first block (F1 to F4), the review of the tap
+network, tables, SG13G2 and noise landings (F5 and F7 so far), the third review of the plan (T1 to T5), the
+review of the continuation, chatter and clamp landings (F8 and F9) and the fourth review of the plan (U1 to U5).
 Each row names the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its status today. A figure names the run that made it.
 
@@ -109,6 +109,18 @@ Runs named below:
   interpolation of the device tables multiplied at random by 1 - 2.2e-16, 1 or 1 + 2.2e-16, as another host's
   vector maths may round, with seeds 1, 2 and 3, and compared each output with the committed cells by the
   comparison of ``kontrip unchanged``.
+- *hold harness runs*: the dc bench of commit 3db0d88 before it was committed, run by a scratch harness with
+  signoff's corner headers on the extracted netlists (not kept), at all 15 corners of both kits, first with the
+  plan's rule that a rejected hold fails the bench and then with the step back of B20.
+- *old dc runs*: ``signoff sim signoff/kontrip_KIT.toml dc --samples 0 -j 3 --out FOLDER`` and the same with
+  ``--corner tt_27 --samples 100``, in a work tree of commit b0c2c9b with the layouts drawn at commit 3db0d88
+  (the same cells), both kits at once on six cores. The samples take signoff's own seed, as CI's do.
+- *steady-ramp sign-off runs*: ``make signoff-KIT SIGNOFF_JOBS=3`` on commit 3db0d88, both kits at once, each
+  pinned to three cores of an 8-core host while the steady-ramp CI run had the other two.
+- *steady-ramp CI run*: ``.ci/run`` on a clean clone of commit 3db0d88 with an empty HOME, pinned to 2 cores.
+- *lag runs*: copies of hold decks of the steady-ramp sign-off runs, run by hand at ten corners and directions
+  with the ramp at 0.1 V/s instead of 1 V/s, and with pauses of 0.5, 1 and 2 ms at every grid point.
+- *pause sign-off runs* and *pause CI run*: the same as the steady-ramp runs, on commit 2690011.
 
 Findings of the plan's review
 -----------------------------
@@ -175,7 +187,8 @@ Findings of the plan's review
        minutes and 72.0 core-minutes there, while other simulations shared the machine. A clean clone of
        commit 4e16f81 with an empty HOME, ``.ci/run`` pinned to 2 cores with taskset, took 33.2 minutes and 62.6
        core-minutes (T3). With the chatter bench and the no_lpf faults, the same for commit e460e3a took 39.1
-       minutes and 72.0 core-minutes, and with the clamp, commit 585c5e8 took 45.3 minutes and 82.7.
+       minutes and 72.0 core-minutes, and with the clamp, commit 585c5e8 took 45.3 minutes and 82.7. With the
+       holds of F9, commit 2690011 took 42.8 minutes and 79.1 core-minutes (pause CI run).
    * - R7
      - The dc bench costs most of the budget.
      - medium
@@ -185,7 +198,8 @@ Findings of the plan's review
        signoff/kontrip_sky130.toml dc --corner tt_27 --samples 100 -j 2`` on the bench of the first block),
        against 10, most of it in points under 1.8 V that fell back to gmin stepping. In the continuation sign-off
        runs the 101 tt 27 C runs took about 15.2 wall minutes on sky130 and 12.9 on SG13G2, eight runs at once on
-       8 cores. Listed as ``kontrip:dc-budget``.
+       8 cores. Met with F9's bench, whose 115 runs a kit took 8.3 and 9.1 core-minutes in the pause sign-off
+       runs.
    * - R8
      - The chatter deck took 300 s a run at ss -40 C.
      - high
@@ -302,7 +316,8 @@ Found while building
      - low
      - None yet. At ss_m40 a rerun with iteration limits raised (itl1 500, itl2 200) halved the fallbacks (33 to 16)
        and gave the same figures to the last digit, so the figures stand.
-     - The rerun of the first sign-off run's ss_m40 deck. Listed as ``kontrip:dc-op-fallback``. The fallback steps
+     - The rerun of the first sign-off run's ss_m40 deck. Listed as ``kontrip:dc-op-fallback`` until F9, whose
+       bench counts the notes and lets a hold decide each jump. The fallback steps
        time-dependent sources too, so the confirm bench holds its ramps flat at 0 V until their transient. With the
        ramps in place from the start, the fallback points of the dc sweep in that bench read VSTORE 1.5 V too high
        at ss_m40, sf_m40 and tt_m40.
@@ -425,14 +440,15 @@ Found while building
      - high
      - None in the bench, whose continuation rule now prints the failing value for each such trip (F5, T4). The
        stretch belongs to the comparator, and the clamp of x and the steered hysteresis current (T1) change it.
-     - Open on the rising side. In the continuation sign-off runs the rule failed trip_rise at sf -40 C and
+     - Closed by F9. In the continuation sign-off runs the rule failed trip_rise at sf -40 C and
        trip_fall at six more corners on sky130, and trip_rise at tt -40 C, ff 85 C and fs 85 C and in 20 of 100
        Monte Carlo samples on SG13G2. With the clamp and the transmission gate of B19 (clamp sign-off runs) every
        falling trip holds on both kits, and the rule fails only the rising trip at sky130 sf -40 C (two fallback
        notes, jumps 0.27 mV apart, slow ramp at 3.0038 V), at SG13G2 ff -40 C (five notes, 0.62 mV, 3.0049 V) and
        in 4 of 100 SG13G2 samples. On the way up the hysteresis switch still closes only once the output inverter
-       has flipped, so x crosses the first inverter's input range without feedback. Listed with the rows it fails
-       and as ``kontrip:dc-op-fallback``.
+       has flipped, so x crosses the first inverter's input range without feedback. The holds and ramps of F9 now
+       decide each jump and the notes only count. In the pause sign-off runs every trip holds on both kits with up
+       to five notes a pass, and ``kontrip:dc-op-fallback`` left the list.
    * - B19
      - The clamp of T1 is a change of architecture. Three parts of it failed in trials before the design below.
        A switch pair from VSTORE to the hysteresis chain (the plan's) and an NMOS from VSTORE on PUMP_EN both push
@@ -461,6 +477,41 @@ Found while building
        of reach, the leak just past its limit, and the model against an ngspice operating point at 3.3 V at three
        corners), ``tests/test_sizing.py`` (the hysteresis share, a prediction just past either edge of the
        window) and ``tests/test_dc_post.py`` (``div_vds_min``).
+
+   * - B20
+     - The plan fails the bench when a hold gives an edge or starts off its DC point. In the hold harness runs that
+       rule failed four trips on SG13G2, and the pause sign-off runs show the same four points. At tt 27 C the
+       rising hold at 3.005 V, with PUMP_EN at 2.97 V at the DC point, flipped after 1.8 ms. At tt -40 C and
+       fs -40 C the falling holds, with PUMP_EN at 4 and 3 mV, flipped after 2.0 and 0.9 ms. At ff -40 C the rising
+       pass's last point before the jump lay on another solution (x at 2.90 V where the point before it had
+       0.83 V), and its transient started on the low state.
+     - high
+     - A rejected point is left out, and the next hold starts one grid step back along the pass from that point's
+       own DC solution, up to 10 mV back. Its ramps then cross the rejected point. The bench prints back (points
+       rejected) and starts (those rejected for their start), and prints the failing value when every point
+       within 10 mV is rejected. A hold that flips shows that the fold lies at or before its point, and the ramp
+       from a step back then gives the edge within a few uV of that point (3.004988 V at SG13G2 tt 27 C).
+     - Met at the second attempt. The first was the plan's rule, with the four failing trips above. With the step
+       back all four held in the hold harness runs. In the pause sign-off runs 4 holds were rejected on sky130
+       (falling, Monte Carlo samples, edges after 0.07 to 0.79 ms) and 21 on SG13G2 (17 flipping holds, 15 of them
+       rising, and 4 starts off their point, each with x about 2.2 V from its DC point), never more than two a
+       direction. Tests: ``tests/test_dc_post.py`` (a hold with an edge in both senses, every point within
+       10 mV rejected, a missing hold after a rejected point) and ``tests/test_dc.py`` (the calls of the bench,
+       the step back and its end after 10 mV).
+   * - B21
+     - On a steady 1 V/s ramp the tap's low-pass delays the PUMP_EN edge. In the lag runs a ramp at 0.1 V/s moved
+       the edge 0.05 to 0.11 mV earlier on sky130 and 0.13 to 0.15 mV on SG13G2. The trip, the first grid point
+       at or past the edge, then came a step late wherever the fold lay that close under a grid point. In the
+       steady-ramp sign-off runs 8 of the 58 corner trips that the old bench gave moved 0.75 mV from it, and 44 of
+       the 396 sample trips.
+     - medium
+     - The ramps pause 1 ms at every 0.5 mV grid point, so a delayed edge still falls on its grid point. In the
+       lag runs pauses of 0.5, 1 and 2 ms gave the same edges at all ten places, each at most 0.21 ms into its
+       pause.
+     - Met, see *Holds and ramps*. In the pause sign-off runs every sample trip lies within 0.36 mV of the old
+       bench's and all but two corner trips within 0.27 mV. The two are the sky130 falling trips at ss -40 C and
+       sf -40 C, where the old passes landed early. Tests: ``tests/test_dc_post.py`` (an edge 0.2 and 0.95 ms
+       into a pause and just after it, both senses).
 
 Review of the first sky130 block
 --------------------------------
@@ -625,9 +676,11 @@ Third review of the plan
        433 and 512 s, pytest 45 s). Commit b735d89, with the pinned packages and the cells check, took 51.0
        minutes and 93.8 core-minutes (spec 861 and 904 s, faults 474 and 497 s, pytest 49 s). The plan's 4
        core-minutes for iq and delay and 10 for the closed loop and the Verilog-A comparison would pass 100, so the
-       dc bench has to be cut before they land. The dc bench still costs
-       more a run than planned (``kontrip:dc-budget``). The tables under *Continuation and bench cost* and
-       *Chatter bench* give each bench.
+       dc bench has to be cut before they land. With one pass each way and the holds of F9, commit 3db0d88 took
+       35.6 minutes and 65.6 core-minutes (steady-ramp CI run) and commit 2690011 42.8 minutes and 79.1
+       core-minutes on a slower host (pause CI run). The dc bench's median run is 4.1 to 4.3 s but for 5.5 s on
+       SG13G2 in that run. The tables under *Continuation and bench cost*, *Chatter bench* and *Holds and ramps*
+       give each bench.
    * - T4
      - A fine pass that starts inside the bistable band falls back at its start, and the point past every jump
        needs a fallback, so a rule that fails on any fallback note fails every trip.
@@ -638,9 +691,10 @@ Third review of the plan
        reset, which needs gmin stepping at most SG13G2 corners) must be none. Two jumps more than 1 mV apart or
        a fallback before the jump print the failing value. The first crossing of a pass is its jump, and later
        flips count only if the pass ends on its first branch.
-     - Built, with the outcome of B18. The grid-offset probe found no fallback before the jump at sky130 tt 27 C
-       and in the Monte Carlo sample, and found them at the cold corners and on SG13G2. ``tests/test_dc_post.py``
-       holds the cases of F5.
+     - Replaced after F9 by one 0.5 mV pass each way, a hold before each jump and ramps past it (U1 to U5, B20,
+       B21). The 0.35 mV pass and the note rule are gone, and the notes are printed as counts. Before that the
+       grid-offset probe had found no fallback before the jump at sky130 tt 27 C and in the Monte Carlo sample,
+       and found them at the cold corners and on SG13G2.
    * - T5
      - With the tap on V_ref a unit chain at V_GS = 1.2 V sits in moderate inversion, and four times the width
        moves its gm/ID by under 8 %, so weaker inversion cannot come from sizing. Every MIM doubled left about
@@ -1187,3 +1241,220 @@ Review of the continuation, chatter and clamp landings
        at ff 85 C, a weak-inversion current that magnifies its threshold's move of 1e-10), with every netlist
        and bench parameter file unchanged. The pins CI run installs the pins, passes the check with no number
        moved and ends green.
+   * - F9
+     - The continuation bench printed the failing value for correct trips. At sky130 sf -40 C the rising pass
+       needed two gmin-stepping notes before its jump, while its two grids jumped 0.27 mV apart and the slow ramp
+       tripped at 3.0038 V. At SG13G2 ff -40 C it was five notes, 0.62 mV and 3.0049 V, and 4 of CI's 100 SG13G2
+       samples failed the same way. trip_rise, hysteresis and confirm_rise were pending on both kits and
+       trip_sigma on SG13G2, and signoff could not judge hyst_swap and div_w_quarter on either kit. A note says
+       only that Newton needed help, and F5's early landing had none.
+     - high
+     - The dc bench of U1 to U5, with the step back of B20 and the pauses of B21. ``benches/dc.py`` runs one
+       0.5 mV pass each way from where the solution is unique, writing every vector, then ``benches/dc_hold.sp``
+       from the last point before each jump: a 2 ms hold, then ramps at 1 V/s to 1 mV past the jump and 10 mV
+       on. The trip is the first grid point at or past the ramps' edge. Notes are counted and decide nothing.
+     - Met in the pause sign-off runs, which ran every direction on the extracted netlists (425 vectors a pass
+       on sky130, 962 on SG13G2). trip_rise is 3.000 to 3.003 V on sky130 and 3.004 to 3.007 V on SG13G2,
+       hysteresis 33.5 to 75 mV and 40 to 60.5 mV, confirm_rise at most 1.24 mV (sky130 sf -40 C) and 0.44 mV
+       (SG13G2 ss 85 C). trip_sigma with CI's seed is 12.09 and 6.63 mV, with no failing sample. hyst_swap is
+       caught by hysteresis (-75 mV on sky130, -60.5 mV on SG13G2) and div_w_quarter by trip_rise (3.3 V at every
+       corner). Their rows left ``signoff/pending``. The figures are under *Holds and ramps*.
+
+Fourth review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run, status
+   * - U1
+     - At sky130 sf -40 C the falling pass from 3.06 V jumps silently at 2.9515 V, while its branch exists down
+       to about 2.9514 V. A ramp that stops at the jump gives no edge, and the bench would print the failing
+       value.
+     - high
+     - After a ramp without an edge, carry on in 0.5 mV local ramps and fail after 10 mV.
+     - Built. In the pause sign-off runs the ramps reached every edge within 1 mV of the jump (walk 0 at every
+       corner and sample of both kits). The sky130 sf -40 C falling pass jumped at 2.9515 V there too, and the
+       ramps gave the edge at 2.95132 V, so the trip is 2.9510 V. Tests: ``tests/test_dc_post.py`` (an early jump
+       walked on 3 mV and just under 10 mV, both senses, and no edge within 10 mV).
+   * - U2
+     - Above the trip the hysteresis gate carries 10.1 % of I_ref by design (tt 27 C), and below the rising fold
+       the middle solution carries 0.25 %, so a bound on that current tells neither from a correct point.
+     - high
+     - No current test. The hold decides the branch.
+     - Built. Tests: ``tests/test_dc_post.py`` (a middle-solution point whose hold gives an edge after 0.3 ms,
+       both senses). In the pause sign-off runs the holds rejected 4 points on sky130 and 17 on SG13G2 (B20).
+   * - U3
+     - 15 uV above the falling fold at tt 27 C, PUMP_EN is 12.4 % of VSTORE on the right branch, and 20 % at
+       5 uV. A bound on PUMP_EN would fail about 4 % of falling runs.
+     - high
+     - No PUMP_EN bound. The hold decides the branch.
+     - Built. Tests: ``tests/test_dc_post.py`` (a correct falling point with PUMP_EN at 12 % of VSTORE). In the
+       pause sign-off runs the last falling points that a hold accepted had PUMP_EN at up to 31.1 % of VSTORE on
+       sky130 (Monte Carlo sample 5) and 6.3 % on SG13G2 (ff 27 C).
+   * - U4
+     - Near the fold the answer moves with the tolerance. The falling fold lies at 2.946955 V at reltol 1e-4 and
+       2.94710 V at 1e-6, and a 1 ms hold at 2.94697 V drifts PUMP_EN from 0.36 to 1.0 V.
+     - medium
+     - A two-sided bracket: a 2 ms hold at the last point without an edge, then a ramp to 1 mV past the jump that
+       must give one, with its crossing printed.
+     - Built. Tests: ``tests/test_dc_post.py`` (edges at 1.95 and 2.0 ms reject the point, one at 2.05 ms is the
+       ramp's, both senses). In the pause sign-off runs the holds that flipped did so after 0.07 to 1.97 ms.
+   * - U5
+     - Of 337 vectors of a DC point, 270 are BSIM4 body nodes that ``.nodeset`` ignores, and the transient's
+       first x differed from the DC point by 0.45 mV at sf -40 C. A start that lands elsewhere would pass as a
+       ramp that left.
+     - medium
+     - ``.nodeset`` for the netlist's own nodes only, and a transient whose first point is off its DC point (x by
+       over 1 mV or PUMP_EN on the other side of VSTORE/2) rejects the point (B20).
+     - Built. Tests: ``tests/test_dc_post.py`` (x 1.1 mV off either way rejects, 0.9 mV does not, PUMP_EN on the
+       far side rejects, both senses). In the pause sign-off runs the holds set 65 nodes on sky130 and 92 on
+       SG13G2. The accepted starts lay within 0.11 mV (sky130) and 0.69 mV (SG13G2) of x's DC value, and four
+       SG13G2 starts were rejected with x about 2.2 V off.
+
+Holds and ramps
+---------------
+
+Every dc figure of both kits at every corner, before (old dc runs) and after (pause sign-off runs), on the same
+extracted netlists, written by ``python3 doc/runs/bench_tables.py dc BEFORE AFTER``. rise and fall are the trips in
+V and ramp is VSTORE at the ramps' edge. back counts the points that a hold rejected, with those rejected for their
+start in brackets, and notes counts the fallback notes of the rising and falling passes. A failing value reads
+3.3 V rising and 2.8 V falling.
+
+sky130:
+
+======  ================  ==========  =======  ====  ===========  ==========  =======  ====  =====
+corner  rise before       rise after  ramp     back  fall before  fall after  ramp     back  notes
+======  ================  ==========  =======  ====  ===========  ==========  =======  ====  =====
+tt_27   3.00125           3.00150     3.00128  0     2.94677      2.94650     2.94691  0     0, 0
+tt_m40  3.00075           3.00100     3.00088  0     2.95925      2.95900     2.95900  0     0, 1
+tt_85   3.00125           3.00150     3.00150  0     2.93625      2.93600     2.93621  0     1, 0
+ss_m40  3.00175           3.00200     3.00187  0     2.96425      2.96350     2.96392  0     0, 1
+ss_27   3.00225           3.00250     3.00233  0     2.95175      2.95150     2.95179  0     0, 0
+ss_85   3.00275           3.00300     3.00270  0     2.94125      2.94100     2.94112  0     0, 0
+ff_m40  2.99975           3.00000     2.99998  0     2.95376      2.95350     2.95392  0     0, 0
+ff_27   3.00025           3.00050     3.00023  0     2.94176      2.94150     2.94185  0     1, 0
+ff_85   3.00025           3.00050     3.00033  0     2.93125      2.93100     2.93115  0     1, 0
+sf_m40  3.3000 (failing)  3.00250     3.00228  0     2.95175      2.95100     2.95132  0     2, 1
+sf_27   3.00225           3.00250     3.00250  0     2.93925      2.93900     2.93900  0     1, 1
+sf_85   3.00275           3.00300     3.00272  0     2.92825      2.92800     2.92818  0     1, 0
+fs_m40  2.99975           3.00000     2.99973  0     2.96675      2.96650     2.96650  0     1, 0
+fs_27   3.00025           3.00050     3.00008  0     2.95475      2.95450     2.95458  0     0, 0
+fs_85   3.00025           3.00050     3.00028  0     2.94425      2.94400     2.94400  0     0, 0
+======  ================  ==========  =======  ====  ===========  ==========  =======  ====  =====
+
+======  ===============  ==============  ==============  =============  ==================  =================  ===============  ==============
+corner  en_below before  en_below after  tap_err before  tap_err after  div_vds_min before  div_vds_min after  pred_err before  pred_err after
+======  ===============  ==============  ==============  =============  ==================  =================  ===============  ==============
+tt_27   1.0000           1.0000          -0.08 uV        -0.08 uV       0.4492              0.4492             0.32 mV          0.07 mV
+tt_m40  1.0000           1.0000          -14.63 uV       -14.63 uV      0.5790              0.5790             0.82 mV          0.57 mV
+tt_85   1.0000           1.0000          -0.33 uV        -0.33 uV       0.3422              0.3422             0.32 mV          0.07 mV
+ss_m40  1.0000           1.0000          -70.35 uV       -70.35 uV      0.6335              0.6335             0.18 mV          0.43 mV
+ss_27   1.0000           1.0000          -0.26 uV        -0.26 uV       0.5016              0.5016             0.68 mV          0.93 mV
+ss_85   1.0000           1.0000          -0.85 uV        -0.85 uV       0.3917              0.3917             1.18 mV          1.43 mV
+ff_m40  1.0000           1.0000          -3.06 uV        -3.06 uV       0.5234              0.5234             1.82 mV          1.57 mV
+ff_27   1.0000           1.0000          -0.02 uV        -0.02 uV       0.3963              0.3963             1.32 mV          1.07 mV
+ff_85   1.0000           1.0000          -0.13 uV        -0.13 uV       0.2939              0.2939             1.32 mV          1.07 mV
+sf_m40  1.0000           1.0000          -229.41 uV      -229.41 uV     0.4577              0.4577             298.43 mV        0.93 mV
+sf_27   1.0000           1.0000          -0.67 uV        -0.67 uV       0.3318              0.3318             0.68 mV          0.93 mV
+sf_85   1.0000           1.0000          -1.79 uV        -1.79 uV       0.2373              0.2373             1.18 mV          1.43 mV
+fs_m40  1.0000           1.0000          -0.97 uV        -0.97 uV       0.6954              0.6954             1.82 mV          1.57 mV
+fs_27   1.0000           1.0000          -0.01 uV        -0.01 uV       0.5646              0.5646             1.32 mV          1.07 mV
+fs_85   1.0000           1.0000          -0.06 uV        -0.06 uV       0.4553              0.4553             1.32 mV          1.07 mV
+======  ===============  ==============  ==============  =============  ==================  =================  ===============  ==============
+
+SG13G2:
+
+======  ================  ==========  =======  =====  ===========  ==========  =======  ====  =====
+corner  rise before       rise after  ramp     back   fall before  fall after  ramp     back  notes
+======  ================  ==========  =======  =====  ===========  ==========  =======  ====  =====
+tt_27   3.00525           3.00500     3.00499  1      2.95525      2.95500     2.95500  0     1, 1
+tt_m40  3.00425           3.00450     3.00430  0      2.96125      2.96150     2.96158  1     0, 1
+tt_85   3.00575           3.00600     3.00581  0      2.94925      2.94900     2.94924  0     1, 0
+ss_m40  3.00375           3.00400     3.00368  0      2.96425      2.96400     2.96417  0     0, 1
+ss_27   3.00425           3.00450     3.00428  0      2.95775      2.95750     2.95764  0     2, 0
+ss_85   3.00525           3.00550     3.00507  0      2.95175      2.95150     2.95174  0     1, 0
+ff_m40  3.3000 (failing)  3.00500     3.00491  2 (1)  2.95875      2.95850     2.95867  0     5, 0
+ff_27   3.00575           3.00600     3.00583  0      2.95227      2.95200     2.95241  0     2, 1
+ff_85   3.00675           3.00700     3.00670  0      2.94676      2.94650     2.94678  0     2, 2
+sf_m40  3.00425           3.00450     3.00414  0      2.96275      2.96250     2.96277  0     1, 1
+sf_27   3.00475           3.00500     3.00494  0      2.95675      2.95650     2.95650  0     2, 1
+sf_85   3.00575           3.00600     3.00558  0      2.95075      2.95050     2.95064  0     0, 0
+fs_m40  3.00425           3.00450     3.00447  0      2.95975      2.96000     2.96012  1     0, 1
+fs_27   3.00525           3.00550     3.00514  0      2.95375      2.95350     2.95350  0     1, 1
+fs_85   3.00575           3.00600     3.00600  0      2.94775      2.94750     2.94777  0     2, 2
+======  ================  ==========  =======  =====  ===========  ==========  =======  ====  =====
+
+======  ===============  ==============  ==============  =============  ==================  =================  ===============  ==============
+corner  en_below before  en_below after  tap_err before  tap_err after  div_vds_min before  div_vds_min after  pred_err before  pred_err after
+======  ===============  ==============  ==============  =============  ==================  =================  ===============  ==============
+tt_27   1.0000           1.0000          -0.24 uV        -0.24 uV       0.2910              0.2910             0.01 mV          0.26 mV
+tt_m40  1.0000           1.0000          -5.76 uV        -5.76 uV       0.3798              0.3798             1.01 mV          0.76 mV
+tt_85   1.0000           1.0000          -0.08 uV        -0.08 uV       0.2088              0.2088             0.49 mV          0.74 mV
+ss_m40  1.0000           1.0000          -30.90 uV       -30.90 uV      0.4666              0.4666             1.51 mV          1.26 mV
+ss_27   1.0000           1.0000          -0.79 uV        -0.79 uV       0.3776              0.3776             1.01 mV          0.76 mV
+ss_85   1.0000           1.0000          -0.19 uV        -0.19 uV       0.2889              0.2889             0.01 mV          0.24 mV
+ff_m40  1.0000           1.0000          -1.01 uV        -1.01 uV       0.2924              0.2924             294.75 mV        0.26 mV
+ff_27   1.0000           1.0000          -0.09 uV        -0.09 uV       0.2092              0.2092             0.49 mV          0.74 mV
+ff_85   1.0000           1.0000          -0.05 uV        -0.05 uV       0.1497              0.1497             1.49 mV          1.75 mV
+sf_m40  1.0000           1.0000          -2.56 uV        -2.56 uV       0.4233              0.4233             1.01 mV          0.76 mV
+sf_27   1.0000           1.0000          -0.14 uV        -0.14 uV       0.3343              0.3343             0.51 mV          0.26 mV
+sf_85   1.0000           1.0000          -0.07 uV        -0.07 uV       0.2471              0.2471             0.49 mV          0.74 mV
+fs_m40  1.0000           1.0000          -14.79 uV       -14.79 uV      0.3360              0.3360             1.01 mV          0.76 mV
+fs_27   1.0000           1.0000          -0.46 uV        -0.46 uV       0.2484              0.2484             0.01 mV          0.24 mV
+fs_85   1.0000           1.0000          -0.11 uV        -0.11 uV       0.1762              0.1762             0.49 mV          0.74 mV
+======  ===============  ==============  ==============  =============  ==================  =================  ===============  ==============
+
+- The old trip was PUMP_EN's crossing interpolated inside the jump's step, about half a step before the jump's
+  point. The new trip is a grid point, so most trips moved by 0.25 mV.
+- Two sky130 falling trips moved 0.75 mV, at ss -40 C and sf -40 C. There the ramps paused 1 ms at 2.9640 and
+  2.9515 V without an edge, the points where the old passes had jumped, and gave it at 2.96392 and 2.95132 V.
+  The old passes landed early there, as in U1.
+- The two rising trips that failed before now hold. At sky130 sf -40 C the trip is 3.0025 V (edge 3.00228 V)
+  and the confirm bench's slow ramp from 0 V trips at 3.00374 V. At SG13G2 ff -40 C it is 3.0050 V (edge
+  3.00491 V) against 3.00493 V.
+- en_below, tap_err and div_vds_min come from the low range and the coarse passes, which did not change, and
+  they are equal at every corner. pred_err follows the rising trip.
+
+trip_sigma with CI's seed at tt 27 C, written by ``python3 doc/runs/bench_tables.py sigma BEFORE AFTER`` from the
+old dc runs and the pause sign-off runs:
+
+======  ======  =======  =======  ========  =========================  ======  ========
+kit     run     samples  failing  sigma     sigma without the failing  least   greatest
+======  ======  =======  =======  ========  =========================  ======  ========
+sky130  before  100      0        12.09 mV  12.09 mV                   2.9722  3.0312
+sky130  after   100      0        12.09 mV  12.09 mV                   2.9725  3.0315
+SG13G2  before  100      4        58.45 mV  6.67 mV                    2.9912  3.0227
+SG13G2  after   100      0        6.63 mV   6.63 mV                    2.9915  3.0230
+======  ======  =======  =======  ========  =========================  ======  ========
+
+Every sample trip lies within 0.36 mV of the old bench's where that held.
+
+Runs and seconds of every bench, from ``python3 doc/runs/bench_tables.py seconds RUN`` on the pause sign-off runs
+(three runs at once a kit, both kits at once on six cores) and on the pause CI run (two runs at once on 2 cores):
+
+======  =======  ====  =======================  ===================  ===================
+kit     bench    runs  sign-off median (s)      CI median (s)        CI slowest (s)
+======  =======  ====  =======================  ===================  ===================
+sky130  dc       115   4.1                      4.2                  14
+sky130  confirm  15    6.2                      7.7                  18
+sky130  noise    15    2.3                      2.5                  3
+sky130  chatter  75    3.6                      4.0                  6
+SG13G2  dc       115   4.2                      5.5                  23
+SG13G2  confirm  15    12.5                     16.9                 42
+SG13G2  noise    15    4.2                      5.4                  12
+SG13G2  chatter  75    7.2                      10.0                 19
+======  =======  ====  =======================  ===================  ===================
+
+- The pause CI run took 42.8 minutes and 79.1 core-minutes (spec 510 and 925 s, faults 316 and 538 s, pytest
+  48 s). The steady-ramp CI run took 35.6 minutes and 65.6 core-minutes (spec 484 and 681 s, faults 272 and
+  390 s, pytest 51 s), with dc medians of 4.2 and 4.3 s.
+- Every SG13G2 bench ran slower in the pause CI run than in the other three runs, the unchanged chatter and noise
+  benches by about 40 and 30 % on the median, so the host was slower then. The pauses cost nothing measurable: the dc
+  benches of the sign-off runs summed to 511 and 547 s with steady ramps and 499 and 545 s with pauses.
+- The dc bench now costs less than the confirm bench, which runs it again before its ramps.

@@ -3,6 +3,8 @@
     python3 doc/runs/bench_tables.py figures BEFORE AFTER   dc and confirm figures of two runs, corner by corner
     python3 doc/runs/bench_tables.py seconds RUN            runs and seconds a run of every bench of one run
     python3 doc/runs/bench_tables.py chatter RUN REPORT     chatter figures of one run beside the sizing report
+    python3 doc/runs/bench_tables.py dc BEFORE AFTER        every dc figure of two runs, corner by corner
+    python3 doc/runs/bench_tables.py sigma BEFORE AFTER     the rising trip's spread over the samples of two runs
 
 BEFORE and AFTER are folders that hold spec/ as signoff run or signoff sim --out leaves it. The seconds of a run are
 the span of its folder's file times, so they are wall seconds of runs that shared the machine.
@@ -68,6 +70,55 @@ def figures(before, after):
     print(simple_table(head, rows))
 
 
+def dc(before, after):
+    """Two tables: the trips with the holds' figures, then the other dc figures."""
+    runs = {corner: {side: values(root / "spec" / "dc" / corner) for side, root in (("before", before),
+                                                                                  ("after", after))}
+            for corner in CORNERS}
+    head = ["corner", "rise before", "rise after", "ramp", "back", "fall before", "fall after", "ramp", "back",
+            "notes"]
+    rows = []
+    for corner, run in runs.items():
+        new = run["after"]
+        row = [corner]
+        for sense in ("rise", "fall"):
+            ramp = new.get(f"{sense}_ramp")
+            row += [cell(run["before"][f"trip_{sense}"], f"trip_{sense}"),
+                    cell(new[f"trip_{sense}"], f"trip_{sense}"), "" if ramp is None else f"{ramp:.5f}",
+                    f"{new.get(f'{sense}_back', 0):.0f}" + (f" ({new[f'{sense}_starts']:.0f})"
+                                                            if new.get(f"{sense}_starts") else "")]
+        row.append(f"{new['rise_notes']:.0f}, {new['fall_notes']:.0f}")
+        rows.append(row)
+    print(simple_table(head, rows))
+    print()
+    head = ["corner"] + [f"{name} {side}" for name in ("en_below", "tap_err", "div_vds_min", "pred_err")
+                         for side in ("before", "after")]
+    rows = []
+    for corner, run in runs.items():
+        row = [corner]
+        for name in ("en_below", "tap_err", "div_vds_min", "pred_err"):
+            for side in ("before", "after"):
+                value = run[side][name]
+                row.append(f"{value * 1e6:.2f} uV" if name == "tap_err" else
+                           f"{value * 1e3:.2f} mV" if name == "pred_err" else f"{value:.4f}")
+        rows.append(row)
+    print(simple_table(head, rows))
+
+
+def sigma(before, after):
+    """Samples, failing values and the sigma of the rising trip at tt 27 C, with and without the failing values."""
+    head = ["run", "samples", "failing", "sigma", "sigma without the failing", "least", "greatest"]
+    rows = []
+    for side, root in (("before", before), ("after", after)):
+        samples = sorted(path for path in (root / "spec" / "dc").iterdir() if "_sample_" in path.name)
+        trips = [values(path)["trip_rise"] for path in samples]
+        held = [trip for trip in trips if trip != FAILING["trip_rise"]]
+        rows.append([side, str(len(trips)), str(len(trips) - len(held)),
+                     f"{statistics.stdev(trips) * 1e3:.2f} mV", f"{statistics.stdev(held) * 1e3:.2f} mV",
+                     f"{min(held):.4f}", f"{max(held):.4f}"])
+    print(simple_table(head, rows))
+
+
 def seconds(root):
     print("| bench | runs | sum (s) | median (s) | slowest (s) |")
     print("|---|---|---|---|---|")
@@ -125,6 +176,10 @@ def main(argv):
         figures(Path(argv[2]), Path(argv[3]))
     elif len(argv) == 3 and argv[1] == "seconds":
         seconds(Path(argv[2]))
+    elif len(argv) == 4 and argv[1] == "dc":
+        dc(Path(argv[2]), Path(argv[3]))
+    elif len(argv) == 4 and argv[1] == "sigma":
+        sigma(Path(argv[2]), Path(argv[3]))
     elif len(argv) == 4 and argv[1] == "chatter":
         chatter(Path(argv[2]), Path(argv[3]))
     else:
