@@ -121,6 +121,8 @@ Runs named below:
 - *lag runs*: copies of hold decks of the steady-ramp sign-off runs, run by hand at ten corners and directions
   with the ramp at 0.1 V/s instead of 1 V/s, and with pauses of 0.5, 1 and 2 ms at every grid point.
 - *pause sign-off runs* and *pause CI run*: the same as the steady-ramp runs, on commit 2690011.
+- *review CI run*: ``.ci/run`` on a clean clone of commit 7064d38 with an empty HOME, pinned to 2 cores, with
+  nothing else running on the host's other cores.
 
 Findings of the plan's review
 -----------------------------
@@ -678,8 +680,11 @@ Third review of the plan
        core-minutes for iq and delay and 10 for the closed loop and the Verilog-A comparison would pass 100, so the
        dc bench has to be cut before they land. With one pass each way and the holds of F9, commit 3db0d88 took
        35.6 minutes and 65.6 core-minutes (steady-ramp CI run) and commit 2690011 42.8 minutes and 79.1
-       core-minutes on a slower host (pause CI run). The dc bench's median run is 4.1 to 4.3 s but for 5.5 s on
-       SG13G2 in that run. The tables under *Continuation and bench cost*, *Chatter bench* and *Holds and ramps*
+       core-minutes on a slower host (pause CI run). Commit 7064d38, which changed no bench, took 46.8 minutes and
+       87.0 core-minutes (review CI run, spec 662 and 938 s, faults 365 and 482 s, pytest 62 s). The dc bench's
+       median run is 4.1 to 4.3 s in three runs and 5.5 to 5.8 s in the two slow CI runs, where the unchanged
+       chatter and noise benches ran 30 to 40 % slower too. So the 80 core-minutes and the 5 s median hold only
+       on a quiet host, and ``kontrip:dc-budget`` stays listed. The tables under *Continuation and bench cost*, *Chatter bench* and *Holds and ramps*
        give each bench.
    * - T4
      - A fine pass that starts inside the bistable band falls back at its start, and the point past every jump
@@ -1457,4 +1462,6 @@ SG13G2  chatter  75    7.2                      10.0                 19
 - Every SG13G2 bench ran slower in the pause CI run than in the other three runs, the unchanged chatter and noise
   benches by about 40 and 30 % on the median, so the host was slower then. The pauses cost nothing measurable: the dc
   benches of the sign-off runs summed to 511 and 547 s with steady ramps and 499 and 545 s with pauses.
+- The review CI run took 46.8 minutes and 87.0 core-minutes with dc medians of 5.8 and 5.7 s. Its chatter
+  medians were 4.9 and 9.9 s, so that host was slower on both kits.
 - The dc bench now costs less than the confirm bench, which runs it again before its ramps.
