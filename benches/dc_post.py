@@ -244,6 +244,12 @@ def prove(sense, point, hold):
     return before["v(vstore)"] + share * (after["v(vstore)"] - before["v(vstore)"])
 
 
+def grid_steps(sense, start, value):
+    """0.5 mV steps from START to the first grid point at or past VALUE, none where VALUE lies before START."""
+    sign = 1 if sense == "rise" else -1
+    return max(0, math.ceil(sign * (value - start) / STEP_V - GRID_TOLERANCE_V / STEP_V))
+
+
 def hold_path(folder, sense, back):
     return Path(folder) / HOLD.format(sense=sense, back=back) / HOLD_FILE
 
@@ -268,12 +274,9 @@ def judge(sense, rows, folder):
             result["starts"] += verdict == "start"
             continue
         if verdict is not None:
-            # the first grid point of the pass at or past the edge
-            tolerance = GRID_TOLERANCE_V / STEP_V
-            steps = max(0, math.ceil(sign * (verdict - point["v(vstore)"]) / STEP_V - tolerance))
             result["ramp"] = verdict
-            result["walk"] = max(0, math.ceil(sign * (verdict - past) / STEP_V - tolerance))
-            result["trip"] = point["v(vstore)"] + sign * steps * STEP_V
+            result["walk"] = grid_steps(sense, past, verdict)
+            result["trip"] = point["v(vstore)"] + sign * grid_steps(sense, point["v(vstore)"], verdict) * STEP_V
         break
     return result
 

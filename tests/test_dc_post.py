@@ -151,6 +151,18 @@ def test_hold_with_an_edge_steps_back(dc_post, capsys, tmp_path, sense, time, ba
         assert figures[f"{sense}_ramp"] == pytest.approx(last + (5e-5 if sense == "rise" else -5e-5), abs=5e-5)
 
 
+# GRID POINT AT OR PAST AN EDGE
+
+@pytest.mark.parametrize("sense, start, value, steps", [
+    ("rise", 3.0, 3.0005 + 0.9e-6, 1), ("rise", 3.0, 3.0005 + 1.1e-6, 2), ("rise", 3.0, 3.0005 - 1e-5, 1),
+    ("rise", 3.0, 2.9995, 0), ("fall", 2.943, 2.9425 - 0.9e-6, 1), ("fall", 2.943, 2.9425 - 1.1e-6, 2),
+    ("fall", 2.943, 2.9425 + 1e-5, 1), ("fall", 2.943, 2.9435, 0),
+], ids=["rise_0.9_uV_past", "rise_1.1_uV_past", "rise_before", "rise_behind_start", "fall_0.9_uV_past",
+        "fall_1.1_uV_past", "fall_before", "fall_behind_start"])
+def test_grid_steps_against_hand_values(dc_post, sense, start, value, steps):
+    assert dc_post.grid_steps(sense, start, value) == steps
+
+
 # AN EDGE IN THE PAUSE AT A GRID POINT
 
 @pytest.mark.parametrize("late, steps", [(0.2e-3, 1), (0.95e-3, 1), (1.05e-3, 2)],
