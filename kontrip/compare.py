@@ -9,7 +9,7 @@ import pandas
 from .kits import CORNERS, KitError
 
 # sign-off rows read, by the prediction they meet
-ROWS = {"trip_rise": "trip_rise_v", "hysteresis": "hysteresis_v", "noise": "vn_v"}
+ROWS = {"trip_rise": "trip_rise_v", "hysteresis": "hysteresis_v", "noise": "vn_v", "quiescent": "iq_a"}
 FIGURES = ("trip_rise_v", "trip_fall_v", "hysteresis_v", "iq_a", "stack_a")
 
 
@@ -51,7 +51,7 @@ def hand_noise(path):
 
 
 def measured(path):
-    """Rising trip, falling trip, hysteresis and noise of each corner from signoff's values.csv.
+    """Rising trip, falling trip, hysteresis, noise and quiescent current of each corner from signoff's values.csv.
 
     The noise bench prints vn_in at both balances, so a corner's noise is the larger.
     """
@@ -75,8 +75,8 @@ def measured(path):
             value = math.nan
         if not math.isfinite(value):
             raise CompareError(f"{path}: {line['row']} at {line['where']} is '{line['value']}', not a number")
-        if line["row"] == "noise" and value <= 0:
-            raise CompareError(f"{path}: noise at {line['where']} is {line['value']}, not a positive number")
+        if line["row"] in ("noise", "quiescent") and value <= 0:
+            raise CompareError(f"{path}: {line['row']} at {line['where']} is {line['value']}, not a positive number")
         values = found[line["where"]]
         if line["row"] == "noise" and "noise" in values:
             value = max(value, values["noise"])
@@ -101,7 +101,9 @@ def table(predicted, signed, noise):
             row[f"{name}_err"] = p[key] - m[name]
         row["noise_pred"], row["noise_meas"] = p["vn_v"], m["noise"]
         row["noise_ratio"] = p["vn_v"] / m["noise"]
-        row["iq_pred"], row["stack_pred"] = p["iq_a"], p["stack_a"]
+        row["iq_pred"], row["iq_meas"] = p["iq_a"], m["quiescent"]
+        row["iq_ratio"] = p["iq_a"] / m["quiescent"]
+        row["stack_pred"] = p["stack_a"]
         rows.append(row)
     return pandas.DataFrame(rows).set_index("corner")
 
@@ -122,18 +124,21 @@ def compare(report_path, values_path, out):
               f"error is predicted minus measured\n")
     out.write(f"{'corner':<8} {'rise V':>8} {'meas':>8} {'err mV':>7} {'fall V':>8} {'meas':>8} {'err mV':>7} "
               f"{'hyst mV':>8} {'meas':>6} {'err mV':>7} {'vn uV':>6} {'meas':>6} {'ratio':>6} {'iq uA':>7} "
-              f"{'stack nA':>9}\n")
+              f"{'meas':>6} {'ratio':>6} {'stack nA':>9}\n")
     for corner, row in frame.iterrows():
         out.write(f"{corner:<8} {row.trip_rise_pred:8.4f} {row.trip_rise_meas:8.4f} {row.trip_rise_err * 1e3:7.2f} "
                   f"{row.trip_fall_pred:8.4f} {row.trip_fall_meas:8.4f} {row.trip_fall_err * 1e3:7.2f} "
                   f"{row.hysteresis_pred * 1e3:8.1f} {row.hysteresis_meas * 1e3:6.1f} "
                   f"{row.hysteresis_err * 1e3:7.2f} {row.noise_pred * 1e6:6.1f} {row.noise_meas * 1e6:6.1f} "
-                  f"{row.noise_ratio:6.3f} {row.iq_pred * 1e6:7.3f} {row.stack_pred * 1e9:9.4g}\n")
+                  f"{row.noise_ratio:6.3f} {row.iq_pred * 1e6:7.3f} {row.iq_meas * 1e6:6.3f} {row.iq_ratio:6.3f} "
+                  f"{row.stack_pred * 1e9:9.4g}\n")
     for name in ("trip_rise", "trip_fall", "hysteresis"):
         corner, error = largest(frame, name)
         out.write(f"largest {name} error: {error * 1e3:+.2f} mV at {corner}\n")
     far = (frame["noise_ratio"].apply(math.log)).abs().idxmax()
     out.write(f"noise: hand budget over the larger vn_in of the two balances, furthest from 1: "
               f"{frame['noise_ratio'][far]:.3f} at {far}\n")
-    out.write("iq and stack current have no sign-off figure yet\n")
+    far = (frame["iq_ratio"].apply(math.log)).abs().idxmax()
+    out.write(f"iq: predicted over measured, furthest from 1: {frame['iq_ratio'][far]:.3f} at {far}\n")
+    out.write("the stack current has no sign-off figure\n")
     return frame

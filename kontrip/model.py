@@ -284,8 +284,22 @@ class Block:
 
     # CURRENTS
 
+    def inverter_current(self, vstore, pb, x):
+        """Current of the first inverter with its output high and X at a clamped level under its threshold.
+
+        The limiter and the NMOS carry it, up to what the mirror source can give.
+        """
+        n, n_squares = self.inv_n
+        limit, limit_squares = self.inv_limit
+        source_squares = self.circuit["inverter_source"]["w"] / self.circuit["inverter_source"]["l"]
+        chain = self.chain_current([(limit, limit_squares, self.circuit["vref"]), (n, n_squares, x)], vstore)
+        return min(chain, source_squares * self.mirror[0].current(vstore - pb, vstore))
+
     def quiescent(self, vstore):
-        """Supply current at VSTORE in both output states; the inverters draw none away from their threshold."""
+        """Supply current at VSTORE in both output states.
+
+        Away from their threshold the inverters draw nothing, but for the first one over a clamped X.
+        """
         i_ref, pb = self.reference(vstore)
         gate = self.tap(vstore)
         base = self.stack_current(vstore) + i_ref
@@ -302,6 +316,8 @@ class Block:
         hyst = self.circuit["hyst"]["chains"] * self.chain_current(self.hyst_links(gate, vstore)[:-1], held["x"])
         below = base + hyst + self.circuit["div"]["units"] * self.chain_current(self.div_links(gate),
                                                                               vstore - X_RAIL_V)
-        # PUMP_EN low: the mirror and the clamp feed M_div and the hysteresis unit at the clamped X
-        above = base + self.mirror_out(vstore, pb, held["x"]) + held["current"]
+        # PUMP_EN low: the mirror and the clamp feed M_div and the hysteresis unit at the clamped X, and the first
+        # inverter conducts, since the clamp holds X close under its threshold
+        above = (base + self.mirror_out(vstore, pb, held["x"]) + held["current"]
+                 + self.inverter_current(vstore, pb, held["x"]))
         return {"below": below, "above": above}

@@ -204,6 +204,39 @@ def test_report_without_a_noise_budget_is_refused(tmp_path, edit, message):
         printed(report=edited_report(tmp_path, edit))
 
 
+# QUIESCENT CURRENT
+
+def test_iq_is_printed_beside_its_prediction():
+    frame, lines = printed()
+    assert frame.loc["tt_27", "iq_meas"] == pytest.approx(750e-9)
+    assert frame.loc["tt_27", "iq_ratio"] == pytest.approx(600 / 750)
+    assert corner_lines(lines)["tt_27"][13:16] == ["0.600", "0.750", "0.800"]
+    assert corner_lines(lines)["fs_85"][13:16] == ["0.600", "0.500", "1.200"]
+
+
+def test_iq_ratio_furthest_from_one_in_either_order(tmp_path):
+    # ss_m40 predicts 1.5 times its measured iq and tt_27 0.8 times, then tt_27 0.5 times
+    _, lines = printed()
+    assert "iq: predicted over measured, furthest from 1: 1.500 at ss_m40" in lines
+    values = edited_values(tmp_path, lambda text: text.replace("quiescent,tt_27,0.000000750",
+                                                               "quiescent,tt_27,0.000001200"))
+    _, lines = printed(values=values)
+    assert "iq: predicted over measured, furthest from 1: 0.500 at tt_27" in lines
+
+
+def test_values_without_iq_are_refused(tmp_path):
+    with pytest.raises(compare.CompareError, match="no quiescent at tt_m40"):
+        printed(values=edited_values(tmp_path, lambda text: without(text, "quiescent,")))
+
+
+@pytest.mark.parametrize("value", ["0", "-1e-7"], ids=["zero", "negative"])
+def test_iq_not_positive_is_refused(tmp_path, value):
+    values = edited_values(tmp_path, lambda text: text.replace("quiescent,ff_27,0.000000500",
+                                                               f"quiescent,ff_27,{value}"))
+    with pytest.raises(compare.CompareError, match="quiescent at ff_27"):
+        printed(values=values)
+
+
 # COMMAND
 
 def test_command_prints_the_table(capsys):

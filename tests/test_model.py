@@ -101,3 +101,28 @@ def test_reference_moves_the_trip_through_the_tap_ratio(kit, design, device_tabl
     request = dict(design, vref_v=design["vref_v"] + shift)
     found = model.Block(device_tables, CORNER, committed_circuit(kit, request, committed)).trip(design["target_v"])
     assert found["vstore"] - rising["vstore"] == pytest.approx(shift / committed["tap"]["ratio"], rel=0.2)
+
+
+# FIRST INVERTER OVER A CLAMPED X
+
+@pytest.mark.parametrize("chain_a, source_wins", [(1e-3, True), (1e-12, False)], ids=["source_less", "chain_less"])
+def test_inverter_current_is_the_lesser_path(block, design, monkeypatch, chain_a, source_wins):
+    vstore = design["target_v"]
+    _, pb = block.reference(vstore)
+    monkeypatch.setattr(block, "chain_current", lambda links, v_drain: chain_a)
+    found = block.inverter_current(vstore, pb, 0.6)
+    squares = block.circuit["inverter_source"]["w"] / block.circuit["inverter_source"]["l"]
+    wanted = squares * block.mirror[0].current(vstore - pb, vstore) if source_wins else chain_a
+    assert found == pytest.approx(wanted, rel=1e-9)
+
+
+def test_low_state_carries_the_first_inverter(block, design, monkeypatch):
+    vstore = design["target_v"]
+    _, pb = block.reference(vstore)
+    inverter = block.inverter_current(vstore, pb, block.clamped(vstore)["x"])
+    with_inverter = block.quiescent(vstore)
+    monkeypatch.setattr(block, "inverter_current", lambda vstore, pb, x: 0.0)
+    without = block.quiescent(vstore)
+    assert inverter > 0
+    assert with_inverter["above"] - without["above"] == pytest.approx(inverter, rel=1e-9)
+    assert with_inverter["below"] == without["below"]

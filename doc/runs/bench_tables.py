@@ -5,6 +5,8 @@
     python3 doc/runs/bench_tables.py chatter RUN REPORT     chatter figures of one run beside the sizing report
     python3 doc/runs/bench_tables.py dc BEFORE AFTER        every dc figure of two runs, corner by corner
     python3 doc/runs/bench_tables.py sigma BEFORE AFTER     the rising trip's spread over the samples of two runs
+    python3 doc/runs/bench_tables.py quiescent RUN REPORT   iq of both states of one run beside the sizing report
+    python3 doc/runs/bench_tables.py delay RUN [DC_RUN]     the delay bench's steps and ramps beside the dc trips
 
 BEFORE and AFTER are folders that hold spec/ as signoff run or signoff sim --out leaves it. The seconds of a run are
 the span of its folder's file times, so they are wall seconds of runs that shared the machine.
@@ -171,6 +173,30 @@ def chatter(root, report):
     print(simple_table(["corner", "samples", "edges", "least v_trip", "greatest v_trip", "sigma"], spreads))
 
 
+def quiescent(root, report):
+    corners = json.loads(report.read_text())["prediction"]["corners"]
+    rows = []
+    for corner in CORNERS:
+        found = values(root / "spec" / "iq" / corner)
+        predicted = corners[corner]["iq_a"]
+        rows.append([corner, f"{found['i_high'] * 1e9:.1f}", f"{found['i_low'] * 1e9:.1f}", f"{found['states']:.0f}",
+                     f"{predicted * 1e9:.1f}", f"{predicted / found['iq']:.3f}"])
+    print(simple_table(["corner", "high nA", "low nA", "states", "predicted nA", "predicted/iq"], rows))
+
+
+def delay(root, dc_root=None):
+    rows = []
+    for corner in CORNERS:
+        found = values(root / "spec" / "delay" / corner)
+        dc_run = values((dc_root or root) / "spec" / "dc" / corner)
+        hysteresis = "" if FAILING["trip_rise"] == dc_run["trip_rise"] or FAILING["trip_fall"] == dc_run["trip_fall"] \
+            else f"{(dc_run['trip_rise'] - dc_run['trip_fall']) * 1e3:.1f}"
+        rows.append([corner, f"{found['t_rise'] * 1e6:.2f}", f"{found['t_fall'] * 1e6:.2f}",
+                     f"{found['ramp_rise']:.4f}", f"{found['ramp_fall']:.4f}", f"{found['window'] * 1e3:.1f}",
+                     hysteresis])
+    print(simple_table(["corner", "t_rise us", "t_fall us", "ramp_rise", "ramp_fall", "window mV", "dc hyst mV"], rows))
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "figures":
         figures(Path(argv[2]), Path(argv[3]))
@@ -182,6 +208,10 @@ def main(argv):
         sigma(Path(argv[2]), Path(argv[3]))
     elif len(argv) == 4 and argv[1] == "chatter":
         chatter(Path(argv[2]), Path(argv[3]))
+    elif len(argv) == 4 and argv[1] == "quiescent":
+        quiescent(Path(argv[2]), Path(argv[3]))
+    elif len(argv) in (3, 4) and argv[1] == "delay":
+        delay(Path(argv[2]), Path(argv[3]) if len(argv) == 4 else None)
     else:
         raise SystemExit(__doc__)
 

@@ -111,11 +111,11 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 7. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the sky130 block with Magic's device generators.
    `layout/sg13g2/kontrip_sensor.py` reads the same JSON and draws the SG13G2 block in KLayout with the kit's
    SG13_dev PCells (nmosHV, pmosHV, cmim, ntap1, ptap1), each stack PMOS in its own NWell with its tie.
-8. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then the dc, confirm, noise and chatter benches at every corner
-   on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
+8. `signoff/kontrip_KIT.toml` runs DRC, LVS and extraction, then the dc, confirm, iq, noise, chatter and delay
+   benches at every corner on the extracted netlist, the Monte Carlo run and the planted faults of `tests/faults/`.
 9. `kontrip compare KIT` reads the last run's `build/signoff/kontrip_KIT/spec/values.csv` and prints the
-   predicted rising trip, falling trip, hysteresis and noise beside the measured ones at each corner, with the
-   error of each. The quiescent and stack currents are printed alone until their benches exist.
+   predicted rising trip, falling trip, hysteresis, noise and quiescent current beside the measured ones at each
+   corner, with the error or ratio of each. The stack current is printed alone, since no bench measures it.
 
 ## Benches
 
@@ -123,8 +123,10 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 |---|---|---|
 | dc | 1.5 V to 2.8 V in 50 mV steps, coarse passes up and down between 2.8 V and 3.3 V, a 0.5 mV pass through each jump, then a hold and ramps from the DC point before each jump | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, and for each direction back, starts, ramp, walk and notes, div_vds_min |
 | confirm | the dc bench in a run of its own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
+| iq | VSTORE at the corner's level in both output states, each reached by continuation in 20 steps from 100 mV past both predicted trips: from below with VREF raised by 40 mV (PUMP_EN high), from above with VREF at 1.2 V (PUMP_EN low) | i_high, pump_en_high, i_low, pump_en_low, states, iq |
 | noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
 | chatter | VSTORE at 1 V/ms from 100 mV under the lower predicted trip to 100 mV over the higher and down to 100 mV under the predicted falling trip, with pump ripple and noise on VSTORE and noise on VREF | edges twice (rising, then falling crossing), edges_rise, edges_fall, v_trip, v_trip_fall, ripple_gate, source_density, ref_density |
+| delay | a DC search for both trips in 1 mV steps, then for each direction VSTORE settled 2 ms at 50 mV on the near side and stepped in 100 ns to 50 mV past the trip, then 1 V/ms ramps, up from 0 V and down after 10 ms at 3.3 V | dc_rise, dc_fall, t_rise, edges_rise, early_rise, overdrive_rise, the same for fall, t_delay, ramp_rise, ramp_fall, window |
 
 Every bench loads PUMP_EN with 2 pF.
 
@@ -187,6 +189,19 @@ the noise band and VREF's noise from the chatter rows' conditions, and VSTORE's 
   `tests/test_chatter_hand.py` runs the bench on the schematic at tt 27 C and holds all three within 20 % of the
   hand figures (the sizing report's ripple after the low-pass, `noise_density` and VREF's 2 uV/sqrt(Hz)).
 - The transient uses KLU, reltol 1e-3 and 200 ns steps, ten a ripple period.
+
+The iq bench (`benches/iq.sp`, figures by `benches/iq_post.py`) takes the total current from VSTORE and VREF at
+the last point of each pass and PUMP_EN beside it. iq is the larger state, or 1 mA, a failing value, unless the high
+pass ends with PUMP_EN high and the low pass with PUMP_EN low. `tests/test_iq_hand.py` runs the bench on the
+schematic at tt 27 C and holds iq within 20 % of the sizing report's sum of branch currents.
+
+The delay bench (`benches/delay.sp`, figures by `benches/delay_post.py`) measures each delay from VSTORE passing the
+trip in the middle of its step to PUMP_EN crossing half of VSTORE. t_delay is the larger of the two. No edge within
+200 us of the step, or an edge during the settling, prints 200 us, a failing value. ramp_rise and ramp_fall are
+VSTORE at the first PUMP_EN edge of each ramp, and window their difference. The ramps carry a PWL corner every 5 us
+from the search's range on, which bounds the time step there and lets the rest of each ramp take long steps.
+`doc/runs/delay_hand.py KIT` sets the steps at tt 27 C against the slew of x on the extracted netlist of the last
+sign-off run.
 
 `signoff/kontrip_sky130_crossings.toml` runs the dc and confirm benches by hand at the corners that the
 specification does not pair (slow transistors with low MIM, fast with high).
