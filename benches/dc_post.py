@@ -330,16 +330,21 @@ def figures(folder):
     return result
 
 
-def main(argv):
+def print_figures(script, figures_of, argv):
+    """A post script's main: FIGURES_OF the run's folder printed as figures, or exit code 1 on a bad input."""
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        result = figures(folder)
+        result = figures_of(folder)
     except SweepError as error:
-        print(f"dc_post: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.7g}")
     return 0
+
+
+def main(argv):
+    return print_figures("dc_post", figures, argv)
 
 
 if __name__ == "__main__":

@@ -13,8 +13,8 @@ vtrip trip 0 0
 .param overdrive=0.05 step_time=100n settle=2m watch=200u
 .param ramp_rate=1000 ramp_high=3.3 ramp_hold=10m ramp_past=0.1
 
-* Time steps. The ramps get a PWL corner every ramp_grid from the search's range on, which bounds the step there
-* and lets the hold and the way up from 0 V take long steps. On the extracted netlists at tt 27, ff 85 and ss -40 C
+* Time steps. The ramp up gets a PWL corner every ramp_grid from the search's low end on and the ramp down from the
+* top on, which bounds the step there and lets the hold and the way up from 0 V take long steps. On the extracted netlists at tt 27, ff 85 and ss -40 C
 * this holds both ramp trips within 0.07 mV of runs at 0.2 us steps throughout, where steps of 2 us without the
 * corners put sky130's trips at ff 85 C up to 3.9 mV off. The steps' delays hold within 0.3 % of 0.1 us steps at tt
 * 27 C. The last corner stays half a grid step or more before the ramp's end, since ngspice rounds the times it is
@@ -85,7 +85,8 @@ end
 
 if $trip_rise > 0 and $trip_fall > 0
 
-  * RISING STEP, from the unique branch down the ramp to 50 mV under the trip, settled there
+  * RISING STEP, from the unique branch up to 50 mV under the trip, settled there
+  alterparam x_start=3.3
   reset
   let near = $trip_rise - overdrive
   let past = $trip_rise + overdrive
@@ -99,6 +100,7 @@ if $trip_rise > 0 and $trip_fall > 0
   wrdata delay_rise.txt $columns
 
   * FALLING STEP
+  alterparam x_start=0
   reset
   let near = $trip_fall + overdrive
   let past = $trip_fall - overdrive

@@ -1,10 +1,9 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dc_post import SweepError, read_sweep  # noqa: E402
+from dc_post import SweepError, print_figures, read_sweep  # noqa: E402
 
 SEARCH = {"rise": "delay_search_rise.txt", "fall": "delay_search_fall.txt"}
 STEP = {"rise": "delay_rise.txt", "fall": "delay_fall.txt"}
@@ -143,15 +142,7 @@ def figures(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except SweepError as error:
-        print(f"delay_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return print_figures("delay_post", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dc_post import SweepError, read_sweep  # noqa: E402
+from dc_post import SweepError, print_figures, read_sweep  # noqa: E402
 
 COLUMNS = ("v(vstore)", "v(pump_en)", "i(vs)", "i(vr)", "v(vref)", "v(level)")
 # each output state, by the file of its pass and the side it comes from
@@ -45,26 +44,17 @@ def figures(folder):
     if points["high"]["v(vref)"] <= points["low"]["v(vref)"]:
         raise SweepError(f"{folder}: VREF is not raised for the high state")
     found = {name: state(point) for name, point in points.items()}
-    seen = all(found[name]["high"] == (name == "high") for name in STATES)
     result = {}
     for name in STATES:
         result[f"i_{name}"] = found[name]["current"]
         result[f"pump_en_{name}"] = found[name]["pump_en"]
     result["states"] = sum(found[name]["high"] == (name == "high") for name in STATES)
-    result["iq"] = max(found[name]["current"] for name in STATES) if seen else FAILING_A
+    result["iq"] = max(found[name]["current"] for name in STATES) if result["states"] == len(STATES) else FAILING_A
     return result
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except SweepError as error:
-        print(f"iq_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return print_figures("iq_post", figures, argv)
 
 
 if __name__ == "__main__":

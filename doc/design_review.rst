@@ -2,8 +2,8 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the blocks (B1 to B21), the review of the first block (F1 to F4), the review of the tap
-network, tables, SG13G2 and noise landings (F5 and F7 so far), the third review of the plan (T1 to T5), the
+found while building the blocks (B1 to B24), the review of the first block (F1 to F4), the review of the tap
+network, tables, SG13G2 and noise landings (F5 to F7), the third review of the plan (T1 to T5), the
 review of the continuation, chatter and clamp landings (F8 and F9) and the fourth review of the plan (U1 to U5).
 Each row names the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its status today. A figure names the run that made it.
@@ -123,6 +123,17 @@ Runs named below:
 - *pause sign-off runs* and *pause CI run*: the same as the steady-ramp runs, on commit 2690011.
 - *review CI run*: ``.ci/run`` on a clean clone of commit 7064d38 with an empty HOME, pinned to 2 cores, with
   nothing else running on the host's other cores.
+- *grid-step CI run*: the same on commit 03374b3.
+- *schematic iq runs*: ``signoff sim signoff/kontrip_KIT.toml iq --schematic -j 4`` on the committed cells,
+  before the sizing counted the first inverter's current (B23).
+- *iq and delay sign-off runs*: ``make signoff-KIT SIGNOFF_JOBS=3`` in the work tree that became commit 3349f14,
+  both kits at once, each pinned to three cores, with the delay bench's ramps on a 2 us grid.
+- *delay runs*: ``signoff sim signoff/kontrip_KIT.toml delay -j 3`` with the bench of commit 3349f14 (a 5 us grid)
+  on the extracted netlists of the iq and delay sign-off runs.
+- *step probes*: copies of the delay decks of those runs at tt 27 C, ff 85 C and ss -40 C on both kits, run by
+  hand in a scratch folder (not kept) with other time steps, grids and settling times.
+- *delay hand runs*: ``doc/runs/delay_hand.py KIT`` on the iq and delay sign-off runs.
+- *iq CI run*: ``.ci/run`` on a clean clone of commit 3349f14 with an empty HOME, pinned to 2 cores.
 
 Findings of the plan's review
 -----------------------------
@@ -253,7 +264,10 @@ Each case was read against the plan. Every one of them holds for the plan as wri
      - medium
      - Raise VREF for the high state, approach 3.0 V from below, check PUMP_EN beside each current, and fail
        unless both states were seen.
-     - Not built. The rule stands in the quiescent row of ``signoff/pending``.
+     - Met, see *Quiescent current and decision delay*. ``benches/iq.sp`` raises VREF by 40 mV for the high state
+       and reaches the level from below, and ``benches/iq_post.py`` prints the failing value unless the high pass
+       ends with PUMP_EN high and the low pass with PUMP_EN low. Both states were seen at every corner of both kits
+       in the iq and delay sign-off runs. Tests: ``tests/test_iq_post.py`` (each state missing, both swapped).
 
 Found while building
 --------------------
@@ -514,6 +528,42 @@ Found while building
        bench's and all but two corner trips within 0.27 mV. The two are the sky130 falling trips at ss -40 C and
        sf -40 C, where the old passes landed early. Tests: ``tests/test_dc_post.py`` (an edge 0.2 and 0.95 ms
        into a pause and just after it, both senses).
+   * - B22
+     - A DC point that fails gmin and source stepping can come back with VSTORE at 0 V. In the first delay
+       search at SG13G2 ff -40 C on the schematic, the point at 3.00519 V read v(vstore) = 0 and PUMP_EN 7.6 mV.
+       The search took that point's VSTORE as its level, set the rising trip at 1.503 V, and the transient
+       failed.
+     - medium
+     - The delay search takes each point's level from the sweep's own grid, in the deck and in
+       ``benches/delay_post.py``. The dc bench reads v(vstore) too. A scan of every dc and confirm text file of
+       the iq and delay sign-off runs (690 files) found no point off its sweep, and its binary passes were not
+       scanned.
+     - Fixed in the delay bench. Tests: ``tests/test_delay_post.py`` (a point at 0 V before and just past the
+       jump, both senses). The dc bench is unchanged.
+   * - B23
+     - The sizing's quiescent current left out the first inverter, which it took to draw nothing away from its
+       threshold. Over the clamped x the inverter conducts through its limiter, 169 nA at SG13G2 tt 27 C and 69 nA
+       on sky130. In the schematic iq runs SG13G2 drew 909 nA in the low state at tt 27 C against 736 nA predicted
+       (23.5 % over, outside the hand check's 20 %).
+     - medium
+     - The model adds the limiter and the inverter's NMOS in series, with x at the clamped level and the drain at
+       VSTORE, up to what the mirror source gives, to the low state. Only ``iq_a`` in both sizing reports moved,
+       by 9.5 % on sky130 and 22.6 % on SG13G2 at tt 27 C. The tap choice does not read it.
+     - Met. Predicted over measured iq lies between 0.911 and 0.989 on sky130 and 0.980 and 0.997 on SG13G2 in
+       the iq and delay sign-off runs. Tests: ``tests/test_model.py`` (the lesser path in both orders, the low
+       state's share), ``tests/test_iq_hand.py``.
+   * - B24
+     - A time step bound alone does not hold a 1 V/ms trip at every corner. On the extracted sky130 netlist at tt
+       27 C, 2 us steps on the ramp up and 5 us on the ramp down matched 0.1 us within 0.02 mV, but at ff 85 C they
+       put the rising trip 2.27 mV low and the falling trip 3.85 mV high against 0.2 us steps (step probes). The confirm bench's fast
+       ramp runs at 2 us steps, and its trip_ramp lies up to 2.26 mV under the delay bench's ramp at ff 85 C, sf
+       85 C, ff 27 C and sf -40 C. It agrees within 0.02 mV on SG13G2.
+     - low
+     - The delay bench's ramps carry a PWL corner every 5 us from the search's range on and take up to 100 us
+       steps elsewhere. That holds both trips within 0.07 mV of 0.2 us steps at tt 27 C, ff 85 C and ss -40 C on
+       both kits. At sky130 tt 27 C the two ramps took about 1 s against 3.4 s with the plain steps.
+     - Fixed in the delay bench. The confirm bench is unchanged, with 48 mV or more of trip_ramp margin on sky130,
+       and stands in ``kontrip:confirm-ramp``.
 
 Review of the first sky130 block
 --------------------------------
@@ -615,6 +665,17 @@ Review of the tap network, tables, SG13G2 and noise landings
        *Continuation and bench cost* holds every dc and confirm figure before and after. Tests:
        ``tests/test_dc_post.py`` (agreeing jumps, jumps 5 mV apart, gaps just under and over 1 mV, a fallback
        note before the jump, a missing or cut file) and ``tests/test_confirm_post.py``.
+   * - F6
+     - A 1 V/ms fall after 10 ms at 3.3 V trips 9 to 29 mV under the DC falling trip on sky130 and 14 to 22 mV
+       on SG13G2. With the rise at 1 V/ms 9 to 31 mV over the DC trip, a pump ramp sees a window of 81 to 97 mV,
+       against 33 to 76 mV of DC hysteresis. No row held it.
+     - medium
+     - The delay bench prints both 1 V/ms trips and the window between them, beside the steps at 50 mV
+       overdrive. The datasheet is to state the window beside the DC hysteresis.
+     - Measured, see *Quiescent current and decision delay*. In the delay runs the ramps trip 11.9 to 24.0 mV
+       over and 15.3 to 23.4 mV under the dc trips on sky130, and 17.9 to 31.9 and 13.6 to 19.6 mV on SG13G2.
+       No row bounds the window, and the datasheet is not built (``kontrip:datasheet``). Tests:
+       ``tests/test_delay_post.py`` (ramps with one and several edges, none, or the wrong start level).
    * - F7
      - CI took 87.3 core-minutes on 8 cores (22.2 minutes) with only the dc, confirm and noise benches.
      - high
@@ -1465,3 +1526,175 @@ SG13G2  chatter  75    7.2                      10.0                 19
 - The review CI run took 46.8 minutes and 87.0 core-minutes with dc medians of 5.8 and 5.7 s. Its chatter
   medians were 4.9 and 9.9 s, so that host was slower on both kits.
 - The dc bench now costs less than the confirm bench, which runs it again before its ramps.
+
+Quiescent current and decision delay
+------------------------------------
+
+The iq bench reaches the corner's level (3.0 V) in each output state by continuation from where only that state
+exists, and reads the current of both sources with PUMP_EN beside it. The delay bench finds both trips with a
+short DC search, steps VSTORE by 100 mV across each, and ramps VSTORE at 1 V/ms through both. Both benches load
+PUMP_EN with 2 pF.
+
+iq of both states at every corner in the iq and delay sign-off runs, beside the sizing's prediction (the larger
+state, with B23), written by ``python3 doc/runs/bench_tables.py quiescent RUN REPORT``.
+
+sky130:
+
+======  =======  ======  ======  ============  ============
+corner  high nA  low nA  states  predicted nA  predicted/iq
+======  =======  ======  ======  ============  ============
+tt_27   798.9    799.0   2       781.8         0.979
+tt_m40  717.5    702.0   2       682.4         0.951
+tt_85   924.7    935.3   2       920.1         0.984
+ss_m40  536.0    517.6   2       500.1         0.933
+ss_27   623.7    617.7   2       599.2         0.961
+ss_85   714.6    717.2   2       702.1         0.979
+ff_m40  938.6    929.7   2       909.9         0.969
+ff_27   1011.6   1021.7  2       1007.6        0.986
+ff_85   1229.6   1252.1  2       1237.9        0.989
+sf_m40  1037.8   1041.4  2       1021.0        0.980
+sf_27   1074.3   1094.1  2       1076.2        0.984
+sf_85   1121.3   1151.2  2       1135.2        0.986
+fs_m40  459.8    434.6   2       418.9         0.911
+fs_27   590.3    577.8   2       561.9         0.952
+fs_85   1001.8   998.5   2       983.3         0.982
+======  =======  ======  ======  ============  ============
+
+SG13G2:
+
+======  =======  ======  ======  ============  ============
+corner  high nA  low nA  states  predicted nA  predicted/iq
+======  =======  ======  ======  ============  ============
+tt_27   786.5    908.9   2       902.5         0.993
+tt_m40  751.1    877.8   2       866.0         0.987
+tt_85   923.3    1039.7  2       1036.0        0.996
+ss_m40  593.8    693.1   2       680.3         0.982
+ss_27   622.1    721.6   2       710.2         0.984
+ss_85   699.3    796.6   2       791.5         0.994
+ff_m40  955.8    1116.1  2       1109.5        0.994
+ff_27   1029.7   1179.2  2       1172.6        0.994
+ff_85   1255.9   1395.2  2       1385.0        0.993
+sf_m40  672.7    785.3   2       769.2         0.980
+sf_27   743.4    854.1   2       845.2         0.990
+sf_85   938.1    1044.8  2       1041.9        0.997
+fs_m40  843.2    985.7   2       977.2         0.991
+fs_27   851.0    986.3   2       982.3         0.996
+fs_85   937.6    1064.7  2       1057.5        0.993
+======  =======  ======  ======  ============  ============
+
+- quiescent holds at every corner of both kits, at most 1.252 uA on sky130 and 1.395 uA on SG13G2, both at
+  ff 85 C. Both states were seen at every corner.
+- On SG13G2 the low state draws 97 to 160 nA more than the high state, which is the first inverter over the
+  clamped x (B23). On sky130 the two states lie within 30 nA.
+- ``kontrip compare`` prints predicted beside measured iq at every corner. The prediction lies 1.1 to 8.9 % under the
+  measurement on sky130 and 0.3 to 2.0 % under it on SG13G2.
+- Hand check: ``tests/test_iq_hand.py`` runs the bench on the schematic at tt 27 C and holds iq within 20 % of
+  the sizing report's sum of branch currents. The schematic gives the same currents as the extracted netlist to
+  0.1 nA there.
+
+Steps and ramps of the delay runs at every corner, with the DC hysteresis from the dc bench of the iq and delay
+sign-off runs, written by ``python3 doc/runs/bench_tables.py delay RUN DC_RUN``.
+The steps' times are the same in the iq and delay sign-off runs, whose ramps ran on a 2 us grid and lie within
+0.017 mV of these.
+
+sky130:
+
+======  =========  =========  =========  =========  =========  ==========
+corner  t_rise us  t_fall us  ramp_rise  ramp_fall  window mV  dc hyst mV
+======  =========  =========  =========  =========  =========  ==========
+tt_27   6.65       9.47       3.0217     2.9273     94.4       55.0
+tt_m40  5.80       7.82       3.0155     2.9412     74.3       42.0
+tt_85   7.65       11.15      3.0183     2.9156     102.7      65.5
+ss_m40  7.46       9.62       3.0162     2.9435     72.6       38.5
+ss_27   8.35       11.37      3.0265     2.9296     97.0       51.0
+ss_85   9.35       13.00      3.0221     2.9176     104.5      62.0
+ff_m40  4.59       6.49       3.0165     2.9382     78.3       46.5
+ff_27   5.36       8.05       3.0147     2.9247     89.9       59.0
+ff_85   6.37       9.83       3.0150     2.9130     102.0      69.5
+sf_m40  5.00       6.35       3.0144     2.9357     78.7       51.5
+sf_27   5.96       7.92       3.0255     2.9208     104.7      63.5
+sf_85   6.74       9.39       3.0190     2.9088     110.2      75.0
+fs_m40  6.92       10.31      3.0186     2.9451     73.5       33.5
+fs_27   7.67       11.92      3.0176     2.9323     85.3       46.0
+fs_85   9.03       14.12      3.0185     2.9209     97.7       56.5
+======  =========  =========  =========  =========  =========  ==========
+
+SG13G2:
+
+======  =========  =========  =========  =========  =========  ==========
+corner  t_rise us  t_fall us  ramp_rise  ramp_fall  window mV  dc hyst mV
+======  =========  =========  =========  =========  =========  ==========
+tt_27   11.85      6.01       3.0328     2.9382     94.6       50.0
+tt_m40  9.65       5.02       3.0243     2.9471     77.1       43.0
+tt_85   14.01      7.47       3.0353     2.9307     104.6      57.0
+ss_m40  11.32      5.83       3.0219     2.9496     72.2       40.0
+ss_27   13.19      6.90       3.0344     2.9398     94.6       47.0
+ss_85   15.82      8.24       3.0374     2.9319     105.5      54.0
+ff_m40  8.41       4.24       3.0280     2.9448     83.1       46.5
+ff_27   10.44      5.34       3.0307     2.9367     94.0       54.0
+ff_85   12.26      6.60       3.0333     2.9296     103.7      60.5
+sf_m40  10.37      5.27       3.0281     2.9478     80.3       42.0
+sf_27   12.77      6.43       3.0337     2.9392     94.5       48.5
+sf_85   14.86      7.85       3.0362     2.9317     104.5      55.5
+fs_m40  8.98       4.70       3.0231     2.9464     76.8       44.5
+fs_27   10.81      5.73       3.0318     2.9371     94.7       52.0
+fs_85   13.14      6.97       3.0343     2.9296     104.7      58.5
+======  =========  =========  =========  =========  =========  ==========
+
+- delay holds at every corner, at most 14.12 us on sky130 (fs 85 C, falling step) and 15.82 us on SG13G2 (ss
+  85 C, rising step). Each step gave one edge and no edge while it settled, at every corner of both kits.
+- The search's trips lie within 1.07 mV of the dc bench's on both kits, so the overdrive is 50 mV to within 2 %.
+- On the 1 V/ms ramps the window is 72.6 to 110.2 mV on sky130 and 72.2 to 105.5 mV on SG13G2 (F6). It grows
+  with temperature at every process corner, as the DC hysteresis does.
+
+Hand check of the steps at tt 27 C, printed by the delay hand runs. The slew is C_x times the swing of x over the
+current difference on x at mid-swing with VSTORE 50 mV past the trip. The low-pass's time constant is that of
+gate_div, from its admittance at 1 MHz.
+
+======  ====  =========  ===========  ========  ======  ==========  =======  ===========  ========  ==========
+kit     step  x start V  threshold V  swing mV  C_x fF  current nA  slew us  low-pass us  bench us  bench/slew
+======  ====  =========  ===========  ========  ======  ==========  =======  ===========  ========  ==========
+sky130  rise  2.8301     2.1274       -702.7    81.5    33.50       1.71     1.61         6.65      3.89
+sky130  fall  0.7688     1.9723       1203.5    129.1   35.80       4.34     1.67         9.47      2.18
+SG13G2  rise  2.8452     0.8482       -1997.0   60.2    22.50       5.34     1.59         11.85     2.22
+SG13G2  fall  0.6859     0.8519       166.1     121.2   22.01       0.91     1.79         6.01      6.57
+======  ====  =========  ===========  ========  ======  ==========  =======  ===========  ========  ==========
+
+- t_delay at tt 27 C is 2.18 times the slew of x on sky130 and 2.22 times on SG13G2, just outside the factor of 2
+  that the hand check allows. We leave the check as a miss.
+- The slew leaves out the low-pass. A step at VSTORE reaches gate_div through R_lpf and the gate capacitance of
+  M_div, so the current difference builds up over about 1.6 to 1.8 us. With that time constant added, t_delay
+  is 1.58 times the hand figure on sky130 and 1.71 times on SG13G2.
+- SG13G2's falling step stays 2.23 times the slew plus the low-pass. Its swing is only 166 mV, so the 0.91 us slew
+  is small against some part of the response that neither term covers, which we have not found. That step is not
+  the one that sets t_delay.
+- The current difference of 22 to 36 nA, about a tenth of I_ref, sets the delay. At 50 mV of VSTORE the tap
+  moves 20 mV, and M_div's gm/ID of 3.8 to 7.7 /V (T5) turns that into 8 to 15 % of its current.
+
+Runs and seconds of every bench in the iq CI run (two runs at once on 2 cores), from ``python3
+doc/runs/bench_tables.py seconds RUN``:
+
+======  =======  ====  =================  =================
+kit     bench    runs  median (s)         sum (s)
+======  =======  ====  =================  =================
+sky130  dc       115   5.3                671
+sky130  confirm  15    8.9                160
+sky130  iq       15    1.2                18
+sky130  noise    15    3.0                49
+sky130  chatter  75    5.4                420
+sky130  delay    15    8.6                128
+SG13G2  dc       115   5.5                707
+SG13G2  confirm  15    13.6               223
+SG13G2  iq       15    1.4                21
+SG13G2  noise    15    5.4                74
+SG13G2  chatter  75    8.5                676
+SG13G2  delay    15    9.4                136
+======  =======  ====  =================  =================
+
+- The iq CI run is green in 48.3 minutes and 89.7 core-minutes, with 731 tests in 60 s. The iq and delay benches
+  took 5.1 core-minutes of it, against 4 in the plan's budget.
+- The chatter medians of 5.4 and 8.5 s, against 3.6 and 7.2 s in the pause sign-off runs, put that host among the
+  slower ones. The grid-step CI run, without the new benches, took 49.6 minutes and 91.7 core-minutes with chatter
+  medians of 5.5 and 11.2 s, so on that host the whole would come near 97 core-minutes.
+- A delay run alone on one core costs about 10 s on SG13G2 and 6 s on sky130 at tt 27 C (step probes). On SG13G2
+  the model load takes about 2 s of it, each search 1 s, each step 1 s and each ramp 1.7 s.

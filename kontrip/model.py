@@ -298,7 +298,7 @@ class Block:
     def quiescent(self, vstore):
         """Supply current at VSTORE in both output states.
 
-        Away from their threshold the inverters draw nothing, but for the first one over a clamped X.
+        The inverters draw nothing away from their threshold, except the first one over a clamped X.
         """
         i_ref, pb = self.reference(vstore)
         gate = self.tap(vstore)

@@ -24,6 +24,27 @@ def bench_module(name):
     return module
 
 
+# WRDATA EDITS
+
+def with_word(text, line, column, word):
+    lines = text.splitlines()
+    words = lines[line].split()
+    words[column] = word
+    lines[line] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def without_column(text, column):
+    rows = [line.split() for line in text.splitlines()]
+    return "\n".join(" ".join(words[:column] + words[column + 1:]) for words in rows) + "\n"
+
+
+def without_last_value(text):
+    lines = text.splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:-1])
+    return "\n".join(lines) + "\n"
+
+
 def edited_copy(source, target, start, line):
     """Copy SOURCE to TARGET with the first line that begins with START replaced by LINE."""
     lines = source.read_text().splitlines(keepends=True)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import bench_module
+from conftest import bench_module, with_word, without_column
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ("time", "v(vstore)", "v(pump_en)", "v(level)", "v(xdut.gate_div)", "v(noise)", "v(ref_noise)", "v(pred)",
@@ -95,19 +95,6 @@ def cut(columns, end):
     """The trace up to time END."""
     keep = columns["time"] <= end
     return {name: values[keep] for name, values in columns.items()}
-
-
-def with_word(text, line, column, word):
-    lines = text.splitlines()
-    words = lines[line].split()
-    words[column] = word
-    lines[line] = " ".join(words)
-    return "\n".join(lines) + "\n"
-
-
-def without_column(text, column):
-    rows = [line.split() for line in text.splitlines()]
-    return "\n".join(" ".join(words[:column] + words[column + 1:]) for words in rows) + "\n"
 
 
 # DECK AND POST AGREE

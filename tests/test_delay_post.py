@@ -4,7 +4,7 @@ import re
 import tomllib
 
 import pytest
-from conftest import ROOT, bench_module
+from conftest import ROOT, bench_module, with_word, without_column, without_last_value
 
 HEADER = ("time", "v(vstore)", "v(pump_en)", "v(trip)")
 SEARCH_HEADER = ("v-sweep", "v(vstore)", "v(pump_en)", "v(trip)")
@@ -131,25 +131,6 @@ def keyed(rows):
 
 def trip(sense):
     return TRIP_RISE if sense == "rise" else TRIP_FALL
-
-
-def with_word(text, line, column, word):
-    lines = text.splitlines()
-    words = lines[line].split()
-    words[column] = word
-    lines[line] = " ".join(words)
-    return "\n".join(lines) + "\n"
-
-
-def without_column(text, column):
-    rows = [line.split() for line in text.splitlines()]
-    return "\n".join(" ".join(words[:column] + words[column + 1:]) for words in rows) + "\n"
-
-
-def without_last_value(text):
-    lines = text.splitlines()
-    lines[-1] = " ".join(lines[-1].split()[:-1])
-    return "\n".join(lines) + "\n"
 
 
 # DECK AND POST AGREE

@@ -3,7 +3,7 @@ import re
 import tomllib
 
 import pytest
-from conftest import ROOT, bench_module
+from conftest import ROOT, bench_module, with_word, without_column, without_last_value
 
 HEADER = ("v-sweep", "v(vstore)", "v(pump_en)", "i(vs)", "i(vr)", "v(vref)", "v(level)")
 LEVEL = 3.0
@@ -66,25 +66,6 @@ def write_passes(folder, high=None, low=None):
     write_rows(folder / "iq_high.txt", high or pass_rows("high"))
     write_rows(folder / "iq_low.txt", low or pass_rows("low"))
     return folder
-
-
-def with_word(text, line, column, word):
-    lines = text.splitlines()
-    words = lines[line].split()
-    words[column] = word
-    lines[line] = " ".join(words)
-    return "\n".join(lines) + "\n"
-
-
-def without_column(text, column):
-    rows = [line.split() for line in text.splitlines()]
-    return "\n".join(" ".join(words[:column] + words[column + 1:]) for words in rows) + "\n"
-
-
-def without_last_value(text):
-    lines = text.splitlines()
-    lines[-1] = " ".join(lines[-1].split()[:-1])
-    return "\n".join(lines) + "\n"
 
 
 # DECK AND POST AGREE
