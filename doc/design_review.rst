@@ -536,8 +536,8 @@ Found while building
      - medium
      - The delay search takes each point's level from the sweep's own grid, in the deck and in
        ``benches/delay_post.py``. The dc bench reads v(vstore) too. A scan of every dc and confirm text file of
-       the iq and delay sign-off runs (690 files) found no point off its sweep, and its binary passes were not
-       scanned.
+       the iq and delay sign-off runs (690 files) found no point off its sweep. The dc bench's binary passes
+       were not scanned.
      - Fixed in the delay bench. Tests: ``tests/test_delay_post.py`` (a point at 0 V before and just past the
        jump, both senses). The dc bench is unchanged.
    * - B23
@@ -554,13 +554,13 @@ Found while building
        state's share), ``tests/test_iq_hand.py``.
    * - B24
      - A time step bound alone does not hold a 1 V/ms trip at every corner. On the extracted sky130 netlist at tt
-       27 C, 2 us steps on the ramp up and 5 us on the ramp down matched 0.1 us within 0.02 mV, but at ff 85 C they
-       put the rising trip 2.27 mV low and the falling trip 3.85 mV high against 0.2 us steps (step probes). The confirm bench's fast
-       ramp runs at 2 us steps, and its trip_ramp lies up to 2.26 mV under the delay bench's ramp at ff 85 C, sf
-       85 C, ff 27 C and sf -40 C. It agrees within 0.02 mV on SG13G2.
+       27 C, 2 us steps on the ramp up and 5 us on the ramp down matched 0.1 us within 0.02 mV, but at ff 85 C
+       they put the rising trip 2.27 mV low and the falling trip 3.85 mV high against 0.2 us steps (step
+       probes). The confirm bench's fast ramp runs at 2 us steps, and its trip_ramp lies up to 2.26 mV under the
+       delay bench's ramp at ff 85 C, sf 85 C, ff 27 C and sf -40 C. It agrees within 0.02 mV on SG13G2.
      - low
-     - The delay bench's ramps carry a PWL corner every 5 us from the search's range on and take up to 100 us
-       steps elsewhere. That holds both trips within 0.07 mV of 0.2 us steps at tt 27 C, ff 85 C and ss -40 C on
+     - The delay bench's ramps carry a PWL corner every 5 us, the ramp up from the search's low end and the ramp
+       down from its top, and take up to 100 us steps elsewhere. That holds both trips within 0.07 mV of 0.2 us steps at tt 27 C, ff 85 C and ss -40 C on
        both kits. At sky130 tt 27 C the two ramps took about 1 s against 3.4 s with the plain steps.
      - Fixed in the delay bench. The confirm bench is unchanged, with 48 mV or more of trip_ramp margin on sky130,
        and stands in ``kontrip:confirm-ramp``.
@@ -1586,16 +1586,15 @@ fs_85   937.6    1064.7  2       1057.5        0.993
   ff 85 C. Both states were seen at every corner.
 - On SG13G2 the low state draws 97 to 160 nA more than the high state, which is the first inverter over the
   clamped x (B23). On sky130 the two states lie within 30 nA.
-- ``kontrip compare`` prints predicted beside measured iq at every corner. The prediction lies 1.1 to 8.9 % under the
-  measurement on sky130 and 0.3 to 2.0 % under it on SG13G2.
+- ``kontrip compare`` prints predicted beside measured iq at every corner. The prediction lies 1.1 to 8.9 % under
+  the measurement on sky130 and 0.3 to 2.0 % under it on SG13G2.
 - Hand check: ``tests/test_iq_hand.py`` runs the bench on the schematic at tt 27 C and holds iq within 20 % of
   the sizing report's sum of branch currents. The schematic gives the same currents as the extracted netlist to
   0.1 nA there.
 
 Steps and ramps of the delay runs at every corner, with the DC hysteresis from the dc bench of the iq and delay
-sign-off runs, written by ``python3 doc/runs/bench_tables.py delay RUN DC_RUN``.
-The steps' times are the same in the iq and delay sign-off runs, whose ramps ran on a 2 us grid and lie within
-0.017 mV of these.
+sign-off runs, written by ``python3 doc/runs/bench_tables.py delay RUN DC_RUN``. The steps' times are the same in
+the iq and delay sign-off runs, whose ramps ran on a 2 us grid and lie within 0.017 mV of these.
 
 sky130:
 
@@ -1661,7 +1660,7 @@ SG13G2  fall  0.6859     0.8519       166.1     121.2   22.01       0.91     1.7
 ======  ====  =========  ===========  ========  ======  ==========  =======  ===========  ========  ==========
 
 - t_delay at tt 27 C is 2.18 times the slew of x on sky130 and 2.22 times on SG13G2, just outside the factor of 2
-  that the hand check allows. We leave the check as a miss.
+  that the hand check allows. We leave the check as a miss, listed in ``kontrip:delay-hand``.
 - The slew leaves out the low-pass. A step at VSTORE reaches gate_div through R_lpf and the gate capacitance of
   M_div, so the current difference builds up over about 1.6 to 1.8 us. With that time constant added, t_delay
   is 1.58 times the hand figure on sky130 and 1.71 times on SG13G2.
