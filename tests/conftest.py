@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -22,6 +23,20 @@ def bench_module(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+# POST SCRIPTS
+
+def passes(row, value):
+    """Whether VALUE meets a specification row's bounds."""
+    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
+
+
+def run_post(module, folder, capsys):
+    """A post script's exit code, its printed figures by name and its error output."""
+    code = module.main(["post.py", str(folder)])
+    out, err = capsys.readouterr()
+    return code, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}, err
 
 
 # WRDATA EDITS

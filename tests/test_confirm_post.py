@@ -4,7 +4,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import bench_module
+from conftest import bench_module, passes
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = ("time", "v(vstore)", "v(pump_en)", "v(xdut.tap)", "v(ratio)")
@@ -53,10 +53,6 @@ def limits():
     rows = [row for name in ("kontrip_sky130.limits.toml", "kontrip_sky130.toml")
             for row in tomllib.loads((ROOT / "signoff" / name).read_text())["spec"]]
     return {row["figure"].split(".")[1]: row for row in rows if row["figure"].startswith("confirm.")}
-
-
-def passes(row, value):
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
 
 
 # RAMP FILES

@@ -4,7 +4,7 @@ import struct
 import tomllib
 
 import pytest
-from conftest import ROOT, bench_module
+from conftest import ROOT, bench_module, passes, run_post
 from dc_bench import (DIV_SOURCE, DIV_TOP, FALLBACK, HEADER, PARASITIC, RATIO, RAW, SPANS, STEP, TRIP_FALL,
                       TRIP_RISE, edit_row, fine_pass, hold_files, hold_rows, write_bench, write_hold, write_raw)
 
@@ -26,19 +26,9 @@ def limits():
             if row["figure"].startswith("dc.") and "statistic" not in row}
 
 
-def passes(row, value):
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-
-
 def near(value):
     # the post script prints seven digits
     return pytest.approx(value, abs=1e-6)
-
-
-def run(dc_post, folder, capsys):
-    code = dc_post.main(["dc_post.py", str(folder)])
-    out, err = capsys.readouterr()
-    return code, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}, err
 
 
 def without(text, start):
@@ -85,7 +75,7 @@ def test_decks_write_what_post_reads(dc_post):
 # NORMAL CASE
 
 def test_trips_are_the_grid_points_past_the_ramps_edges(dc_post, capsys, tmp_path):
-    code, figures, err = run(dc_post, write_bench(tmp_path), capsys)
+    code, figures, err = run_post(dc_post, write_bench(tmp_path), capsys)
     assert (code, err) == (0, "")
     assert list(figures) == ["trip_rise", "trip_fall", "hyst", "en_below", "pred_err", "tap_err", "coarse_rise",
                              "coarse_fall", "fall_back", "fall_starts", "fall_ramp", "fall_walk", "fall_notes",
@@ -101,7 +91,7 @@ def test_trips_are_the_grid_points_past_the_ramps_edges(dc_post, capsys, tmp_pat
 
 
 def test_every_row_holds_in_the_normal_case(dc_post, limits, capsys, tmp_path):
-    _, figures, _ = run(dc_post, write_bench(tmp_path), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path), capsys)
     assert all(passes(row, figures[name]) for name, row in limits.items())
 
 
@@ -112,7 +102,7 @@ def test_every_row_holds_in_the_normal_case(dc_post, limits, capsys, tmp_path):
     ("rise", 3.0114, 3.0115, 20), ("fall", 2.9316, 2.9315, 20),
 ], ids=["rise_3_mV", "fall_3_mV", "rise_just_under_10_mV", "fall_just_under_10_mV"])
 def test_early_jump_is_walked_on_to_the_edge(dc_post, capsys, tmp_path, sense, edge, trip, walk):
-    _, figures, _ = run(dc_post, write_bench(tmp_path, holds={sense: [("ramp", edge)]}), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path, holds={sense: [("ramp", edge)]}), capsys)
     assert figures[f"trip_{sense}"] == near(trip)
     assert figures[f"{sense}_walk"] == walk
     assert figures[f"{sense}_ramp"] == pytest.approx(edge, abs=5e-5)
@@ -123,7 +113,7 @@ def test_no_edge_in_10_mV_of_local_ramps_fails_its_direction(dc_post, capsys, tm
     folder = write_bench(tmp_path, holds={sense: [("ramp", None)]})
     rows = (folder / f"hold_{sense}/0/dc_hold.txt").read_text().splitlines()
     assert float(rows[-1].split()[0]) == pytest.approx(bench_module("dc_post").END_S, abs=1e-9)
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures[f"trip_{sense}"] == failing
     assert f"{sense}_ramp" not in figures and f"{sense}_walk" not in figures
     assert figures[f"trip_{other}"] == near({"rise": RISE_NEXT, "fall": FALL_NEXT}[other])
@@ -139,7 +129,7 @@ def test_no_edge_in_10_mV_of_local_ramps_fails_its_direction(dc_post, capsys, tm
 def test_hold_with_an_edge_steps_back(dc_post, capsys, tmp_path, sense, time, back):
     last, ramp = {"rise": (RISE_LAST, TRIP_RISE), "fall": (FALL_LAST, TRIP_FALL)}[sense]
     folder = write_bench(tmp_path, holds={sense: [("hold", time), ("ramp", ramp)]})
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures[f"{sense}_back"] == back
     assert figures[f"{sense}_starts"] == 0
     if back:
@@ -172,7 +162,7 @@ def test_edge_in_a_pause_is_that_grid_point(dc_post, capsys, tmp_path, sense, la
     last, sign = {"rise": (RISE_LAST, 1), "fall": (FALL_LAST, -1)}[sense]
     # the pause at the jump's point begins 0.5 ms after the hold
     time = dc_post.HOLD_S + STEP / dc_post.RATE_V_PER_S + late
-    _, figures, _ = run(dc_post, write_bench(tmp_path, holds={sense: [("hold", time)]}), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path, holds={sense: [("hold", time)]}), capsys)
     assert figures[f"trip_{sense}"] == near(last + sign * steps * STEP)
     if steps == 1:
         assert figures[f"{sense}_ramp"] == pytest.approx(last + sign * STEP, abs=1e-9)
@@ -182,7 +172,7 @@ def test_edge_in_a_pause_is_that_grid_point(dc_post, capsys, tmp_path, sense, la
 def test_every_point_within_10_mV_rejected_fails(dc_post, capsys, tmp_path, sense, failing):
     holds = {sense: [("hold", 1e-4)] * (bench_module("dc_post").BACK_STEPS + 1)}
     folder = write_bench(tmp_path, holds=holds)
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures[f"trip_{sense}"] == failing
     assert figures[f"{sense}_back"] == 21
     assert len([name for name in hold_files(folder) if name.startswith(f"hold_{sense}/")]) == 21
@@ -190,7 +180,7 @@ def test_every_point_within_10_mV_rejected_fails(dc_post, capsys, tmp_path, sens
 
 def test_missing_hold_after_a_rejected_point_is_an_error(dc_post, capsys, tmp_path):
     folder = write_bench(tmp_path, holds={"rise": [("hold", 1e-4)]})
-    code, figures, err = run(dc_post, folder, capsys)
+    code, figures, err = run_post(dc_post, folder, capsys)
     assert (code, figures) == (1, {})
     assert f"{folder / 'hold_rise/1/dc_hold.txt'}: missing" in err
 
@@ -206,7 +196,7 @@ def test_falling_point_with_pump_en_at_12_percent_is_accepted(dc_post, capsys, t
     write_raw(path, RAW, rows)
     write_hold(folder / "hold_fall/0/dc_hold.txt", hold_rows("fall", rows[index], rows[index + 1]["v(vstore)"],
                                                              "ramp", TRIP_FALL))
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures["trip_fall"] == near(FALL_NEXT)
     assert figures["fall_back"] == 0
 
@@ -219,7 +209,7 @@ def test_falling_point_with_pump_en_at_12_percent_is_accepted(dc_post, capsys, t
 @pytest.mark.parametrize("sense", ["rise", "fall"])
 def test_start_off_its_dc_point_rejects_the_point(dc_post, capsys, tmp_path, sense, kind, value, starts):
     ramp = {"rise": TRIP_RISE, "fall": TRIP_FALL}[sense]
-    _, figures, _ = run(dc_post, write_bench(tmp_path, holds={sense: [(kind, value), ("ramp", ramp)]}), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path, holds={sense: [(kind, value), ("ramp", ramp)]}), capsys)
     assert figures[f"{sense}_starts"] == starts
     assert figures[f"{sense}_back"] == starts
     assert figures[f"trip_{sense}"] == near({"rise": RISE_NEXT, "fall": FALL_NEXT}[sense])
@@ -237,7 +227,7 @@ def test_hold_of_another_point_is_an_error(dc_post, capsys, tmp_path, column, va
     words[dc_post.HOLD_COLUMNS.index(column)] = f"{value:.10e}"
     lines[1] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
-    code, figures, err = run(dc_post, folder, capsys)
+    code, figures, err = run_post(dc_post, folder, capsys)
     assert (code, figures) == (1, {})
     assert message in err
 
@@ -247,7 +237,7 @@ def test_hold_of_another_point_is_an_error(dc_post, capsys, tmp_path, column, va
 @pytest.mark.parametrize("line", FALLBACK)
 def test_notes_are_counted_and_decide_nothing(dc_post, capsys, tmp_path, line):
     notes = {"rise pass": [line, line], "fall pass": [line]}
-    _, figures, _ = run(dc_post, write_bench(tmp_path, notes=notes), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path, notes=notes), capsys)
     assert (figures["rise_notes"], figures["fall_notes"]) == (2, 1)
     assert (figures["trip_rise"], figures["trip_fall"]) == (near(RISE_NEXT), near(FALL_NEXT))
 
@@ -256,7 +246,7 @@ def test_notes_outside_the_passes_are_not_counted(dc_post, capsys, tmp_path):
     folder = write_bench(tmp_path)
     log = folder / "run.log"
     log.write_text(FALLBACK[0] + "\n" + log.read_text() + FALLBACK[3] + "\n")
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert (figures["rise_notes"], figures["fall_notes"]) == (0, 0)
 
 
@@ -266,7 +256,7 @@ def test_notes_outside_the_passes_are_not_counted(dc_post, capsys, tmp_path):
 def test_pass_without_a_jump_fails_its_direction(dc_post, capsys, tmp_path, sense, failing, other):
     folder = write_bench(tmp_path, jumps={sense: None})
     assert not any(name.startswith(f"hold_{sense}/") for name in hold_files(folder))
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures[f"trip_{sense}"] == failing
     assert f"{sense}_back" not in figures
     assert figures[f"{sense}_notes"] == 0
@@ -280,7 +270,7 @@ def test_pass_starting_on_the_far_branch_fails(dc_post, capsys, tmp_path, sense,
     _, rows = dc_post.read_raw(path)
     rows[0]["v(pump_en)"] = rows[0]["v(vstore)"] if sense == "fall" else 0.0
     write_raw(path, RAW, rows)
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures[f"trip_{sense}"] == failing
 
 
@@ -288,7 +278,7 @@ def test_pass_starting_on_the_far_branch_fails(dc_post, capsys, tmp_path, sense,
 def test_no_coarse_jump_fails_both_trips(dc_post, limits, capsys, tmp_path, jumps):
     folder = write_bench(tmp_path, jumps=jumps)
     assert not (folder / "dc_rise.raw").exists() and not (folder / "dc_fall.raw").exists()
-    code, figures, _ = run(dc_post, folder, capsys)
+    code, figures, _ = run_post(dc_post, folder, capsys)
     assert code == 0
     assert (figures["trip_rise"], figures["trip_fall"]) == (3.3, 2.8)
     assert not passes(limits["trip_rise"], figures["trip_rise"])
@@ -336,7 +326,7 @@ def test_hold_source_without_x_is_an_error(dc_post):
 def test_missing_file_is_an_error(dc_post, capsys, tmp_path, name):
     folder = write_bench(tmp_path)
     (folder / name).unlink()
-    code, figures, err = run(dc_post, folder, capsys)
+    code, figures, err = run_post(dc_post, folder, capsys)
     assert (code, figures) == (1, {})
     assert f"{name}: missing" in err
 
@@ -369,7 +359,7 @@ def raw_edit(edit):
 def test_damaged_file_is_an_error(dc_post, capsys, tmp_path, name, edit, message):
     path = write_bench(tmp_path) / name
     path.write_text(edit(path.read_text()))
-    code, figures, err = run(dc_post, tmp_path, capsys)
+    code, figures, err = run_post(dc_post, tmp_path, capsys)
     assert (code, figures) == (1, {})
     assert err.startswith("dc_post: ")
     assert message in err
@@ -410,7 +400,7 @@ def test_damaged_rawfile_is_an_error(dc_post, capsys, tmp_path, sense, edit, mes
     assert len(RAW) == 49
     path = write_bench(tmp_path) / f"dc_{sense}.raw"
     path.write_bytes(edit(path.read_bytes()))
-    code, figures, err = run(dc_post, tmp_path, capsys)
+    code, figures, err = run_post(dc_post, tmp_path, capsys)
     assert (code, figures) == (1, {})
     assert message in err
 
@@ -419,7 +409,7 @@ def test_damaged_rawfile_is_an_error(dc_post, capsys, tmp_path, sense, edit, mes
 
 @pytest.mark.parametrize("dips", [{2.0: 0.93, 2.9: 0.97}, {2.0: 0.97, 2.9: 0.93}], ids=["low_range", "coarse_pass"])
 def test_en_below_is_the_least_ratio(dc_post, capsys, tmp_path, dips):
-    _, figures, _ = run(dc_post, write_bench(tmp_path, dips=dips), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path, dips=dips), capsys)
     assert figures["en_below"] == near(0.93)
 
 
@@ -427,7 +417,7 @@ def test_en_below_is_the_least_ratio(dc_post, capsys, tmp_path, dips):
 @pytest.mark.parametrize("dips, en_below", [({2.95: 0.95}, 0.95), ({2.96: 0.8, 2.99: 0.7}, 1.0)],
                          ids=["dip_55_mV_under", "dips_in_last_50_mV"])
 def test_en_below_stops_50_mV_under_the_coarse_jump(dc_post, capsys, tmp_path, dips, en_below):
-    _, figures, _ = run(dc_post, write_bench(tmp_path, dips=dips), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path, dips=dips), capsys)
     assert figures["en_below"] == near(en_below)
 
 
@@ -442,13 +432,13 @@ def test_en_below_stops_50_mV_under_the_coarse_jump(dc_post, capsys, tmp_path, d
 def test_tap_err_is_read_on_the_coarse_pass_at_2_8_V(dc_post, capsys, tmp_path, name, vstore, offset, tap_err):
     folder = write_bench(tmp_path)
     edit_row(folder / name, vstore, "v(xdut.tap)", RATIO * vstore + offset)
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures["tap_err"] == near(tap_err)
 
 
 @pytest.mark.parametrize("pred, pred_err", [(2.99, 0.0105), (3.01, 0.0095)], ids=["trip_above", "trip_below"])
 def test_pred_err_is_the_distance_to_the_prediction(dc_post, capsys, tmp_path, pred, pred_err):
-    _, figures, _ = run(dc_post, write_bench(tmp_path, pred=pred), capsys)
+    _, figures, _ = run_post(dc_post, write_bench(tmp_path, pred=pred), capsys)
     assert figures["pred_err"] == near(pred_err)
 
 
@@ -463,7 +453,7 @@ def test_div_vds_min_is_the_least_of_both_passes(dc_post, capsys, tmp_path, rise
     folder = write_bench(tmp_path)
     set_vds(folder, "dc_coarse_rise.txt", 3.0, rise)
     set_vds(folder, "dc_coarse_fall.txt", 2.95, fall)
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures["div_vds_min"] == near(0.62)
 
 
@@ -480,7 +470,7 @@ def test_div_vds_min_against_the_written_rows(dc_post, capsys, tmp_path):
             words = line.split()
             least = min(least, float(words[drain]) - float(words[source]))
     assert least == pytest.approx(0.7, abs=1e-9)
-    _, figures, _ = run(dc_post, folder, capsys)
+    _, figures, _ = run_post(dc_post, folder, capsys)
     assert figures["div_vds_min"] == near(least)
 
 
@@ -503,7 +493,7 @@ def test_div_vds_min_against_the_written_rows(dc_post, capsys, tmp_path):
     ("pred_err", dict(rise=3.02025, fall=2.96275), 0.0205, False),
 ])
 def test_figure_on_the_right_side_of_its_limit(dc_post, limits, capsys, tmp_path, figure, bench, value, meets):
-    code, figures, _ = run(dc_post, write_bench(tmp_path, **bench), capsys)
+    code, figures, _ = run_post(dc_post, write_bench(tmp_path, **bench), capsys)
     assert code == 0
     assert figures[figure] == near(value)
     assert passes(limits[figure], figures[figure]) is meets

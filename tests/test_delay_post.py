@@ -1,10 +1,9 @@
 import itertools
-import math
 import re
 import tomllib
 
 import pytest
-from conftest import ROOT, bench_module, with_word, without_column, without_last_value
+from conftest import ROOT, bench_module, passes, run_post, with_word, without_column, without_last_value
 
 HEADER = ("time", "v(vstore)", "v(pump_en)", "v(trip)")
 SEARCH_HEADER = ("v-sweep", "v(vstore)", "v(pump_en)", "v(trip)")
@@ -39,16 +38,6 @@ def delay_post():
 def limit():
     rows = tomllib.loads((ROOT / "signoff" / "kontrip_sky130.limits.toml").read_text())["spec"]
     return next(row for row in rows if row["figure"] == "delay.t_delay")
-
-
-def passes(row, value):
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-
-
-def run(delay_post, folder, capsys):
-    code = delay_post.main(["delay_post.py", str(folder)])
-    out, err = capsys.readouterr()
-    return code, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}, err
 
 
 # SYNTHETIC FILES
@@ -150,7 +139,7 @@ def test_deck_writes_what_post_reads(delay_post):
 # NORMAL CASE
 
 def test_normal_case(delay_post, capsys, tmp_path):
-    code, result, err = run(delay_post, write_bench(tmp_path), capsys)
+    code, result, err = run_post(delay_post, write_bench(tmp_path), capsys)
     assert (code, err) == (0, "")
     assert list(result) == ["dc_rise", "dc_fall", "t_rise", "edges_rise", "early_rise", "overdrive_rise", "t_fall",
                             "edges_fall", "early_fall", "overdrive_fall", "t_delay", "ramp_rise", "ramp_fall",
@@ -171,7 +160,7 @@ def test_normal_case(delay_post, capsys, tmp_path):
 @pytest.mark.parametrize("rise, fall, slower", [(9e-6, 2e-6, "t_rise"), (1.5e-6, 4e-6, "t_fall")],
                          ids=["rise_slower", "fall_slower"])
 def test_t_delay_is_the_slower_step(delay_post, capsys, tmp_path, rise, fall, slower):
-    code, result, _ = run(delay_post, write_bench(tmp_path, rise=(rise,), fall=(fall,)), capsys)
+    code, result, _ = run_post(delay_post, write_bench(tmp_path, rise=(rise,), fall=(fall,)), capsys)
     assert code == 0
     assert result["t_rise"] == pytest.approx(rise, abs=1e-10)
     assert result["t_fall"] == pytest.approx(fall, abs=1e-10)
@@ -180,7 +169,7 @@ def test_t_delay_is_the_slower_step(delay_post, capsys, tmp_path, rise, fall, sl
 
 def test_first_edge_after_the_step_counts(delay_post, capsys, tmp_path):
     folder = write_bench(tmp_path, rise=(2e-6, 4e-6, 6e-6), fall=(5e-6, 50e-6, 60e-6, 70e-6))
-    code, result, _ = run(delay_post, folder, capsys)
+    code, result, _ = run_post(delay_post, folder, capsys)
     assert code == 0
     assert result["t_rise"] == pytest.approx(2e-6, abs=1e-10)
     assert result["t_fall"] == pytest.approx(5e-6, abs=1e-10)
@@ -192,7 +181,7 @@ def test_first_edge_after_the_step_counts(delay_post, capsys, tmp_path):
     ((2.991, 3.021, 3.031), (2.958, 2.928, 2.918), 0.033),
 ], ids=["late_edges", "first_of_three"])
 def test_window_from_the_ramps_first_edges(delay_post, capsys, tmp_path, ramp_rise, ramp_fall, window):
-    code, result, _ = run(delay_post, write_bench(tmp_path, ramp_rise=ramp_rise, ramp_fall=ramp_fall), capsys)
+    code, result, _ = run_post(delay_post, write_bench(tmp_path, ramp_rise=ramp_rise, ramp_fall=ramp_fall), capsys)
     assert code == 0
     assert result["ramp_rise"] == pytest.approx(ramp_rise[0], abs=1e-9)
     assert result["ramp_fall"] == pytest.approx(ramp_fall[0], abs=1e-9)
@@ -211,7 +200,7 @@ def test_ramp_without_its_edge_reports_its_end(delay_post, sense, high):
 
 @pytest.mark.parametrize("sense", ["rise", "fall"])
 def test_no_edge_after_the_step_fails(delay_post, limit, capsys, tmp_path, sense):
-    code, result, _ = run(delay_post, write_bench(tmp_path, **{sense: ()}), capsys)
+    code, result, _ = run_post(delay_post, write_bench(tmp_path, **{sense: ()}), capsys)
     assert code == 0
     assert result[f"t_{sense}"] == result["t_delay"] == delay_post.FAILING_S
     assert (result[f"edges_{sense}"], result[f"early_{sense}"]) == (0, 0)
@@ -223,7 +212,7 @@ def test_no_edge_after_the_step_fails(delay_post, limit, capsys, tmp_path, sense
 @pytest.mark.parametrize("delays, early, edges", [((-1e-3,), 1, 0), ((-1e-3, -0.9e-3, 3e-6), 2, 1)],
                          ids=["trips_in_the_hold", "glitch_in_the_hold"])
 def test_edge_during_the_hold_fails(delay_post, capsys, tmp_path, sense, delays, early, edges):
-    code, result, _ = run(delay_post, write_bench(tmp_path, **{sense: delays}), capsys)
+    code, result, _ = run_post(delay_post, write_bench(tmp_path, **{sense: delays}), capsys)
     assert code == 0
     assert result[f"t_{sense}"] == result["t_delay"] == delay_post.FAILING_S
     assert (result[f"early_{sense}"], result[f"edges_{sense}"]) == (early, edges)
@@ -274,7 +263,7 @@ def test_trace_set_around_the_search_trip(delay_post, capsys, tmp_path, name, sh
         write_rows(folder / name, step_rows("rise", TRIP_RISE + shift, (RISE_DELAY,)))
     else:
         write_rows(folder / name, ramp_rows("fall", TRIP_FALL + shift, (RAMP_FALL,)))
-    code, _, err = run(delay_post, folder, capsys)
+    code, _, err = run_post(delay_post, folder, capsys)
     assert code == (1 if fails else 0)
     assert (f"{name}: the trace is set around" in err) if fails else err == ""
 
@@ -284,7 +273,7 @@ def test_trace_set_around_the_search_trip(delay_post, capsys, tmp_path, name, sh
 def test_step_centred_on_the_trip(delay_post, capsys, tmp_path, sense, shift, fails):
     folder = write_bench(tmp_path)
     write_rows(folder / f"delay_{sense}.txt", step_rows(sense, trip(sense), (3e-6,), shift=shift))
-    code, result, err = run(delay_post, folder, capsys)
+    code, result, err = run_post(delay_post, folder, capsys)
     assert code == (1 if fails else 0)
     assert ("the step is not centred on the trip" in err) if fails else result[f"t_{sense}"] == pytest.approx(
         3e-6, abs=1e-9)
@@ -296,7 +285,7 @@ def test_ramp_ends_past_the_trip(delay_post, capsys, tmp_path, sense, shift, fai
     folder = write_bench(tmp_path)
     edge = RAMP_RISE if sense == "rise" else RAMP_FALL
     write_rows(folder / f"delay_ramp_{sense}.txt", ramp_rows(sense, trip(sense), (edge,), shift=shift))
-    code, result, err = run(delay_post, folder, capsys)
+    code, result, err = run_post(delay_post, folder, capsys)
     assert code == (1 if fails else 0)
     assert ("(a cut run?)" in err) if fails else result[f"ramp_{sense}"] == pytest.approx(edge, abs=1e-9)
 
@@ -307,7 +296,7 @@ def test_ramp_ends_past_the_trip(delay_post, capsys, tmp_path, sense, shift, fai
 def test_watch_after_the_step(delay_post, capsys, tmp_path, sense, watch, fails):
     folder = write_bench(tmp_path)
     write_rows(folder / f"delay_{sense}.txt", step_rows(sense, trip(sense), (3e-6,), watch=watch))
-    code, _, err = run(delay_post, folder, capsys)
+    code, _, err = run_post(delay_post, folder, capsys)
     assert code == (1 if fails else 0)
     assert ("short of 0.0002 s (a cut run?)" in err) if fails else err == ""
 
@@ -344,7 +333,7 @@ def test_damaged_file_fails(delay_post, capsys, tmp_path, name, edit, message):
         path.write_text(edit(path.read_text()))
     else:
         path.unlink()
-    code, result, err = run(delay_post, tmp_path, capsys)
+    code, result, err = run_post(delay_post, tmp_path, capsys)
     assert (code, result) == (1, {})
     assert err.startswith("delay_post: ")
     assert message in err
@@ -361,6 +350,6 @@ def test_damaged_file_fails(delay_post, capsys, tmp_path, name, edit, message):
 def test_wrong_run_fails(delay_post, capsys, tmp_path, name, rows, message):
     folder = write_bench(tmp_path)
     write_rows(folder / name, rows, SEARCH_HEADER if "search" in name else HEADER)
-    code, result, err = run(delay_post, folder, capsys)
+    code, result, err = run_post(delay_post, folder, capsys)
     assert (code, result) == (1, {})
     assert message in err

@@ -1,9 +1,8 @@
-import math
 import re
 import tomllib
 
 import pytest
-from conftest import ROOT, bench_module, with_word, without_column, without_last_value
+from conftest import ROOT, bench_module, passes, run_post, with_word, without_column, without_last_value
 
 HEADER = ("v-sweep", "v(vstore)", "v(pump_en)", "i(vs)", "i(vr)", "v(vref)", "v(level)")
 LEVEL = 3.0
@@ -25,16 +24,6 @@ def iq_post():
 def limit():
     rows = tomllib.loads((ROOT / "signoff" / "kontrip_sky130.limits.toml").read_text())["spec"]
     return next(row for row in rows if row["figure"] == "iq.iq")
-
-
-def passes(row, value):
-    return row.get("min", -math.inf) <= value <= row.get("max", math.inf)
-
-
-def run(iq_post, folder, capsys):
-    code = iq_post.main(["iq_post.py", str(folder)])
-    out, err = capsys.readouterr()
-    return code, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}, err
 
 
 # SYNTHETIC PASSES
@@ -86,7 +75,7 @@ def test_deck_writes_what_post_reads(iq_post):
 def test_iq_is_the_worse_state(iq_post, capsys, tmp_path, store, ref, i_high, i_low):
     # VREF's current counts by its size, whichever way it flows
     folder = write_passes(tmp_path, pass_rows("high", store[0], ref[0]), pass_rows("low", store[1], ref[1]))
-    code, result, err = run(iq_post, folder, capsys)
+    code, result, err = run_post(iq_post, folder, capsys)
     assert (code, err) == (0, "")
     assert list(result) == ["i_high", "pump_en_high", "i_low", "pump_en_low", "states", "iq"]
     assert result["i_high"] == pytest.approx(i_high, rel=1e-6)
@@ -100,7 +89,7 @@ def test_iq_is_the_worse_state(iq_post, capsys, tmp_path, store, ref, i_high, i_
 def test_only_the_level_counts(iq_post, capsys, tmp_path):
     high = pass_rows("high", store=5e-6)
     high[-1] = pass_rows("high")[-1]
-    code, result, _ = run(iq_post, write_passes(tmp_path, high=high), capsys)
+    code, result, _ = run_post(iq_post, write_passes(tmp_path, high=high), capsys)
     assert code == 0
     assert result["i_high"] == pytest.approx(1.25e-6, rel=1e-6)
 
@@ -117,7 +106,7 @@ def test_folder_from_signoff_dir(iq_post, capsys, monkeypatch, tmp_path):
                          ids=["high_pass_ends_low", "low_pass_ends_high", "both_swapped"])
 def test_missing_state_fails_iq(iq_post, limit, capsys, tmp_path, high, low, states):
     folder = write_passes(tmp_path, pass_rows("high", high=high), pass_rows("low", high=low))
-    code, result, err = run(iq_post, folder, capsys)
+    code, result, err = run_post(iq_post, folder, capsys)
     assert (code, err) == (0, "")
     assert result["iq"] == iq_post.FAILING_A
     assert result["states"] == states
@@ -131,7 +120,7 @@ def test_missing_state_fails_iq(iq_post, limit, capsys, tmp_path, high, low, sta
 @pytest.mark.parametrize("shift, fails", [(0.9e-6, False), (-0.9e-6, False), (1.1e-6, True), (-1.1e-6, True)])
 def test_last_point_on_the_level(iq_post, capsys, tmp_path, state, shift, fails):
     folder = write_passes(tmp_path, **{state: pass_rows(state, end=LEVEL + shift)})
-    code, _, err = run(iq_post, folder, capsys)
+    code, _, err = run_post(iq_post, folder, capsys)
     assert code == (1 if fails else 0)
     assert ("not on the level 3.000000 V (a cut run?)" in err) if fails else err == ""
 
@@ -151,7 +140,7 @@ def test_damaged_file_fails(iq_post, capsys, tmp_path, name, edit, message):
         path.write_text(edit(path.read_text()))
     else:
         path.unlink()
-    code, result, err = run(iq_post, tmp_path, capsys)
+    code, result, err = run_post(iq_post, tmp_path, capsys)
     assert (code, result) == (1, {})
     assert err.startswith("iq_post: ")
     assert message in err
@@ -174,7 +163,7 @@ def swapped(rows, first):
 ], ids=["low_not_monotonic", "high_not_monotonic", "high_from_above", "low_from_below", "vref_equal",
         "vref_lowered", "no_store_current", "store_sinks"])
 def test_wrong_pass_fails(iq_post, capsys, tmp_path, high, low, message):
-    code, result, err = run(iq_post, write_passes(tmp_path, high, low), capsys)
+    code, result, err = run_post(iq_post, write_passes(tmp_path, high, low), capsys)
     assert (code, result) == (1, {})
     assert err.startswith("iq_post: ")
     assert message in err
