@@ -80,8 +80,8 @@ def read_sweep(path, columns=COLUMNS, least=2):
     return rows
 
 
-def read_raw(path, columns=("v(vstore)", "v(pump_en)", "v(xdut.x)")):
-    """Every vector of one binary rawfile of real values, as rows keyed by vector name."""
+def read_raw(path, columns=("v(vstore)", "v(pump_en)", "v(xdut.x)"), least=2):
+    """Every vector of one binary rawfile of real values, as rows keyed by vector name; at least LEAST rows."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: missing")
@@ -111,8 +111,8 @@ def read_raw(path, columns=("v(vstore)", "v(pump_en)", "v(xdut.x)")):
     rows = [dict(zip(names, values[index * count:(index + 1) * count])) for index in range(points)]
     if not all(math.isfinite(value) for value in values):
         raise SweepError(f"{path}: not finite")
-    if points < 2:
-        raise SweepError(f"{path}: fewer than two points")
+    if points < least:
+        raise SweepError(f"{path}: fewer than {least} points")
     return names, rows
 
 

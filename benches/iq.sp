@@ -1,47 +1,42 @@
-* iq: supply current of kontrip_sensor at the monitored node's level, in both output states
+* iq: the DC passes of kontrip_sensor to the monitored node's level, for benches/iq.py, which holds each state
 * Per-kit values come from bench_params.spice: trip_pred and fall_pred (V), cload (F). The level is the corner's vdd.
 
 xdut vstore vref pump_en 0 kontrip_sensor
 vs vstore offset {vdd}
 voffset offset 0 0
-vr vref 0 {vref_level}
+vr vref 0 1.2
 cl pump_en 0 {cload}
 
-* the level, written out beside the sweeps
+* the level and the PUMP_EN level that ends the rising pass, written out beside the sweeps
 vlevel level 0 {vdd}
+vedge edge 0 {0.4 * vdd}
 
-* VREF raised by this much moves both trips about 100 mV over the level, so PUMP_EN can only be high there
-.param vref_level=1.2 vref_raise=0.04
-.csparam vref_high={vref_level + vref_raise}
-.csparam vref_low={vref_level}
-
-* Each pass starts 100 mV past both predicted trips, where only one branch exists, and ends on the level in 20
-* steps by continuation. The offset source carries the sweep, so the last point lies on the level itself.
+* Each pass starts 100 mV past both predicted trips, where only one branch exists, and follows it by continuation.
+* The offset source carries the sweep. The rising pass steps 1 mV from a whole number of mV under the level, so the
+* level is one of its points, and goes on to the first point past its jump.
 .param x_start=0
 .nodeset v(xdut.x)={x_start}
-.csparam from_below={min(trip_pred, fall_pred) - 0.1 - vdd}
+.csparam from_below={-ceil((vdd - min(trip_pred, fall_pred) + 0.1) * 1000) / 1000}
 .csparam from_above={max(trip_pred, fall_pred) + 0.1 - vdd}
+.csparam to_top={3.3 - vdd}
 
 .control
-set wr_singlescale
-set wr_vecnames
+set filetype=binary
 option numdgt=10
-set columns = "v(vstore) v(pump_en) i(vs) i(vr) v(vref) v(level)"
 
-* PUMP_EN HIGH, VREF raised and the level approached from below
+* PUMP_EN HIGH, from below through the level to the rising jump
 alterparam x_start=3.3
 reset
-alter vr dc = $&vref_high
-let step = -from_below / 20
-dc voffset $&from_below 0 $&step
-wrdata iq_high.txt $columns
+stop when v(pump_en) < v(edge)
+dc voffset $&from_below $&to_top 0.001
+delete all
+write iq_rise.raw
 
-* PUMP_EN LOW, VREF at its level and the level approached from above
+* PUMP_EN LOW, from above to the level in 20 steps
 alterparam x_start=0
 reset
-alter vr dc = $&vref_low
 let step = -from_above / 20
 dc voffset $&from_above 0 $&step
-wrdata iq_low.txt $columns
+write iq_fall.raw
 .endc
 .end

@@ -3,53 +3,290 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dc_post import SweepError, print_figures, read_sweep  # noqa: E402
+from dc_post import (NODESET, SweepError, every_crossing, high, jump_index, print_figures, read_raw,  # noqa: E402
+                     read_sweep)
 
-COLUMNS = ("v(vstore)", "v(pump_en)", "i(vs)", "i(vr)", "v(vref)", "v(level)")
-# each output state, by the file of its pass and the side it comes from
-STATES = {"high": ("iq_high.txt", -1), "low": ("iq_low.txt", 1)}
+RISE = "iq_rise.raw"
+FALL = "iq_fall.raw"
+PASS_COLUMNS = ("v(vstore)", "v(pump_en)", "v(xdut.x)", "v(level)")
+FINE = "fine/{back}"
+FINE_FILE = "iq_fine.raw"
+FINE_SOURCE = "iq_fine.spice"
+FINE_COLUMNS = ("v(vstore)", "v(pump_en)", "v(xdut.x)", "i(vs)", "i(vr)")
+HOLDS = {"high": "high", "low": "low", "band": "band/{offset}"}
+HOLD_FILE = "iq_hold.txt"
+HOLD_SOURCE = "iq_hold.spice"
+HOLD_COLUMNS = ("time", "v(vstore)", "v(pump_en)", "i(vs)", "i(vr)", "v(xdut.x)")
+
+# the hold's length in benches/iq_hold.sp
+HOLD_S = 2e-3
+# the fine pass: 10 uV steps from 1 mV under the rising pass's last high point to 1 mV past its first low point
+FINE_V = 1e-5
+FINE_PAST_V = 0.001
+# a fine pass that does not start on its DC point starts again this many 1 mV points further back at most
+BACK_STEPS = 5
+# the band: held high states this far under the rising trip, whose held current agrees with their DC point's
+WINDOW_V = 0.001
+BAND_AGREE_SHARE = 0.05
 LEVEL_TOLERANCE_V = 1e-6
-# a current far over any quiescent row, printed when a state was not seen
+START_X_V = 0.001
+# A held current has settled where its second half moved it by less than this share of it, or this much
+SETTLE_SHARE = 0.01
+SETTLE_A = 1e-9
+# PUMP_EN levels, as shares of VSTORE, that end a run just after an edge
+EDGE_SHARE = {"fall": 0.4, "rise": 0.6}
+# a current far over any quiescent row, printed where a figure was not measured
 FAILING_A = 1e-3
+# the top of the rising pass, printed as the trip where no pass found one
+FAILING_TRIP_V = 3.3
 
 
-def read_pass(path, side):
-    """The pass's last point, checked to lie on the level after coming from SIDE (-1 below, 1 above)."""
-    rows = read_sweep(path, COLUMNS)
-    level = rows[0]["v(level)"]
-    last = rows[-1]
-    if abs(last["v(vstore)"] - level) > LEVEL_TOLERANCE_V:
-        raise SweepError(f"{path}: the pass ends at {last['v(vstore)']:.6f} V, not on the level {level:.6f} V "
-                         f"(a cut run?)")
-    if side * (rows[0]["v(vstore)"] - level) <= 0:
-        raise SweepError(f"{path}: the pass starts at {rows[0]['v(vstore)']:.6f} V, on the wrong side of the level")
-    steps = [later["v(vstore)"] - earlier["v(vstore)"] for earlier, later in zip(rows, rows[1:])]
-    if any(side * step >= 0 for step in steps):
-        raise SweepError(f"{path}: VSTORE does not move monotonically towards the level")
-    return last
+def on_level(row):
+    return abs(row["v(vstore)"] - row["v(level)"]) <= LEVEL_TOLERANCE_V
 
 
-def state(point):
-    """Supply current drawn from VSTORE and VREF, and whether PUMP_EN is high there."""
-    store, ref = -point["i(vs)"], -point["i(vr)"]
+def level_index(rows):
+    return next((index for index, row in enumerate(rows) if on_level(row)), None)
+
+
+def check_passes(rise, fall):
+    """Both passes come from their own side of the level, and the falling one ends on it."""
+    level = rise[0]["v(level)"]
+    if rise[0]["v(vstore)"] >= level - LEVEL_TOLERANCE_V:
+        raise SweepError(f"{RISE}: starts at {rise[0]['v(vstore)']:.6f} V, not under the level {level:.6f} V")
+    if fall[0]["v(vstore)"] <= level + LEVEL_TOLERANCE_V:
+        raise SweepError(f"{FALL}: starts at {fall[0]['v(vstore)']:.6f} V, not over the level {level:.6f} V")
+    if not on_level(fall[-1]):
+        raise SweepError(f"{FALL}: ends at {fall[-1]['v(vstore)']:.6f} V, not on the level {level:.6f} V (a cut run?)")
+    for name, rows, sign in ((RISE, rise, 1), (FALL, fall, -1)):
+        if any(sign * (later["v(vstore)"] - earlier["v(vstore)"]) <= 0 for earlier, later in zip(rows, rows[1:])):
+            raise SweepError(f"{name}: VSTORE does not move monotonically")
+
+
+def nodesets(point, names):
+    nodes = [name for name in names if NODESET.match(name)]
+    if "v(xdut.x)" not in nodes:
+        raise SweepError("the pass has no vector v(xdut.x) to start from")
+    return [f".nodeset {name}={point[name]:.10g}" for name in nodes]
+
+
+def starts_on(point, first):
+    """Whether a run from the DC point POINT begins on it: x within START_X_V, PUMP_EN on the same side."""
+    return abs(first["v(xdut.x)"] - point["v(xdut.x)"]) <= START_X_V and high(first) == high(point)
+
+
+# FINE PASS
+
+def fine_start(rows, back):
+    """Index of the rising pass's point where the fine pass starts, BACK points under 1 mV below its last high point;
+    None where the pass has no jump or no such point."""
+    if not high(rows[0]):
+        return None
+    last = jump_index("rise", rows)
+    if last is None or max(last - 1, 0) - back < 0:
+        return None
+    return max(last - 1, 0) - back
+
+
+def fine_source(rows, start, names):
+    point, last = rows[start], jump_index("rise", rows)
+    end = rows[last + 1]["v(vstore)"] + FINE_PAST_V
+    lines = [f"* generated by benches/iq.py from the rising pass's DC point at VSTORE = {point['v(vstore)']:.10g} V",
+             f"vs vstore 0 {point['v(vstore)']:.10g}",
+             f"vedge edge 0 {EDGE_SHARE['fall'] * point['v(vstore)']:.10g}",
+             f".csparam fine_start={point['v(vstore)']:.10g}", f".csparam fine_end={end:.10g}"]
+    return "\n".join(lines + nodesets(point, names)) + "\n"
+
+
+def current(row):
+    """Supply current drawn from VSTORE and VREF."""
+    store = -row["i(vs)"]
     if store <= 0:
-        raise SweepError(f"VSTORE delivers {store:.4g} A at the level; the block cannot feed its supply")
-    return {"current": store + abs(ref), "pump_en": point["v(pump_en)"],
-            "high": point["v(pump_en)"] > point["v(vstore)"] / 2}
+        raise SweepError(f"VSTORE delivers {store:.4g} A at {row['v(vstore)']:.7g} V; the block cannot feed its "
+                         f"supply")
+    return store + abs(row["i(vr)"])
+
+
+def supply(row):
+    """Supply current of a DC point, without the check of current(); a point that fell back to a wrong solution
+    can read anything."""
+    return -row["i(vs)"] + abs(row["i(vr)"])
+
+
+def band_points(fine):
+    """The fine pass's first low point and its high points within WINDOW_V under it, the last high point first;
+    None where the pass has no jump."""
+    last = jump_index("rise", fine)
+    if last is None:
+        return None
+    trip = fine[last + 1]["v(vstore)"]
+    inside = [row for row in fine[:last + 1] if row["v(vstore)"] >= trip - WINDOW_V - LEVEL_TOLERANCE_V]
+    return trip, inside[::-1]
+
+
+def band_search(points, hold_of):
+    """The offset into POINTS (the band, last high point first) of the first point that holds, and its state, or
+    None where none within the band does.
+
+    A DC pass can follow the middle branch for some points before its jump, and those do not hold. The search
+    steps back 1, 2, 4 and more points until one holds and then halves the interval to the nearest that does.
+    HOLD_OF(offset, point) runs or reads the hold of one point and says what it shows.
+    """
+    tried = {}
+
+    def holds(offset):
+        if offset not in tried:
+            found = hold_of(offset, points[offset])
+            agrees = isinstance(found, dict) and abs(found["current"] - supply(points[offset])) <= (
+                BAND_AGREE_SHARE * found["current"] + SETTLE_A)
+            tried[offset] = found if agrees else None
+        return tried[offset] is not None
+
+    failed, offset = None, 0
+    while not holds(offset):
+        failed = offset
+        if offset == len(points) - 1:
+            return None
+        offset = min(max(1, 2 * offset), len(points) - 1)
+    while failed is not None and offset - failed > 1:
+        middle = (failed + offset) // 2
+        if holds(middle):
+            offset = middle
+        else:
+            failed = middle
+    return offset, tried[offset]
+
+
+# HOLDS
+
+def hold_source(point, names, what):
+    """iq_hold.spice: VSTORE held at the DC point POINT, a row with every vector in NAMES."""
+    edge_high, edge_low = ((EDGE_SHARE["rise"] * point["v(vstore)"], -1.0) if not high(point)
+                           else (2 * point["v(vstore)"] + 1.0, EDGE_SHARE["fall"] * point["v(vstore)"]))
+    lines = [f"* generated by benches/iq.py: {what}, held at the DC point at VSTORE = {point['v(vstore)']:.10g} V",
+             f"vs vstore 0 {point['v(vstore)']:.10g}",
+             f"vedge_high edge_high 0 {edge_high:.10g}", f"vedge_low edge_low 0 {edge_low:.10g}"]
+    return "\n".join(lines + nodesets(point, names)) + "\n"
+
+
+def at_time(held, time):
+    """The row of HELD at TIME, from the rows on either side."""
+    for before, after in zip(held, held[1:]):
+        if before["time"] <= time <= after["time"]:
+            if after["time"] == before["time"]:
+                return after
+            share = (time - before["time"]) / (after["time"] - before["time"])
+            return {name: before[name] + share * (after[name] - before[name]) for name in before}
+    raise SweepError(f"a hold does not reach {time:.6g} s")
+
+
+def judge(point, held):
+    """What the hold from the DC point POINT shows: 'start' where it does not begin on the point, 'edge' where
+    PUMP_EN crosses half of VSTORE, 'moving' where the current has not settled, else the held state."""
+    first = held[0]
+    if abs(first["time"]) > 0 or abs(first["v(vstore)"] - point["v(vstore)"]) > LEVEL_TOLERANCE_V:
+        raise SweepError(f"a hold starts at {first['time']:.6g} s and {first['v(vstore)']:.7g} V, not at 0 s and "
+                         f"its DC point's {point['v(vstore)']:.7g} V")
+    if not starts_on(point, first):
+        return "start"
+    if every_crossing(held):
+        return "edge"
+    if held[-1]["time"] < HOLD_S * (1 - 1e-6):
+        raise SweepError(f"a hold ends at {held[-1]['time']:.6g} s without an edge, before {HOLD_S:.6g} s")
+    end, middle = current(held[-1]), current(at_time(held, HOLD_S / 2))
+    if abs(end - middle) > SETTLE_SHARE * end + SETTLE_A:
+        return "moving"
+    return {"vstore": point["v(vstore)"], "current": end, "pump_en": held[-1]["v(pump_en)"]}
+
+
+def read_hold(folder):
+    return read_sweep(Path(folder) / HOLD_FILE, HOLD_COLUMNS, least=1)
+
+
+# FIGURES
+
+def read_fine(folder, point):
+    """The vector names and rows of a fine pass from the DC point POINT. A pass that starts on the other branch meets
+    its stop at once and holds a single row."""
+    names, fine = read_raw(Path(folder) / FINE_FILE, FINE_COLUMNS, least=1)
+    if abs(fine[0]["v(vstore)"] - point["v(vstore)"]) > LEVEL_TOLERANCE_V:
+        raise SweepError(f"{folder}: the fine pass starts at {fine[0]['v(vstore)']:.7g} V, not at its DC point's "
+                         f"{point['v(vstore)']:.7g} V")
+    return names, fine
+
+
+def accepted_fine(folder, rise):
+    """The fine pass that starts on its DC point, with its step back, or None where none does."""
+    for back in range(BACK_STEPS + 1):
+        start = fine_start(rise, back)
+        if start is None:
+            return None
+        _, fine = read_fine(Path(folder) / FINE.format(back=back), rise[start])
+        if starts_on(rise[start], fine[0]) and len(fine) > 1:
+            return fine, back
+    return None
+
+
+def state_at_level(folder, rows, name, trip):
+    """The held state NAME at the level: a dict, 'absent' where it does not exist there, and None where that is not
+    proven.
+
+    A pass that reaches the level on the state's side gives its DC point to a hold, and a hold that gives an edge
+    shows the state absent. A rising pass that jumps before the level shows the high state absent only where the fine
+    pass puts the rising trip there too, and a falling pass that ends high shows the low state absent only where the
+    rising trip lies over the level, since a pass can land on the other branch early.
+    """
+    index = level_index(rows)
+    if index is not None and high(rows[index]) == (name == "high"):
+        found = judge(rows[index], read_hold(Path(folder) / HOLDS[name]))
+        if found == "edge":
+            return "absent"
+        return found if isinstance(found, dict) else None
+    level = rows[0]["v(level)"]
+    if trip is None:
+        return None
+    over = trip > level + LEVEL_TOLERANCE_V
+    return "absent" if over == (name == "low") else None
 
 
 def figures(folder):
     folder = Path(folder)
-    points = {name: read_pass(folder / file, side) for name, (file, side) in STATES.items()}
-    if points["high"]["v(vref)"] <= points["low"]["v(vref)"]:
-        raise SweepError(f"{folder}: VREF is not raised for the high state")
-    found = {name: state(point) for name, point in points.items()}
-    result = {}
-    for name in STATES:
-        result[f"i_{name}"] = found[name]["current"]
-        result[f"pump_en_{name}"] = found[name]["pump_en"]
-    result["states"] = sum(found[name]["high"] == (name == "high") for name in STATES)
-    result["iq"] = max(found[name]["current"] for name in STATES) if result["states"] == len(STATES) else FAILING_A
+    _, rise = read_raw(folder / RISE, PASS_COLUMNS)
+    _, fall = read_raw(folder / FALL, PASS_COLUMNS)
+    check_passes(rise, fall)
+    result, currents, measured = {}, [], True
+
+    # BAND UNDER THE RISING TRIP
+    accepted = accepted_fine(folder, rise)
+    band, trip, steps = None, None, {}
+    if accepted is not None:
+        fine, steps["fine_back"] = accepted
+        found = band_points(fine)
+        if found is not None:
+            trip, points = found
+
+            def hold_of(offset, point):
+                return judge(point, read_hold(folder / HOLDS["band"].format(offset=offset)))
+
+            searched = band_search(points, hold_of)
+            if searched is not None:
+                steps["band_back"], band = searched
+
+    # BOTH STATES AT THE LEVEL
+    for name, rows in (("high", rise), ("low", fall)):
+        state = state_at_level(folder, rows, name, trip)
+        result[f"{name}_state"] = int(isinstance(state, dict))
+        if isinstance(state, dict):
+            result[f"i_{name}"], result[f"pump_en_{name}"] = state["current"], state["pump_en"]
+            currents.append(state["current"])
+        elif state is None:
+            measured = False
+    result["iq"] = max(currents) if currents and measured else FAILING_A
+    result.update(steps)
+    result["i_band"] = band["current"] if band else FAILING_A
+    if band:
+        result["band_v"] = band["vstore"]
+    result["trip_rise"] = trip if trip is not None else FAILING_TRIP_V
     return result
 
 

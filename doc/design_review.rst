@@ -262,12 +262,11 @@ Each case was read against the plan. Every one of them holds for the plan as wri
        the PUMP_EN low state. The dc schematic run gives rising trips of 2.991 to 3.000 V, so this happens at most
        corners here.
      - medium
-     - Raise VREF for the high state, approach 3.0 V from below, check PUMP_EN beside each current, and fail
-       unless both states were seen.
-     - Met, see *Quiescent current and decision delay*. ``benches/iq.sp`` raises VREF by 40 mV for the high state
-       and reaches the level from below, and ``benches/iq_post.py`` prints the failing value unless the high pass
-       ends with PUMP_EN high and the low pass with PUMP_EN low. Both states were seen at every corner of both kits
-       in the iq and delay sign-off runs. Tests: ``tests/test_iq_post.py`` (each state missing, both swapped).
+     - VREF stays at 1.2 V. Each state is held at the level from its own side, and a state that does not exist
+       there is absent where the fine pass through the rising trip puts the trip on the same side. iq then comes from
+       the other state, and an absence that the fine pass does not confirm prints the failing value.
+     - Met, see *Quiescent current and decision delay*. Tests: ``tests/test_iq_post.py`` (each state absent, an
+       absence the fine pass does not confirm), ``tests/test_iq.py``.
 
 Found while building
 --------------------

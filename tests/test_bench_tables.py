@@ -23,14 +23,23 @@ def table_rows(text):
 
 
 def test_quiescent_table_beside_the_prediction(tmp_path, capsys):
-    write_run(tmp_path, "iq", lambda corner: {"i_high": 8e-7, "i_low": 9e-7 if corner == "ff_85" else 7e-7,
-                                              "states": 2, "iq": 9e-7 if corner == "ff_85" else 8e-7})
+    def figures(corner):
+        found = {"high_state": 1, "i_high": 8e-7, "low_state": 1, "i_low": 9e-7 if corner == "ff_85" else 7e-7,
+                 "iq": 9e-7 if corner == "ff_85" else 8e-7, "i_band": 1.1e-6, "trip_rise": 3.00123}
+        if corner == "fs_m40":
+            found.update(high_state=0, iq=7e-7)
+            del found["i_high"]
+        return found
+
+    write_run(tmp_path, "iq", figures)
     report = tmp_path / "report.json"
     report.write_text(json.dumps({"prediction": {"corners": {c: {"iq_a": 7.2e-7} for c in bench_tables.CORNERS}}}))
     bench_tables.quiescent(tmp_path, report)
     rows = table_rows(capsys.readouterr().out)
-    assert rows["tt_27"][1:] == ["800.0", "700.0", "2", "720.0", "0.900"]
-    assert rows["ff_85"][1:] == ["800.0", "900.0", "2", "720.0", "0.800"]
+    assert rows["tt_27"][1:] == ["800.0", "700.0", "1100.0", "3.00123", "720.0", "0.900"]
+    assert rows["ff_85"][1:] == ["800.0", "900.0", "1100.0", "3.00123", "720.0", "0.800"]
+    # a state that does not exist at the level
+    assert rows["fs_m40"][1:] == ["absent", "700.0", "1100.0", "3.00123", "720.0", "1.029"]
 
 
 def test_delay_table_beside_the_dc_hysteresis(tmp_path, capsys):

@@ -5,7 +5,7 @@
     python3 doc/runs/bench_tables.py chatter RUN REPORT     chatter figures of one run beside the sizing report
     python3 doc/runs/bench_tables.py dc BEFORE AFTER        every dc figure of two runs, corner by corner
     python3 doc/runs/bench_tables.py sigma BEFORE AFTER     the rising trip's spread over the samples of two runs
-    python3 doc/runs/bench_tables.py quiescent RUN REPORT   iq of both states of one run beside the sizing report
+    python3 doc/runs/bench_tables.py quiescent RUN REPORT   both states and the band of one run beside the sizing report
     python3 doc/runs/bench_tables.py delay RUN [DC_RUN]     the delay bench's steps and ramps beside the dc trips
 
 BEFORE and AFTER are folders that hold spec/ as signoff run or signoff sim --out leaves it. The seconds of a run are
@@ -179,9 +179,10 @@ def quiescent(root, report):
     for corner in CORNERS:
         found = values(root / "spec" / "iq" / corner)
         predicted = corners[corner]["iq_a"]
-        rows.append([corner, f"{found['i_high'] * 1e9:.1f}", f"{found['i_low'] * 1e9:.1f}", f"{found['states']:.0f}",
+        states = [f"{found[f'i_{name}'] * 1e9:.1f}" if found[f"{name}_state"] else "absent" for name in ("high", "low")]
+        rows.append([corner, *states, f"{found['i_band'] * 1e9:.1f}", f"{found['trip_rise']:.5f}",
                      f"{predicted * 1e9:.1f}", f"{predicted / found['iq']:.3f}"])
-    print(simple_table(["corner", "high nA", "low nA", "states", "predicted nA", "predicted/iq"], rows))
+    print(simple_table(["corner", "high nA", "low nA", "band nA", "trip V", "predicted nA", "predicted/iq"], rows))
 
 
 def delay(root, dc_root=None):

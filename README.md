@@ -123,7 +123,7 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
 |---|---|---|
 | dc | 1.5 V to 2.8 V in 50 mV steps, coarse passes up and down between 2.8 V and 3.3 V, a 0.5 mV pass through each jump, then a hold and ramps from the DC point before each jump | trip_rise, trip_fall, hyst, en_below, pred_err, tap_err, coarse_rise, coarse_fall, and for each direction back, starts, ramp, walk and notes, div_vds_min |
 | confirm | the dc bench in a run of its own, then VSTORE from 0 V at 1 V/s to 3.3 V and down to 2.7 V, then from 0 V at 1 V/ms to 3.3 V | dc_rise, dc_fall, d_rise, d_fall, slow_rise, slow_fall, trip_fast, tap_fast, tap_error |
-| iq | VSTORE at the corner's level in both output states, each reached by continuation in 20 steps from 100 mV past both predicted trips: from below with VREF raised by 40 mV (PUMP_EN high), from above with VREF at 1.2 V (PUMP_EN low) | i_high, pump_en_high, i_low, pump_en_low, states, iq |
+| iq | VSTORE up through the corner's level to the rising trip in 1 mV steps and down to the level in 20 steps, VREF at 1.2 V, each state held 2 ms at the level, then a 10 uV pass through the rising trip and holds of its points under the trip | high_state, i_high, pump_en_high, low_state, i_low, pump_en_low, iq, fine_back, band_back, i_band, band_v, trip_rise |
 | noise | `.noise` from 10 Hz to 100 kHz at the rising and the falling balance, x held by a 1 TH choke | vn_in twice, vn_rise, vn_fall, vn_kit, lpf_ratio, r_lpf, vref_rise, vref_fall, x_th, en_10 to en_100k |
 | chatter | VSTORE at 1 V/ms from 100 mV under the lower predicted trip to 100 mV over the higher and down to 100 mV under the predicted falling trip, with pump ripple and noise on VSTORE and noise on VREF | edges twice (rising, then falling crossing), edges_rise, edges_fall, v_trip, v_trip_fall, ripple_gate, source_density, ref_density |
 | delay | a DC search for both trips in 1 mV steps, then for each direction VSTORE settled 2 ms at 50 mV on the near side and stepped in 100 ns to 50 mV past the trip, then 1 V/ms ramps, up from 0 V and down after 10 ms at 3.3 V | dc_rise, dc_fall, t_rise, edges_rise, early_rise, overdrive_rise, the same for fall, t_delay, ramp_rise, ramp_fall, window |
@@ -190,10 +190,33 @@ the noise band and VREF's noise from the chatter rows' conditions, and VSTORE's 
   hand figures (the sizing report's ripple after the low-pass, `noise_density` and VREF's 2 uV/sqrt(Hz)).
 - The transient uses KLU, reltol 1e-3 and 200 ns steps, ten a ripple period.
 
-The iq bench (`benches/iq.sp`, figures by `benches/iq_post.py`) takes the total current from VSTORE and VREF at
-the last point of each pass and PUMP_EN beside it. iq is the larger state, or 1 mA, a failing value, unless the high
-pass ends with PUMP_EN high and the low pass with PUMP_EN low. `tests/test_iq_hand.py` runs the bench on the
-schematic at tt 27 C and holds iq within 20 % of the sizing report's sum of branch currents.
+The iq bench is a signoff command bench, `benches/iq.py`. It runs the passes of `benches/iq.sp`, the fine pass of
+`benches/iq_fine.sp` and the holds of `benches/iq_hold.sp`, each in a run of its own, and `benches/iq_post.py` reads
+every file and prints the figures. The current of a state is what VSTORE and VREF deliver together.
+
+- The rising pass starts 100 mV under both predicted trips and steps 1 mV up through the level to its first point
+  past the jump. The falling pass comes down from 100 mV over both predicted trips to the level in 20 steps.
+- A state whose pass reaches the level on that state's side is held there for 2 ms from the pass's DC point,
+  through `.nodeset` of the netlist's own nodes, and i_high or i_low is its current at the end of the hold. A hold with
+  an edge shows the state absent.
+- A state whose pass does not reach the level on its side is absent only where the fine pass puts the rising trip on
+  the same side of the level, since a pass can land on the other branch early.
+- iq is the larger current of the states present. A hold that starts off its DC point (x by more than 1 mV, or
+  PUMP_EN on the other side of VSTORE/2), a current that moves by more than 1 % and 1 nA in the hold's second
+  millisecond, or an absence that the fine pass does not confirm leaves iq at 1 mA, a failing value.
+- The fine pass starts from the DC point 1 mV under the rising pass's last high point and steps 10 uV to 1 mV past its
+  first low point, which is trip_rise. A first point off its DC point sends it 1 mV further back, up to 5 mV.
+- i_band is the current of the held high state nearest under trip_rise, within 1 mV. Along the high branch the
+  current grows towards the fold, so that state draws the most of the band. Near its jump a DC pass can follow the
+  middle branch, whose points do not hold, so the fine pass's points are held from its last high point back, 1, 2, 4
+  and more points until one holds with its DC point's current within 5 %, and then by halving to the nearest that
+  does. band_v is that point and band_back its distance in steps. A band without a held point prints 1 mA.
+- The project's own row `quiescent_band` holds i_band to the quiescent row's 2 uA at every corner, which bounds the
+  high state at 3.0 V wherever the rising trip lies above it.
+
+`tests/test_iq_hand.py` runs the bench on the schematic at tt 27 C, holds iq within 20 % of the sizing report's sum
+of branch currents, and holds i_band within 5 % of a plain DC pass at band_v and trip_rise within 50 uV of that
+pass's crossing.
 
 The delay bench (`benches/delay.sp`, figures by `benches/delay_post.py`) measures each delay from VSTORE passing the
 trip in the middle of its step to PUMP_EN crossing half of VSTORE. t_delay is the larger of the two. No edge within
