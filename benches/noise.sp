@@ -16,6 +16,10 @@ btemp kelvin 0 v=temper+273.15
 * block trips far from the prediction, and near the prediction VREF moves by a fraction of the trip error.
 vhold hold 0 {trip_pred/2}
 lhold hold xdut.x 1e12
+* A point that falls back to ngspice's transient op leaves the choke's current unsettled and x off its hold, so
+* every operating point starts from x at its hold and the output on its balance's side.
+.param x_set={trip_pred/2} pump_set={trip_pred} enb_set=0
+.nodeset v(xdut.x)={x_set} v(pump_en)={pump_set} v(xdut.en_b)={enb_set}
 
 * LOW-PASS RESISTOR
 * sky130's thermal noise model reads a fully-on nfet_g5v0d10v5 at about 0.8 of 4kTR. A lone copy at the tap's bias
@@ -36,14 +40,15 @@ set boltzmann = 1.380649e-23
 * Each analysis opens a plot of its own, so values carried past one are kept in shell variables.
 
 * INVERTER THRESHOLD
-* x where PUMP_EN crosses half of VSTORE; the balances hold x on either side of it
+* x where the first inverter's output falls through half of VSTORE; the balances hold x on either side of it.
+* Every measure takes the last crossing of its sense, past a first point that still falls back.
 op
 set kelvin = $&kelvin
 set vfall = $&fall
 let top = vstore - 0.2
 set top = $&top
 dc vhold 0.2 $top 0.02
-meas dc x_th find v(hold) when v(pump_en)=v(half) cross=1
+meas dc x_th find v(hold) when v(xdut.en_b)=v(half) fall=LAST
 let x_rise = x_th + 0.3
 let x_fall = x_th - 0.15
 set x_th = $&x_th
@@ -53,9 +58,11 @@ set x_fall = $&x_fall
 * RISING BALANCE
 * The choke's current is smooth in VREF, so 10 mV steps and the measure's interpolation put the balance within
 * 0.1 mV of a 1 mV sweep.
+alterparam x_set=$x_rise
+reset
 alter vhold dc = $x_rise
 dc vr 0.6 1.8 0.01
-meas dc vref_rise when i(vhold)=0 cross=1
+meas dc vref_rise when i(vhold)=0 cross=LAST
 set vref_rise = $&vref_rise
 alter vr dc = $vref_rise
 op
@@ -97,10 +104,14 @@ let spot = inoise_spectrum[80]
 set en_100k = $&spot
 
 * FALLING BALANCE
+alterparam x_set=$x_fall
+alterparam pump_set=0
+alterparam enb_set=$vfall
+reset
 alter vhold dc = $x_fall
 alter vs dc = $vfall
 dc vr 0.6 1.8 0.01
-meas dc vref_fall when i(vhold)=0 cross=1
+meas dc vref_fall when i(vhold)=0 cross=LAST
 set vref_fall = $&vref_fall
 alter vr dc = $vref_fall
 op

@@ -2,7 +2,7 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the blocks (B1 to B24), the review of the first block (F1 to F4), the review of the tap
+found while building the blocks (B1 to B25), the review of the first block (F1 to F4), the review of the tap
 network, tables, SG13G2 and noise landings (F5 to F7), the third review of the plan (T1 to T5), the
 review of the continuation, chatter and clamp landings (F8 and F9) and the fourth review of the plan (U1 to U5).
 Each row names the failing case, its severity, the fix or the reason for none, the test or run that covers it,
@@ -134,6 +134,11 @@ Runs named below:
   hand in a scratch folder (not kept) with other time steps, grids and settling times.
 - *delay hand runs*: ``doc/runs/delay_hand.py KIT`` on the iq and delay sign-off runs.
 - *iq CI run*: ``.ci/run`` on a clean clone of commit 3349f14 with an empty HOME, pinned to 2 cores.
+- *band sign-off runs*: ``signoff run signoff/kontrip_KIT.toml -j 4`` on the work tree that became the commit of
+  B25, both kits at once on 8 cores.
+- *fall-band probe*: ngspice by hand (scratch decks, not kept) on the extracted netlists of the band sign-off runs at
+  all 15 corners, a DC pass in 10 uV steps from 3.1 V down through the falling trip with the current of VSTORE and
+  VREF at each point.
 
 Findings of the plan's review
 -----------------------------
@@ -563,6 +568,12 @@ Found while building
        both kits. At sky130 tt 27 C the two ramps took about 1 s against 3.4 s with the plain steps.
      - Fixed in the delay bench. The confirm bench is unchanged, with 48 mV or more of trip_ramp margin on sky130,
        and stands in ``kontrip:confirm-ramp``.
+   * - B25
+     - Held under the rising trip, the high state drew far over 2 uA, en_b resting in the output inverter's
+       transition before the loop closed.
+     - high
+     - The output NMOS's gate follows en_b one V_GS lower.
+     - Met, quiescent_band, both kits.
 
 Review of the first sky130 block
 --------------------------------
@@ -1529,92 +1540,97 @@ SG13G2  chatter  75    7.2                      10.0                 19
 Quiescent current and decision delay
 ------------------------------------
 
-The iq bench reaches the corner's level (3.0 V) in each output state by continuation from where only that state
-exists, and reads the current of both sources with PUMP_EN beside it. The delay bench finds both trips with a
-short DC search, steps VSTORE by 100 mV across each, and ramps VSTORE at 1 V/ms through both. Both benches load
-PUMP_EN with 2 pF.
+The iq bench holds each output state at the corner's level (3.0 V) with VREF at 1.2 V, and holds the high state in
+the band just under the rising trip, where the comparator's loop has not closed yet. The output inverter's NMOS takes
+its gate from a follower of en_b (B25), so it stays off in the band. The delay bench finds both trips with a short DC
+search, steps VSTORE by 100 mV across each, and ramps VSTORE at 1 V/ms through both. Both benches load PUMP_EN with
+2 pF.
 
-iq of both states at every corner in the iq and delay sign-off runs, beside the sizing's prediction (the larger
-state, with B23), written by ``python3 doc/runs/bench_tables.py quiescent RUN REPORT``.
+Both states at the level, the band and its trip at every corner in the band sign-off runs, beside the sizing's
+prediction (the larger state), written by ``python3 doc/runs/bench_tables.py quiescent RUN REPORT``.
 
 sky130:
 
-======  =======  ======  ======  ============  ============
-corner  high nA  low nA  states  predicted nA  predicted/iq
-======  =======  ======  ======  ============  ============
-tt_27   798.9    799.0   2       781.8         0.979
-tt_m40  717.5    702.0   2       682.4         0.951
-tt_85   924.7    935.3   2       920.1         0.984
-ss_m40  536.0    517.6   2       500.1         0.933
-ss_27   623.7    617.7   2       599.2         0.961
-ss_85   714.6    717.2   2       702.1         0.979
-ff_m40  938.6    929.7   2       909.9         0.969
-ff_27   1011.6   1021.7  2       1007.6        0.986
-ff_85   1229.6   1252.1  2       1237.9        0.989
-sf_m40  1037.8   1041.4  2       1021.0        0.980
-sf_27   1074.3   1094.1  2       1076.2        0.984
-sf_85   1121.3   1151.2  2       1135.2        0.986
-fs_m40  459.8    434.6   2       418.9         0.911
-fs_27   590.3    577.8   2       561.9         0.952
-fs_85   1001.8   998.5   2       983.3         0.982
-======  =======  ======  ======  ============  ============
+======  =======  ======  =======  =======  ============  ============
+corner  high nA  low nA  band nA  trip V   predicted nA  predicted/iq
+======  =======  ======  =======  =======  ============  ============
+tt_27   811.7    877.3   892.6    3.00127  854.5         0.974
+tt_m40  719.1    767.6   766.6    3.00083  741.7         0.966
+tt_85   950.1    1024.5  1022.4   3.00148  1004.1        0.980
+ss_m40  493.8    563.7   559.9    3.00269  540.7         0.959
+ss_27   594.7    675.5   693.4    3.00232  651.7         0.965
+ss_85   696.6    784.6   796.1    3.00264  764.6         0.975
+ff_m40  absent   1021.5  1035.2   2.99996  994.7         0.974
+ff_27   1106.2   1127.1  1124.3   3.00022  1107.0        0.982
+ff_85   1335.1   1369.5  1355.1   3.00033  1350.3        0.986
+sf_m40  977.8    1148.6  1059.7   3.00132  1119.1        0.974
+sf_27   1043.8   1212.6  1193.1   3.00248  1187.0        0.979
+sf_85   1108.5   1280.4  1253.8   3.00268  1257.9        0.982
+fs_m40  absent   471.7   483.6    2.99969  452.0         0.958
+fs_27   641.8    627.3   647.9    3.00006  607.5         0.947
+fs_85   1059.4   1058.3  1078.0   3.00022  1039.5        0.981
+======  =======  ======  =======  =======  ============  ============
 
 SG13G2:
 
-======  =======  ======  ======  ============  ============
-corner  high nA  low nA  states  predicted nA  predicted/iq
-======  =======  ======  ======  ============  ============
-tt_27   786.5    908.9   2       902.5         0.993
-tt_m40  751.1    877.8   2       866.0         0.987
-tt_85   923.3    1039.7  2       1036.0        0.996
-ss_m40  593.8    693.1   2       680.3         0.982
-ss_27   622.1    721.6   2       710.2         0.984
-ss_85   699.3    796.6   2       791.5         0.994
-ff_m40  955.8    1116.1  2       1109.5        0.994
-ff_27   1029.7   1179.2  2       1172.6        0.994
-ff_85   1255.9   1395.2  2       1385.0        0.993
-sf_m40  672.7    785.3   2       769.2         0.980
-sf_27   743.4    854.1   2       845.2         0.990
-sf_85   938.1    1044.8  2       1041.9        0.997
-fs_m40  843.2    985.7   2       977.2         0.991
-fs_27   851.0    986.3   2       982.3         0.996
-fs_85   937.6    1064.7  2       1057.5        0.993
-======  =======  ======  ======  ============  ============
+======  =======  ======  =======  =======  ============  ============
+corner  high nA  low nA  band nA  trip V   predicted nA  predicted/iq
+======  =======  ======  =======  =======  ============  ============
+tt_27   999.9    994.5   1031.2   3.00506  975.2         0.975
+tt_m40  966.7    976.4   982.6    3.00442  948.0         0.971
+tt_85   1130.0   1118.0  1207.6   3.00578  1103.7        0.977
+ss_m40  739.1    764.9   771.7    3.00362  740.6         0.968
+ss_27   772.2    787.0   817.1    3.00440  766.5         0.974
+ss_85   847.1    858.3   932.2    3.00504  845.5         0.985
+ff_m40  1248.5   1250.7  1256.1   3.00510  1219.9        0.975
+ff_27   1316.9   1291.2  1374.3   3.00584  1266.7        0.962
+ff_85   1531.6   1494.5  1602.5   3.00667  1470.0        0.960
+sf_m40  870.3    869.7   876.3    3.00428  839.6         0.965
+sf_27   945.9    929.2   987.2    3.00490  909.3         0.961
+sf_85   1138.2   1114.5  1196.9   3.00560  1102.6        0.969
+fs_m40  1071.6   1101.0  1106.9   3.00437  1072.5        0.974
+fs_27   1072.5   1084.2  1124.8   3.00523  1065.1        0.982
+fs_85   1149.2   1153.0  1249.1   3.00598  1133.4        0.983
+======  =======  ======  =======  =======  ============  ============
 
-- quiescent holds at every corner of both kits, at most 1.252 uA on sky130 and 1.395 uA on SG13G2, both at
-  ff 85 C. Both states were seen at every corner.
-- On SG13G2 the low state draws 97 to 160 nA more than the high state, which is the first inverter over the
-  clamped x (B23). On sky130 the two states lie within 30 nA.
-- ``kontrip compare`` prints predicted beside measured iq at every corner. The prediction lies 1.1 to 8.9 % under
-  the measurement on sky130 and 0.3 to 2.0 % under it on SG13G2.
-- Hand check: ``tests/test_iq_hand.py`` runs the bench on the schematic at tt 27 C and holds iq within 20 % of
-  the sizing report's sum of branch currents. The schematic gives the same currents as the extracted netlist to
-  0.1 nA there.
+- quiescent holds at every corner of both kits, at most 1.370 uA on sky130 (ff 85 C, PUMP_EN low) and 1.532 uA on
+  SG13G2 (ff 85 C, PUMP_EN high). On sky130 the rising trip lies under 3.0 V at ff -40 C and fs -40 C, where the high
+  state is absent and the low state gives iq.
+- quiescent_band holds at every corner, at most 1.355 uA on sky130 and 1.603 uA on SG13G2, both at ff 85 C. The band
+  draws up to 149 nA over the high state at the level on sky130 (sf 27 C) and 100 nA on SG13G2 (fs 85 C), the first
+  inverter's current once x reaches its threshold.
+- The low state carries the first inverter over the clamped x (B23) and the sink of the output NMOS's follower. The
+  sizing reads the sink's current from the tables at its own drain voltage, and its prediction lies 1.4 to 5.3 %
+  under the measured iq on sky130 and 1.5 to 4.0 % under it on SG13G2.
+- Hand check: ``tests/test_iq_hand.py`` runs the bench on the schematic at tt 27 C, holds iq within 20 % of the sizing
+  report's sum of branch currents, and holds i_band within 5 % of a plain DC pass at the band's point.
+- The follower shifts the NMOS alone, so near the falling trip the low state still passes a band of its own. The
+  fall-band probe finds up to 6.2 uA on sky130 and 40 uA on SG13G2 within 1 mV over the falling trip, both at ff 85 C,
+  30 mV or more under 3.0 V. These are DC points, not held ones. It stands in ``kontrip:fall-band``.
 
-Steps and ramps of the delay runs at every corner, with the DC hysteresis from the dc bench of the iq and delay
-sign-off runs, written by ``python3 doc/runs/bench_tables.py delay RUN DC_RUN``. The steps' times are the same in
-the iq and delay sign-off runs, whose ramps ran on a 2 us grid and lie within 0.017 mV of these.
+Steps and ramps of the delay bench at every corner in the band sign-off runs, with the DC hysteresis from their dc
+bench, written by ``python3 doc/runs/bench_tables.py delay RUN``.
 
 sky130:
 
 ======  =========  =========  =========  =========  =========  ==========
 corner  t_rise us  t_fall us  ramp_rise  ramp_fall  window mV  dc hyst mV
 ======  =========  =========  =========  =========  =========  ==========
-tt_27   6.65       9.47       3.0217     2.9273     94.4       55.0
-tt_m40  5.80       7.82       3.0155     2.9412     74.3       42.0
-tt_85   7.65       11.15      3.0183     2.9156     102.7      65.5
-ss_m40  7.46       9.62       3.0162     2.9435     72.6       38.5
-ss_27   8.35       11.37      3.0265     2.9296     97.0       51.0
-ss_85   9.35       13.00      3.0221     2.9176     104.5      62.0
-ff_m40  4.59       6.49       3.0165     2.9382     78.3       46.5
-ff_27   5.36       8.05       3.0147     2.9247     89.9       59.0
-ff_85   6.37       9.83       3.0150     2.9130     102.0      69.5
-sf_m40  5.00       6.35       3.0144     2.9357     78.7       51.5
-sf_27   5.96       7.92       3.0255     2.9208     104.7      63.5
-sf_85   6.74       9.39       3.0190     2.9088     110.2      75.0
-fs_m40  6.92       10.31      3.0186     2.9451     73.5       33.5
-fs_27   7.67       11.92      3.0176     2.9323     85.3       46.0
-fs_85   9.03       14.12      3.0185     2.9209     97.7       56.5
+tt_27   7.08       9.28       3.0223     2.9282     94.1       54.5
+tt_m40  6.35       7.72       3.0164     2.9419     74.5       42.0
+tt_85   8.02       10.87      3.0188     2.9166     102.2      65.5
+ss_m40  8.24       9.53       3.0173     2.9441     73.2       38.0
+ss_27   8.93       11.18      3.0274     2.9303     97.0       50.5
+ss_85   9.82       12.72      3.0227     2.9185     104.2      62.0
+ff_m40  4.98       6.38       3.0171     2.9389     78.2       46.0
+ff_27   5.68       7.86       3.0151     2.9256     89.5       58.5
+ff_85   6.66       9.57       3.0155     2.9140     101.4      69.5
+sf_m40  5.45       6.27       3.0150     2.9364     78.6       51.0
+sf_27   6.26       7.78       3.0259     2.9216     104.4      63.5
+sf_85   7.02       9.19       3.0194     2.9097     109.7      75.0
+fs_m40  7.85       10.15      3.0199     2.9458     74.1       33.5
+fs_27   8.33       11.65      3.0185     2.9332     85.3       46.0
+fs_85   9.55       13.75      3.0192     2.9219     97.3       56.5
 ======  =========  =========  =========  =========  =========  ==========
 
 SG13G2:
@@ -1622,48 +1638,49 @@ SG13G2:
 ======  =========  =========  =========  =========  =========  ==========
 corner  t_rise us  t_fall us  ramp_rise  ramp_fall  window mV  dc hyst mV
 ======  =========  =========  =========  =========  =========  ==========
-tt_27   11.85      6.01       3.0328     2.9382     94.6       50.0
-tt_m40  9.65       5.02       3.0243     2.9471     77.1       43.0
-tt_85   14.01      7.47       3.0353     2.9307     104.6      57.0
-ss_m40  11.32      5.83       3.0219     2.9496     72.2       40.0
-ss_27   13.19      6.90       3.0344     2.9398     94.6       47.0
-ss_85   15.82      8.24       3.0374     2.9319     105.5      54.0
-ff_m40  8.41       4.24       3.0280     2.9448     83.1       46.5
-ff_27   10.44      5.34       3.0307     2.9367     94.0       54.0
-ff_85   12.26      6.60       3.0333     2.9296     103.7      60.5
-sf_m40  10.37      5.27       3.0281     2.9478     80.3       42.0
-sf_27   12.77      6.43       3.0337     2.9392     94.5       48.5
-sf_85   14.86      7.85       3.0362     2.9317     104.5      55.5
-fs_m40  8.98       4.70       3.0231     2.9464     76.8       44.5
-fs_27   10.81      5.73       3.0318     2.9371     94.7       52.0
-fs_85   13.14      6.97       3.0343     2.9296     104.7      58.5
+tt_27   12.44      5.57       3.0335     2.9396     93.9       50.0
+tt_m40  10.27      4.67       3.0247     2.9484     76.3       43.0
+tt_85   14.59      6.89       3.0360     2.9323     103.7      57.0
+ss_m40  12.15      5.51       3.0222     2.9506     71.6       40.0
+ss_27   13.95      6.50       3.0353     2.9410     94.3       47.0
+ss_85   16.55      7.71       3.0382     2.9333     104.9      54.0
+ff_m40  8.88       3.88       3.0285     2.9462     82.3       46.5
+ff_27   10.92      4.87       3.0313     2.9382     93.0       53.5
+ff_85   12.71      6.05       3.0339     2.9312     102.7      60.5
+sf_m40  11.09      4.90       3.0288     2.9490     79.7       42.0
+sf_27   13.45      5.94       3.0345     2.9407     93.8       48.5
+sf_85   15.50      7.22       3.0370     2.9334     103.6      55.5
+fs_m40  9.52       4.37       3.0233     2.9476     75.7       44.5
+fs_27   11.33      5.31       3.0324     2.9385     93.9       52.0
+fs_85   13.66      6.44       3.0349     2.9311     103.8      58.5
 ======  =========  =========  =========  =========  =========  ==========
 
-- delay holds at every corner, at most 14.12 us on sky130 (fs 85 C, falling step) and 15.82 us on SG13G2 (ss
-  85 C, rising step). Each step gave one edge and no edge while it settled, at every corner of both kits.
-- The search's trips lie within 1.07 mV of the dc bench's on both kits, so the overdrive is 50 mV to within 2 %.
-- On the 1 V/ms ramps the window is 72.6 to 110.2 mV on sky130 and 72.2 to 105.5 mV on SG13G2 (F6). It grows
+- delay holds at every corner, at most 13.75 us on sky130 (fs 85 C, falling step) and 16.55 us on SG13G2 (ss 85 C,
+  rising step). Each step gave one edge and no edge while it settled, at every corner of both kits.
+- The search's trips lie within 0.96 mV of the dc bench's on both kits, so the overdrive is 50 mV to within 2 %.
+- On the 1 V/ms ramps the window is 73.2 to 109.7 mV on sky130 and 71.6 to 104.9 mV on SG13G2 (F6). It grows
   with temperature at every process corner, as the DC hysteresis does.
 
 Hand check of the steps at tt 27 C, printed by the delay hand runs. The slew is C_x times the swing of x over the
-current difference on x at mid-swing with VSTORE 50 mV past the trip. The low-pass's time constant is that of
-gate_div, from its admittance at 1 MHz.
+current difference on x at mid-swing with VSTORE 50 mV past the trip. The swing ends at the first inverter's
+threshold, where en_b crosses half of VSTORE. The low-pass's time constant is that of gate_div, from its admittance
+at 1 MHz.
 
 ======  ====  =========  ===========  ========  ======  ==========  =======  ===========  ========  ==========
 kit     step  x start V  threshold V  swing mV  C_x fF  current nA  slew us  low-pass us  bench us  bench/slew
 ======  ====  =========  ===========  ========  ======  ==========  =======  ===========  ========  ==========
-sky130  rise  2.8301     2.1274       -702.7    81.5    33.50       1.71     1.61         6.65      3.89
-sky130  fall  0.7688     1.9723       1203.5    129.1   35.80       4.34     1.67         9.47      2.18
-SG13G2  rise  2.8452     0.8482       -1997.0   60.2    22.50       5.34     1.59         11.85     2.22
-SG13G2  fall  0.6859     0.8519       166.1     121.2   22.01       0.91     1.79         6.01      6.57
+sky130  rise  2.8301     2.1252       -704.9    81.6    33.48       1.72     1.61         7.08      4.12
+sky130  fall  0.7688     1.9697       1200.9    128.7   35.82       4.32     1.67         9.28      2.15
+SG13G2  rise  2.8452     0.8460       -1999.2   61.1    22.50       5.43     1.59         12.44     2.29
+SG13G2  fall  0.6859     0.8479       162.0     122.4   22.09       0.90     1.79         5.57      6.20
 ======  ====  =========  ===========  ========  ======  ==========  =======  ===========  ========  ==========
 
-- t_delay at tt 27 C is 2.18 times the slew of x on sky130 and 2.22 times on SG13G2, just outside the factor of 2
-  that the hand check allows. We leave the check as a miss, listed in ``kontrip:delay-hand``.
+- t_delay at tt 27 C is 2.15 times the slew of x on sky130 and 2.29 times on SG13G2, outside the factor of 2 that
+  the hand check allows. We leave the check as a miss, listed in ``kontrip:delay-hand``.
 - The slew leaves out the low-pass. A step at VSTORE reaches gate_div through R_lpf and the gate capacitance of
   M_div, so the current difference builds up over about 1.6 to 1.8 us. With that time constant added, t_delay
-  is 1.58 times the hand figure on sky130 and 1.71 times on SG13G2.
-- SG13G2's falling step stays 2.23 times the slew plus the low-pass. Its swing is only 166 mV, so the 0.91 us slew
+  is 1.55 times the hand figure on sky130 and 1.77 times on SG13G2.
+- SG13G2's falling step stays 2.07 times the slew plus the low-pass. Its swing is only 162 mV, so the 0.90 us slew
   is small against some part of the response that neither term covers, which we have not found. That step is not
   the one that sets t_delay.
 - The current difference of 22 to 36 nA, about a tenth of I_ref, sets the delay. At 50 mV of VSTORE the tap

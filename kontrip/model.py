@@ -316,8 +316,13 @@ class Block:
         hyst = self.circuit["hyst"]["chains"] * self.chain_current(self.hyst_links(gate, vstore)[:-1], held["x"])
         below = base + hyst + self.circuit["div"]["units"] * self.chain_current(self.div_links(gate),
                                                                               vstore - X_RAIL_V)
-        # PUMP_EN low: the mirror and the clamp feed M_div and the hysteresis unit at the clamped X, and the first
-        # inverter conducts, since the clamp holds X close under its threshold
+        # PUMP_EN low: the mirror and the clamp feed M_div and the hysteresis unit at the clamped X, the first
+        # inverter conducts, since the clamp holds X close under its threshold, and the output NMOS's follower
+        # carries its sink, fingers of the clamp's lower diode on its node. The sink's drain sits a follower's V_GS
+        # under VSTORE, far above the diode's, so its current is read there and not scaled from the diode's.
+        part = self.circuit["clamp"]
+        finger = self.clamp_finger[0]
+        sink = part["sink_w"] / part["l"] * finger.current(held["nb"], min(vstore / 2, finger.vds[-1]))
         above = (base + self.mirror_out(vstore, pb, held["x"]) + held["current"]
-                 + self.inverter_current(vstore, pb, held["x"]))
+                 + self.inverter_current(vstore, pb, held["x"]) + sink)
         return {"below": below, "above": above}

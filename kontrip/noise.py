@@ -32,6 +32,10 @@ SPOT_HZ = (10.0, 100.0, 1e3, 1e4, 1e5)
 ROLES = ("div", "ref", "mirror_diode", "mirror_out")
 
 
+# what the noise bench prints for a balance on the wrong side of the inverter
+BENCH_FAILING_V = 1.0
+
+
 class NoiseError(KitError):
     pass
 
@@ -347,10 +351,20 @@ def bench_deck(header, netlist, params):
 
 
 def bench_runs(kit, netlist, params, workers):
-    """The noise bench's figures at every corner, on NETLIST with the bench parameters PARAMS."""
+    """The noise bench's figures at every corner, on NETLIST with the bench parameters PARAMS.
+
+    A rising balance that the bench found on the wrong side of the inverter reads its failing value, which would
+    become the chatter bench's density, so it is refused. A falling one stays in the report as it reads, since a
+    block sized for a planted fault can lose it and still has to be drawn.
+    """
     jobs = {corner: (bench_deck(spice.corner_header(kit, corner), netlist, params), BENCH_FIGURES)
             for corner in kit.corners}
-    return spice.run_all(jobs, workers)
+    found = spice.run_all(jobs, workers)
+    for corner, figures in found.items():
+        if figures["vn_rise"] >= BENCH_FAILING_V:
+            raise NoiseError(f"the noise bench on the schematic found no rising balance at {corner} "
+                             f"(vn_rise = {figures['vn_rise']:g} V at VREF = {figures['vref_rise']:g} V)")
+    return found
 
 
 # the main noise runs of the bench, and the file each writes its per-device summary to

@@ -42,8 +42,9 @@ REQUEST_NUMBERS = ("target_v", "vref_v", "hysteresis_min_v", "hysteresis_max_v",
                    "stack_current_max_a", "stack_leakage_ratio", "lpf_corner_max_hz", "tap_ratio_tolerance",
                    "tap_ratio_cold_tolerance", "chatter_ripple_vpp", "chatter_ripple_hz", "chatter_noise_band_hz",
                    "clamp_v")
-# output inverter's NMOS
-OUTPUT_NMOS_W_UM = 1.0
+# output inverter's NMOS, in fingers no wider than the logic row's other devices
+OUTPUT_NMOS_W_UM = 2.0
+OUTPUT_NMOS_FINGERS = 2
 # top of the dc sweeps, the rating of the SG13G2 high-voltage devices, where the clamp carries the most
 SWEEP_TOP_V = 3.3
 # CLAMP: the bias leg's share of the mirror's width, and the fingers of the upper bias diode and of the followers on X
@@ -413,11 +414,14 @@ def check_hysteresis(request, corners):
 # CLAMP
 
 def clamp_widths(kit, lower_fingers):
+    """Widths of the clamp, its bias branch and the sink of the output NMOS's follower, half the lower diode's fingers
+    on the diode's node."""
     side, finger = kit.rules["mirror_side_um"], kit.rules["clamp_finger_w_um"]
     return {"bias_w": on_grid(kit, side * CLAMP_BIAS_SHARE), "bias_l": side, "l": kit.nmos.l_min, "finger_w": finger,
             "upper_w": round(CLAMP_UPPER_FINGERS * finger, 6),
             "clamp_w": round(CLAMP_RATIO * CLAMP_UPPER_FINGERS * finger, 6),
-            "lower_w": round(lower_fingers * finger, 6)}
+            "lower_w": round(lower_fingers * finger, 6),
+            "sink_w": round(max(1, lower_fingers // 2) * finger, 6)}
 
 
 def size_clamp(kit, tables, request, stack, chain):
@@ -669,7 +673,15 @@ def size(request, kit, wiring=None, workers=2):
         mos(name, "clamp", "nmos", clamp["clamp_w"], clamp["l"], fingers(clamp["clamp_w"]), "VSTORE", "vclamp",
             drain, "VSS")
     mos("MP2", "inv2", "pmos", 2.0, kit.pmos.l_min, 1, "PUMP_EN", "en_b", "VSTORE", "VSTORE")
-    mos("MN2", "inv2", "nmos", OUTPUT_NMOS_W_UM, kit.nmos.l_min, 1, "PUMP_EN", "en_b", "VSS", "VSS")
+    # The output NMOS takes its gate one follower V_GS below en_b. Near the rising trip en_b rests wherever the
+    # current-limited first inverter puts it until the hysteresis switch closes the loop, and there the shifted gate
+    # keeps the NMOS off instead of conducting against the PMOS. The follower's sink is a mirror of the clamp's lower
+    # diode, so the shift costs a few tens of nA with PUMP_EN low and nothing with it high.
+    mos("MN2", "inv2", "nmos", OUTPUT_NMOS_W_UM, kit.nmos.l_min, OUTPUT_NMOS_FINGERS, "PUMP_EN", "en_n", "VSS",
+        "VSS")
+    mos("MNF", "inv2_shift", "nmos", kit.nmos.w_min, kit.nmos.l_max, 1, "VSTORE", "en_b", "en_n", "VSS")
+    mos("MNS", "inv2_shift", "nmos", clamp["sink_w"], clamp["l"], fingers(clamp["sink_w"]), "en_n", "nb", "VSS",
+        "VSS")
 
     def caps(prefix, role, split, top, bottom):
         for index in range(1, split["count"] + 1):

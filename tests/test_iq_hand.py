@@ -10,9 +10,9 @@ TYPICAL = "tt_27"
 # the bench's iq holds within this share of the sizing's sum of branch currents
 HAND_SHARE = 0.2
 # The band's held current against a plain DC pass at its point, and the bench's trip against the pass's crossing.
-# Two continuations from different starts leave the branch a few 10 uV steps apart near the fold.
+# Two continuations from different starts leave the branch up to about ten 10 uV steps apart near the fold.
 BAND_SHARE = 0.05
-TRIP_V = 5e-5
+TRIP_V = 2e-4
 # the DC pass starts this far under the bench's trip, on a whole number of mV from the level, with x set high
 PASS_BELOW_MV = 15
 PASS_PAST_V = 5e-4
@@ -46,7 +46,8 @@ def bench_run(name, folder):
 
 
 def band_deck(name, found):
-    """A DC pass through the rising trip in the fine pass's steps, on the grid of the level."""
+    """A DC pass through the rising trip in the fine pass's steps, on the grid of the level, and its current at the
+    band's point."""
     trip = found.get("trip_rise", level(name))
     start = level(name) + (math.floor((trip - level(name)) * 1000) - PASS_BELOW_MV) / 1000
     return "\n".join([
@@ -59,7 +60,10 @@ def band_deck(name, found):
         "let first_gap = gap[0]",
         "echo \"first_gap = $&first_gap\"",
         "meas dc dc_trip when gap=0 fall=1",
-        f"meas dc dc_band find supply at={found.get('band_v', trip)}",
+        # the band's point, or the pass's last step where the pass left the branch before it
+        f"let at_v = {found.get('band_v', trip)}",
+        "if at_v > dc_trip - 1e-5", "  let at_v = dc_trip - 1e-5", "end",
+        "meas dc dc_band find supply at=$&at_v",
         ".endc", ".end"])
 
 

@@ -126,3 +126,17 @@ def test_low_state_carries_the_first_inverter(block, design, monkeypatch):
     assert inverter > 0
     assert with_inverter["above"] - without["above"] == pytest.approx(inverter, rel=1e-9)
     assert with_inverter["below"] == without["below"]
+
+
+def test_low_state_carries_the_follower_sink(kit, design, device_tables, committed):
+    # a block without the sink's fingers draws the sink's table current less, with PUMP_EN low alone
+    vstore = design["target_v"]
+    full = model.Block(device_tables, CORNER, committed_circuit(kit, design, committed))
+    bare = model.Block(device_tables, CORNER, committed_circuit(kit, design, committed))
+    bare.circuit = dict(bare.circuit, clamp=dict(bare.circuit["clamp"], sink_w=0.0))
+    clamp = full.circuit["clamp"]
+    nb = full.clamped(vstore)["nb"]
+    sink = clamp["sink_w"] / clamp["l"] * full.clamp_finger[0].current(nb, vstore / 2)
+    assert sink > 0
+    assert full.quiescent(vstore)["above"] - bare.quiescent(vstore)["above"] == pytest.approx(sink, rel=1e-9)
+    assert full.quiescent(vstore)["below"] == bare.quiescent(vstore)["below"]

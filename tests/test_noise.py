@@ -266,3 +266,30 @@ def test_sky130_lowpass_device_against_4ktr(kit):
     found = noise.read_thermal(spice.run_texts({"tt_27": deck}, workers=1)["tt_27"], "tt_27")
     assert 0.7 < found["lpf_ratio"] < 0.95
     assert 0.5e6 < found["lpf_r"] < 1.2e6
+
+
+# BENCH REFUSAL
+
+def bench_figures(vn_rise, vn_fall):
+    found = dict.fromkeys(noise.BENCH_FIGURES, 1e-4)
+    found.update(vn_rise=vn_rise, vn_fall=vn_fall, vref_rise=1.2, vref_fall=1.19)
+    return found
+
+
+def test_bench_rising_balance_on_the_wrong_side_is_refused(monkeypatch, kit):
+    monkeypatch.setattr(noise.spice, "run_all", lambda jobs, workers: {
+        corner: bench_figures(1.0 if corner == "fs_27" else 4e-4, 4e-4) for corner in jobs})
+    with pytest.raises(noise.NoiseError, match="no rising balance at fs_27"):
+        noise.bench_runs(kit, "", "", 1)
+
+
+def test_bench_falling_balance_on_the_wrong_side_stays(monkeypatch, kit):
+    monkeypatch.setattr(noise.spice, "run_all", lambda jobs, workers: {
+        corner: bench_figures(4e-4, 1.0 if corner == "fs_27" else 4e-4) for corner in jobs})
+    assert noise.bench_runs(kit, "", "", 1)["fs_27"]["vn_fall"] == 1.0
+
+
+def test_bench_just_under_the_failing_value_passes(monkeypatch, kit):
+    monkeypatch.setattr(noise.spice, "run_all", lambda jobs, workers: {corner: bench_figures(0.999, 0.999)
+                                                                       for corner in jobs})
+    assert set(noise.bench_runs(kit, "", "", 1)) == set(kit.corners)

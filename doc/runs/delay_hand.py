@@ -92,14 +92,19 @@ vhold hold 0 {x_start}
 lhold hold xdut.x 1e12
 ix 0 xdut.x dc 0 ac 1
 igate 0 xdut.gate_div dc 0 ac 0
+* an operating point that falls back to the transient op leaves x off its hold, so x starts at it
+.param x_set={x_start}
+.nodeset v(xdut.x)={{x_set}}
 .control
 dc vhold 0.05 {far - 0.05} 0.005
-meas dc x_th find v(hold) when v(pump_en)=v(half) cross=1
+meas dc x_th find v(hold) when v(xdut.en_b)=v(half) fall=LAST
 let x_mid = ({x_start} + x_th) / 2
 set x_th = $&x_th
 set x_mid = $&x_mid
 echo "x_th = $x_th"
 echo "x_mid = $x_mid"
+alterparam x_set=$x_mid
+reset
 alter vhold dc = $x_mid
 op
 let i_x = i(vhold)
@@ -121,8 +126,8 @@ print tau_lpf
 def slew(kit_name, folder, sense, trip, workers=1):
     """X's slew for one step of the delay bench, on the extracted netlist at tt 27 C.
 
-    X swings from its level settled 50 mV on the near side of the trip to the first inverter's threshold with
-    VSTORE 50 mV past it. The current is what a choke holding X halfway along that swing carries at the far level,
+    X swings from its level settled 50 mV on the near side of the trip to the first inverter's threshold, where its
+    output crosses half of VSTORE, with VSTORE 50 mV past it. The current is what a choke holding X halfway along that swing carries at the far level,
     C_x the imaginary part of X's admittance at 1 MHz there, and the low-pass's time constant that of gate_div's.
     """
     kit = kits.load(kit_name, ROOT / "kits")

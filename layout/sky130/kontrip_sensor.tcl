@@ -14,7 +14,7 @@ namespace eval kontrip {
     variable m3_width 0.5
     variable m4_width 0.6
     variable bus_pitch 0.8
-    variable track_pitch 0.9
+    variable track_pitch 0.8
     variable exit_offset 0.65
     variable ring_diff 0.29
     variable ring_clear 0.5

@@ -80,10 +80,14 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
    open, so that chain never changes region either. Both followers take their gate from a bias branch of their
    own, a quarter of the mirror into two diode-connected NMOS. The tool sets the lower diode's fingers from the
    tables so that x sits at `clamp_v` at the typical corner, and refuses a clamp that sources more than 0.1 % of
-   I_ref at the first inverter's threshold at any corner. The report prints each step, the
-   corrected width and the prediction of rising and falling trip, hysteresis, quiescent current and stack
-   current at every corner, and writes `cells/KIT/kontrip_sensor.json`, `kontrip_sensor.spice` and
-   `bench_params.spice`. These are generated and committed. Edit the request or the kit, never the cells.
+   I_ref at the first inverter's threshold at any corner. The output inverter's NMOS takes its gate from a follower
+   of the first inverter's output, one V_GS lower, whose sink is half of the lower diode's fingers on its node. Just
+   under the rising trip the current-limited first inverter leaves its output wherever the balance puts it until the
+   hysteresis switch closes the loop, and there the shifted gate keeps the NMOS off instead of conducting against the
+   PMOS. The report prints each step, the corrected width and the prediction of rising and falling trip, hysteresis,
+   quiescent current and stack current at every corner, and writes `cells/KIT/kontrip_sensor.json`,
+   `kontrip_sensor.spice` and `bench_params.spice`. These are generated and committed. Edit the request or the kit,
+   never the cells.
 4. The tap network is sized from ngspice runs of its parts. Each part (top and bottom MIM, C_lpf, the M_div and
    hysteresis gates, the low-pass devices, the stack and the compensation MOS) is ramped with the tap forced to
    k/N of VSTORE, and its charge gives its share towards VSTORE and towards VSS. The compensation MOS, a PMOS in
@@ -215,7 +219,7 @@ every file and prints the figures. The current of a state is what VSTORE and VRE
   high state at 3.0 V wherever the rising trip lies above it.
 
 `tests/test_iq_hand.py` runs the bench on the schematic at tt 27 C, holds iq within 20 % of the sizing report's sum
-of branch currents, and holds i_band within 5 % of a plain DC pass at band_v and trip_rise within 50 uV of that
+of branch currents, and holds i_band within 5 % of a plain DC pass at band_v and trip_rise within 200 uV of that
 pass's crossing.
 
 The delay bench (`benches/delay.sp`, figures by `benches/delay_post.py`) measures each delay from VSTORE passing the
