@@ -2,7 +2,7 @@ Design review of kontrip_sensor
 ===============================
 
 This table follows the plan's review (findings R1 to R8), the second review of the plan (cases S1 to S4), what we
-found while building the blocks (B1 to B25), the review of the first block (F1 to F4), the review of the tap
+found while building the blocks (B1 to B26), the review of the first block (F1 to F4), the review of the tap
 network, tables, SG13G2 and noise landings (F5 to F7), the third review of the plan (T1 to T5), the
 review of the continuation, chatter and clamp landings (F8 and F9) and the fourth review of the plan (U1 to U5).
 Each row names the failing case, its severity, the fix or the reason for none, the test or run that covers it,
@@ -574,6 +574,12 @@ Found while building
      - high
      - The output NMOS's gate follows en_b one V_GS lower.
      - Met, quiescent_band, both kits.
+   * - B26
+     - After a rest at 1.5 V, a rise at -40 C follows a smaller tap ratio and trips late, past the confirm rows'
+       5 mV.
+     - medium
+     - None. README flow step 6 states it.
+     - Open, no row measures it.
 
 Review of the first sky130 block
 --------------------------------

@@ -108,10 +108,14 @@ The flow is the same on both kits. KIT below is `sky130` or `sg13g2`.
      alone, fully on with no drain voltage, against 4kTR. From ngspice's per-device summary at tt 27 C it prints
      the share of vn_in squared of the low-pass resistor, the bench's added current, the switch and both
      inverter NMOS.
-6. `kontrip trim KIT` draws and extracts the block, measures the fast ratio on the extracted netlist and writes
-   the extracted wiring of the tap network into `cells/KIT/tap_wiring.toml`, which the next sizing reads. It
-   stops once the ratio holds within 0.5 % at every corner and 0.15 % where the stack is open, after three passes
-   at most. The file is generated and committed, so `make` from a clean clone gives the committed cells.
+6. `kontrip trim KIT` draws and extracts the block, measures the fast ratio on the extracted netlist and writes the
+   extracted wiring of the tap network into `cells/KIT/tap_wiring.toml`, which the next sizing reads. It stops once
+   the fast ratio, the tap over VSTORE on a ramp from 0 V, holds within 0.5 % at every corner and 0.15 % where the
+   stack is open, after three passes at most. At -40 C the stack restores the tap only over seconds, so after VSTORE
+   rests at another level a rise follows a smaller ratio and trips late. After a rest at 1.5 V a 10 V/s rise misses
+   the confirm rows' 5 mV at tt and sf -40 C, a 1 V/s rise still misses it at sf -40 C, and a rise of 100 V/s or
+   faster trips above the trip_rise window at sf -40 C. The file is generated and committed, so `make` from a clean
+   clone gives the committed cells.
 7. `layout/sky130/kontrip_sensor.tcl` reads the JSON and draws the sky130 block with Magic's device generators.
    `layout/sg13g2/kontrip_sensor.py` reads the same JSON and draws the SG13G2 block in KLayout with the kit's
    SG13_dev PCells (nmosHV, pmosHV, cmim, ntap1, ptap1), each stack PMOS in its own NWell with its tie.
@@ -164,10 +168,11 @@ every file and prints the figures.
 The confirm bench is a signoff command bench, `benches/confirm.py`. ngspice carries state between analyses of one
 run, so it runs the dc bench alone in `dc/`, which gives the dc bench's trips, and then the ramps of
 `benches/confirm.sp` in `ramps/`. The slow ramp has a breakpoint every 0.5 mV within 20 mV of each dc trip (of the
-coarse jump where the trip failed) and 10 ms steps elsewhere. confirm's d_rise and d_fall are the largest distance of a slow-ramp trip from
-the dc trip, and a missing crossing prints 3.3 V, which fails its row. tap_fast is the tap over VSTORE on the fast
-ramp just before the trip, and tap_error its distance from k/N, which the project's own row `tap_ratio` holds
-within 0.5 %.
+coarse jump where the trip failed) and 10 ms steps elsewhere. The confirm rows hold for these ramps from 0 V. After a
+rest at another level a ramp misses their 5 mV at tt and sf -40 C (flow step 6). confirm's d_rise and d_fall are the
+largest distance of a slow-ramp trip from the dc trip, and a missing crossing prints 3.3 V, which fails its row.
+tap_fast is the tap over VSTORE on the fast ramp just before the trip, and tap_error its distance from k/N, which the
+project's own row `tap_ratio` holds within 0.5 %.
 
 The noise bench holds x through a 1 TH choke at 0.3 V above the first inverter's threshold (PUMP_EN high) and
 0.15 V below it (PUMP_EN low), with VSTORE at the predicted rising and falling trip. The VREF at which the choke
