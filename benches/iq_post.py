@@ -227,22 +227,26 @@ def accepted_fine(folder, rise):
     return None
 
 
-def state_at_level(folder, rows, name, trip):
+def state_at_level(folder, rows, name, trip, band):
     """The held state NAME at the level: a dict, 'absent' where it does not exist there, and None where that is not
     proven.
 
     A pass that reaches the level on the state's side gives its DC point to a hold, and a hold that gives an edge
-    shows the state absent. A rising pass that jumps before the level shows the high state absent only where the fine
-    pass puts the rising trip there too, and a falling pass that ends high shows the low state absent only where the
-    rising trip lies over the level, since a pass can land on the other branch early.
+    shows the state absent. So does a high point that does not hold where the level lies between the band's held
+    point and the rising trip, since the band search found no held point there. A rising pass that jumps before the
+    level shows the high state absent only where the fine pass puts the rising trip there too, and a falling pass that
+    ends high shows the low state absent only where the rising trip lies over the level, since a pass can land on the
+    other branch early.
     """
     index = level_index(rows)
+    level = rows[0]["v(level)"]
     if index is not None and high(rows[index]) == (name == "high"):
         found = judge(rows[index], read_hold(Path(folder) / HOLDS[name]))
-        if found == "edge":
-            return "absent"
-        return found if isinstance(found, dict) else None
-    level = rows[0]["v(level)"]
+        if isinstance(found, dict):
+            return found
+        beyond = name == "high" and band is not None and trip is not None and (
+            band["vstore"] + LEVEL_TOLERANCE_V < level < trip)
+        return "absent" if found == "edge" or beyond else None
     if trip is None:
         return None
     over = trip > level + LEVEL_TOLERANCE_V
@@ -274,7 +278,7 @@ def figures(folder):
 
     # BOTH STATES AT THE LEVEL
     for name, rows in (("high", rise), ("low", fall)):
-        state = state_at_level(folder, rows, name, trip)
+        state = state_at_level(folder, rows, name, trip, band)
         result[f"{name}_state"] = int(isinstance(state, dict))
         if isinstance(state, dict):
             result[f"i_{name}"], result[f"pump_en_{name}"] = state["current"], state["pump_en"]

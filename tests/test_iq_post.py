@@ -371,3 +371,28 @@ def test_figures_against_the_locked_rows(iq_post, limits, capsys, tmp_path, tota
     assert (figures["iq"], figures["i_band"]) == (near(total), near(total))
     assert passes(limits["iq"], figures["iq"]) == holds
     assert passes(limits["i_band"], figures["i_band"]) == holds
+
+
+# A LEVEL INSIDE THE BAND
+
+# the rising pass's last high point lies on the level, and the fine pass trips 400 uV over it
+LEVEL_JUMP = 3.0005
+LEVEL_TRIP = 3.0004
+
+
+@pytest.mark.parametrize("holding, state, iq", [
+    # held points end 100 uV under the level, so the level lies where the band search found none
+    (LEVEL - 1e-4, 0, I_LOW),
+    # held points reach 100 uV over the level, so the level's own hold had to hold
+    (LEVEL + 1e-4, None, 1e-3),
+], ids=["level_past_the_held_band", "level_under_the_held_band"])
+def test_level_point_that_does_not_hold(iq_post, capsys, tmp_path, holding, state, iq):
+    rise = rise_pass(jump=LEVEL_JUMP)
+    band = {round(LEVEL_TRIP - offset * 1e-5, 9): {} for offset in range(1, 101)
+            if LEVEL_TRIP - offset * 1e-5 <= holding + 1e-9}
+    folder = write_run(tmp_path, rise=rise, fines=[fine_pass(rise, trip=LEVEL_TRIP)], band=band,
+                       rest={"edge": True}, high={"start": {"v(xdut.x)": LEVEL - X_OFFSET + 0.27}})
+    _, figures, _ = run_post(iq_post, folder, capsys)
+    assert figures["high_state"] == 0
+    assert figures["band_v"] == near(holding)
+    assert figures["iq"] == near(iq)

@@ -207,7 +207,8 @@ every file and prints the figures. The current of a state is what VSTORE and VRE
   past the jump. The falling pass comes down from 100 mV over both predicted trips to the level in 20 steps.
 - A state whose pass reaches the level on that state's side is held there for 2 ms from the pass's DC point,
   through `.nodeset` of the netlist's own nodes, and i_high or i_low is its current at the end of the hold. A hold with
-  an edge shows the state absent.
+  an edge shows the state absent, and so does a high point that does not hold where the level lies between the band's
+  held point and trip_rise (below).
 - A state whose pass does not reach the level on its side is absent only where the fine pass puts the rising trip on
   the same side of the level, since a pass can land on the other branch early.
 - iq is the larger current of the states present. A hold that starts off its DC point (x by more than 1 mV, or
