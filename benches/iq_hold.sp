@@ -12,6 +12,9 @@ cl pump_en 0 {cload}
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* Gear integration, since the trapezoidal rule stopped with a time step too small where a start off the stable
+* branch regenerates, and a held state's current does not depend on it
+option method=gear
 stop when v(pump_en) > v(edge_high)
 stop when v(pump_en) < v(edge_low)
 tran 20u 2m 0 20u
