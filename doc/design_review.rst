@@ -1610,8 +1610,8 @@ fs_85   1149.2   1153.0  1249.1   3.00598  1133.4        0.983
   draws up to 149 nA over the high state at the level on sky130 (sf 27 C) and 100 nA on SG13G2 (fs 85 C), the first
   inverter's current once x reaches its threshold.
 - The low state carries the first inverter over the clamped x (B23) and the sink of the output NMOS's follower. The
-  sizing reads the sink's current from the tables at its own drain voltage, and its prediction lies 1.4 to 5.3 %
-  under the measured iq on sky130 and 1.5 to 4.0 % under it on SG13G2.
+  sizing reads the sink's current from the tables with its drain at half of VSTORE, not scaled from the diode's,
+  and its prediction lies 1.4 to 5.3 % under the measured iq on sky130 and 1.5 to 4.0 % under it on SG13G2.
 - Hand check: ``tests/test_iq_hand.py`` runs the bench on the schematic at tt 27 C, holds iq within 20 % of the sizing
   report's sum of branch currents, and holds i_band within 5 % of a plain DC pass at the band's point.
 - The follower shifts the NMOS alone, so near the falling trip the low state still passes a band of its own. The
