@@ -6,7 +6,7 @@ sys.path.insert(0, str(HERE))
 
 import dc  # noqa: E402
 import iq_post  # noqa: E402
-from dc_post import high, read_raw  # noqa: E402
+from dc_post import read_raw  # noqa: E402
 
 
 def run(folder, deck, source_name, text, header, netlist):
@@ -31,30 +31,25 @@ def figures(folder, header, netlist):
 
     # each state held at the level from its pass's DC point, where the pass ends there on that state's side
     for name, rows, pass_names in (("high", rise, names), ("low", fall, fall_names)):
-        index = iq_post.level_index(rows)
-        if index is not None and high(rows[index]) == (name == "high"):
-            hold(folder / iq_post.HOLDS[name], rows[index], pass_names, f"the {name} state", header, netlist)
+        point = iq_post.level_point(rows, name)
+        if point is not None:
+            hold(folder / iq_post.HOLDS[name], point, pass_names, f"the {name} state", header, netlist)
 
-    # The fine pass through the rising trip, a 1 mV point further back wherever it does not start on its DC point
-    for back in range(iq_post.BACK_STEPS + 1):
-        start = iq_post.fine_start(rise, back)
-        if start is None:
-            return iq_post.figures(folder)
+    # the fine pass through the rising trip, a 1 mV point further back wherever it does not start on its DC point
+    def fine_of(back, start):
         fine_folder = folder / iq_post.FINE.format(back=back)
         run(fine_folder, "iq_fine.sp", iq_post.FINE_SOURCE, iq_post.fine_source(rise, start, names), header,
             netlist)
-        fine_names, fine = iq_post.read_fine(fine_folder, rise[start])
-        if iq_post.starts_on(rise[start], fine[0]) and len(fine) > 1:
-            break
-    else:
-        return iq_post.figures(folder)
+        return iq_post.read_fine(fine_folder, rise[start])
+
+    accepted = iq_post.accepted_fine(rise, fine_of)
 
     # the band's points held from the last high point back until one holds
-    found = iq_post.band_points(fine)
+    found = iq_post.band_points(accepted[0]) if accepted is not None else None
     if found is not None:
         def hold_of(offset, point):
-            return hold(folder / iq_post.HOLDS["band"].format(offset=offset), point, fine_names, "a point of the band",
-                        header, netlist)
+            return hold(folder / iq_post.HOLDS["band"].format(offset=offset), point, accepted[1],
+                        "a point of the band", header, netlist)
 
         iq_post.band_search(found[1], hold_of)
     return iq_post.figures(folder)

@@ -215,15 +215,26 @@ def read_fine(folder, point):
     return names, fine
 
 
-def accepted_fine(folder, rise):
-    """The fine pass that starts on its DC point, with its step back, or None where none does."""
+def accepted_fine(rise, fine_of):
+    """The fine pass that starts on its DC point, its vector names and its step back, or None where none does.
+
+    FINE_OF(back, start) runs or reads the fine pass from the rising pass's point START and gives its names and rows.
+    """
     for back in range(BACK_STEPS + 1):
         start = fine_start(rise, back)
         if start is None:
             return None
-        _, fine = read_fine(Path(folder) / FINE.format(back=back), rise[start])
+        names, fine = fine_of(back, start)
         if starts_on(rise[start], fine[0]) and len(fine) > 1:
-            return fine, back
+            return fine, names, back
+    return None
+
+
+def level_point(rows, name):
+    """The pass's DC point at the level where it lies on the state NAME's side, which a hold starts from, or None."""
+    index = level_index(rows)
+    if index is not None and high(rows[index]) == (name == "high"):
+        return rows[index]
     return None
 
 
@@ -238,10 +249,10 @@ def state_at_level(folder, rows, name, trip, band):
     ends high shows the low state absent only where the rising trip lies over the level, since a pass can land on the
     other branch early.
     """
-    index = level_index(rows)
+    point = level_point(rows, name)
     level = rows[0]["v(level)"]
-    if index is not None and high(rows[index]) == (name == "high"):
-        found = judge(rows[index], read_hold(Path(folder) / HOLDS[name]))
+    if point is not None:
+        found = judge(point, read_hold(Path(folder) / HOLDS[name]))
         if isinstance(found, dict):
             return found
         beyond = name == "high" and band is not None and trip is not None and (
@@ -261,10 +272,13 @@ def figures(folder):
     result, currents, measured = {}, [], True
 
     # BAND UNDER THE RISING TRIP
-    accepted = accepted_fine(folder, rise)
+    def fine_of(back, start):
+        return read_fine(folder / FINE.format(back=back), rise[start])
+
+    accepted = accepted_fine(rise, fine_of)
     band, trip, steps = None, None, {}
     if accepted is not None:
-        fine, steps["fine_back"] = accepted
+        fine, _, steps["fine_back"] = accepted
         found = band_points(fine)
         if found is not None:
             trip, points = found

@@ -151,9 +151,9 @@ def write_run(folder, rise=None, fall=None, fines=None, high=None, low=None, ban
 
     # STATES AT THE LEVEL
     for name, rows, keywords in (("high", rise, high), ("low", fall, low)):
-        index = iq_post.level_index(rows)
-        if index is not None and iq_post.high(rows[index]) == (name == "high"):
-            write_hold(folder / iq_post.HOLDS[name] / iq_post.HOLD_FILE, hold_rows(rows[index], **(keywords or {})))
+        point = iq_post.level_point(rows, name)
+        if point is not None:
+            write_hold(folder / iq_post.HOLDS[name] / iq_post.HOLD_FILE, hold_rows(point, **(keywords or {})))
 
     # FINE PASS
     fines = fines if fines is not None else [fine_pass(rise)]
