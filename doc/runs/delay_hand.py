@@ -127,8 +127,9 @@ def slew(kit_name, folder, sense, trip, workers=1):
     """X's slew for one step of the delay bench, on the extracted netlist at tt 27 C.
 
     X swings from its level settled 50 mV on the near side of the trip to the first inverter's threshold, where its
-    output crosses half of VSTORE, with VSTORE 50 mV past it. The current is what a choke holding X halfway along that swing carries at the far level,
-    C_x the imaginary part of X's admittance at 1 MHz there, and the low-pass's time constant that of gate_div's.
+    output crosses half of VSTORE, with VSTORE 50 mV past it. The current is what a choke holding X halfway along
+    that swing carries at the far level, C_x the imaginary part of X's admittance at 1 MHz there, and the
+    low-pass's time constant that of gate_div's.
     """
     kit = kits.load(kit_name, ROOT / "kits")
     header = spice.corner_header(kit, CORNER) + (ROOT / "cells" / kit_name / "bench_params.spice").read_text()
